@@ -1,0 +1,75 @@
+# sram32x8 build
+
+IVERILOG ?= iverilog
+NGSPICE ?= ngspice
+PYTHON ?= python3
+
+KIT := $(PDK_ROOT)/ihp-sg13g2
+STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+SPICEINIT := $(KIT)/libs.tech/ngspice/.spiceinit
+
+RTL_IMAGE := build/rtl/sram_seq.vvp
+DEMO_DIR := build/seq_demo
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all rtl stim sim test unit signoff test-rtl demo clean
+
+all: rtl
+
+# Icarus image for d_cosim
+rtl: $(RTL_IMAGE)
+
+$(RTL_IMAGE): rtl/sram_seq.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s sram_seq -o $@ $<
+
+# Stimulus and array presets of the benches (generated, committed)
+stim:
+	$(PYTHON) tools/stimulus.py
+
+# Main simulation: the smoke bench at the typical corner, with what it read back
+sim: rtl
+	signoff sim signoff/sram32x8.toml smoke --corner tt
+	@cat build/signoff/sram32x8.sim.smoke/spec/smoke/tt/post.log
+
+# Project tests, then the sign-off of every configuration
+test: unit signoff
+
+unit: rtl
+	$(PYTHON) -m pytest -v tests
+
+signoff: rtl
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+# Sequencer testbench alone
+test-rtl:
+	$(PYTHON) -m pytest -v tests/test_seq_rtl.py
+
+# Plain ngspice run of the sequencer demo at the typical corner
+# The copied bench drops its title line, because ngspice reads the first line
+# of an included file as a device. The image is linked beside the deck and
+# named relative to it, because ngspice lowers the case of a sim_args path.
+demo: $(RTL_IMAGE)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p $(DEMO_DIR)
+	cp $(SPICEINIT) $(DEMO_DIR)/.spiceinit
+	ln -sf $(CURDIR)/$(RTL_IMAGE) $(DEMO_DIR)/sram_seq.vvp
+	sed -e 's|$$ROOT/build/rtl/|./|' benches/lib/sequencer.sp > $(DEMO_DIR)/sequencer.sp
+	sed -e '1d' -e 's|$$ROOT/benches/lib/|./|' benches/seq_demo.sp > $(DEMO_DIR)/seq_demo_body.sp
+	printf '%s\n' 'Sequencer demo at the typical corner' \
+		'.lib cornerMOSlv.lib mos_tt' \
+		'.include $(STDCELL_SPICE)' \
+		'.param vdd=1.2' \
+		'.temp 27' \
+		'.include seq_demo_body.sp' \
+		'.end' > $(DEMO_DIR)/seq_demo_tt.sp
+	cd $(DEMO_DIR) && PDK=ihp-sg13g2 $(NGSPICE) -b seq_demo_tt.sp > seq_demo_tt.log 2>&1; \
+		status=$$?; cat seq_demo_tt.log; test $$status -eq 0 || exit $$status; \
+		! grep -q '= *failed' seq_demo_tt.log || { echo 'a measure failed'; exit 1; }
+
+clean:
+	rm -rf build

@@ -1,0 +1,23 @@
+Checkerboard pattern, low-energy mode at 20 MHz, one block row
+.include benches/lib/macro.sp
+.include benches/lib/harness.sp
+.include benches/stim/pattern_le.sp
+.include benches/stim/pattern_le_preset.sp
+.param vdd=1.2
+.param quarter=0
+
+* The array preset replaces the operating point, so every other node starts discharged.
+.options klu method=gear
+.tran 1n {stim_stop} 0 10n uic
+
+.control
+set num_threads=1
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+run
+wrdata q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+rusage totiter trantime
+.endc
+.end

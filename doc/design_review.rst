@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan of the macro was reviewed before any circuit was drawn, by reading it against
+the specification and its limits. No simulation was run in that review. The table keeps
+each finding, its severity, the fix taken into the plan and the run that covers it now.
+"Runs now" means the bench exists and runs in CI; "later" means the part is on the pending
+list (``signoff/pending``) with its reason.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A read wordline trigger taken from a replica local bitline never fires slow and
+       cold, because the local bitline stops an nMOS threshold below VDDP, under any LV
+       detector's switching point.
+     - fatal
+     - RWLB falls a replica delay (an inverter chain loaded by access devices) after a
+       far-end detector has seen the replica wordline high.
+     - ``access`` prints ``t_wl_to_rwlb_ns`` at every corner it runs (ss in CI). Runs now.
+       The local-bitline margin row with mismatch is later.
+   * - 2
+     - The whole-macro pattern runs do not finish inside CI's time.
+     - fatal
+     - Pattern rows run one block row a run; the transient starts from the array preset
+       instead of an operating point, the step is bounded at 10 ns, idle cycles clock
+       only the EN and WE latches, and each bench's time-out is set from its measured run.
+     - CPU seconds and iterations of each bench are recorded in the README from the runs
+       named there. Runs now.
+   * - 3
+     - The half-select margin as first defined measured a bias that never occurs.
+     - serious
+     - ``hs_snm`` is the largest series noise voltage under which a row-half-selected
+       block's cell keeps its data through a whole write access, with the real WL driver
+       and the local bitline load.
+     - ``cell_snm`` with 50 samples at sf and fs, both supplies and both temperature ends.
+       Runs now. The planted fault that doubles the local bitline load is later.
+   * - 4
+     - A pattern with equal bytes in both halves of a row cannot see a lost half or
+       swapped bytes.
+     - serious
+     - Physical checkerboard by A[1] XOR A[0], inverse in descending order; smoke writes
+       0x35 and 0xC9 to the two halves of one row.
+     - ``pattern_fast`` and ``pattern_le`` at every corner, ``smoke`` at tt; the planted
+       fault ``tests/faults/wwl_without_a0.patch`` must fail ``smoke_tt``. Runs now.
+   * - 5
+     - Standby leakage read while VDDP was still falling.
+     - serious
+     - The current is averaged over 1 us once V(VDDP) has moved less than 1 mV in the
+       previous 1 us, V(VDDP) is printed, and the read-back follows a wake-up from the
+       collapsed VDDP. Driver and load cells have their own supply.
+     - ``standby`` at ff (``benches/standby_check.py`` fails when VDDP never settles).
+       Runs now. The settled-against-early comparison outside CI is later.
+   * - 6
+     - Periphery state that powers up at random could write at wake-up.
+     - serious
+     - iso blocks the start pulse, clears the captured EN and the output latches, and
+       forces every WL and WWL low; an access that was running ends through the timer's
+       own path, which waits for the replica wordline to fall.
+     - ``standby`` wakes from the collapsed VDDP and reads all 32 bytes. The run from a
+       forced write state of the timer and the VDD power-up run are later.
+   * - 7
+     - The SLEEP contract contradicted itself.
+     - serious
+     - READY falls at the edge that raises iso; the header turns off at the next edge; the
+       clock may stop only after that.
+     - ``tests/sram_seq_tb.sv`` (Icarus, run by ``make test``) stops the clock as early as
+       the contract allows, with SLEEP and EN high together; ``standby`` uses the same
+       sequence. The self-checking bench around the model is later.
+   * - 8
+     - The read-energy ratio was budgeted at 0.70 but comes out near 0.80.
+     - serious
+     - F and H budgeted apart; address latches open only when EN is high, data latches
+       only on writes, the timer's clock chain is quiet in idle cycles, no MOS decoupling
+       on VDDP.
+     - ``energy`` at tt prints F, H and the four supply groups beside the ratio. Runs now.
+   * - 9
+     - Nothing ordered the write drivers' release after the wordline.
+     - minor
+     - WWL and the write-driver enables fall with BLK, only after the replica wordline has
+       fallen (the timer's end-of-access gate waits for it).
+     - The directed write bench at ss and ff is later.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - No bench could tell rows apart, so a macro that ignores an address bit passes.
+     - serious
+     - ``standby`` writes all 32 bytes with values unique to their addresses
+       (``{~A[2:0], A[4:0]}``) before it reads any, and counts the errors.
+     - ``standby.bit_errors`` at ff. Runs now.
+   * - 2
+     - Standby leakage is measured without the always-on sequencer, which runs as RTL.
+     - serious
+     - Add the synthesised sequencer's transistor-level standby current.
+     - Later (pending).
+   * - 3
+     - RSTN during a read could raise BLK while WL is still falling and corrupt the row.
+     - serious
+     - iso forces WL low but does not clear the timer; BLK rises only when the timer's
+       end-of-access gate has seen the replica wordline low. WE is not cleared by iso, so
+       a write in progress keeps WWL and its drivers until the same point.
+     - The transistor run that asserts RSTN during a read is later (pending).

@@ -1,0 +1,386 @@
+#!/usr/bin/env python3
+# Stimulus schedules of the testbenches
+
+import argparse
+import csv
+import io
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+FAST_PERIOD_NS = 8.0
+LOW_ENERGY_PERIOD_NS = 50.0
+EDGE_NS = 0.1
+STANDBY_STOP_NS = 6000.0
+
+CSV_COLUMNS = ["index", "t_rise_ns", "period_ns", "op", "address", "data", "expected",
+               "fast", "sleep", "rstn", "window"]
+
+PINS = (["clk", "en", "we"] + [f"a{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(8)]
+        + ["fast", "sleep", "rstn"])
+
+
+@dataclass
+class Cycle:
+    period_ns: float
+    op: str = "idle"
+    address: int | None = None
+    data: int | None = None
+    fast: int = 1
+    sleep: int = 0
+    rstn: int = 1
+    window: str = ""
+    stop_before_ns: float = 0.0  # clock held low this long before the cycle
+
+
+@dataclass
+class Schedule:
+    name: str
+    cycles: list
+    quarter: bool = False
+    preset: dict = field(default_factory=dict)
+
+
+def format_ns(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return text if text not in ("", "-0") else "0"
+
+
+def format_byte(value):
+    return f"0x{value:02x}"
+
+
+# Cycle builders
+
+def idle(period_ns, fast, **extra):
+    return Cycle(period_ns, fast=fast, **extra)
+
+
+def write(address, data, period_ns, fast, **extra):
+    return Cycle(period_ns, "write", address, data, fast=fast, **extra)
+
+
+def read(address, period_ns, fast, **extra):
+    return Cycle(period_ns, "read", address, fast=fast, **extra)
+
+
+def start_up(period_ns, fast):
+    # Hold RSTN for two cycles, then give the sequencer ten idle edges (READY after eight)
+    cycles = [idle(period_ns, fast, rstn=0) for _ in range(2)]
+    cycles += [idle(period_ns, fast) for _ in range(10)]
+    return cycles
+
+
+def checkerboard(address):
+    return 0xFF if ((address >> 1) ^ address) & 1 else 0x00
+
+
+def standby_byte(address):
+    return (((~address) & 7) << 5) | address
+
+
+def rotate_left(value, count):
+    count %= 8
+    return ((value << count) | (value >> (8 - count))) & 0xFF
+
+
+# Schedules
+
+def smoke():
+    fast, slow = FAST_PERIOD_NS, LOW_ENERGY_PERIOD_NS
+    cycles = start_up(fast, 1)
+    cycles += [write(0x1F, 0x35, fast, 1), write(0x1E, 0xC9, fast, 1),
+               read(0x1F, fast, 1), read(0x1E, fast, 1)]
+
+    # Change mode at an idle edge
+    cycles.append(idle(slow, 0))
+
+    # Write the inverse so that every read moves Q
+    cycles += [write(0x1F, 0xCA, slow, 0), write(0x1E, 0x36, slow, 0),
+               read(0x1F, slow, 0), read(0x1E, slow, 0)]
+    return Schedule("smoke", cycles)
+
+
+def pattern(name, fast):
+    period = FAST_PERIOD_NS if fast else LOW_ENERGY_PERIOD_NS
+    addresses = range(8)
+    cycles = start_up(period, fast)
+    cycles += [write(a, checkerboard(a), period, fast) for a in addresses]
+    cycles += [read(a, period, fast) for a in addresses]
+    cycles += [write(a, checkerboard(a) ^ 0xFF, period, fast) for a in reversed(addresses)]
+    cycles += [read(a, period, fast) for a in reversed(addresses)]
+    preset = {a: checkerboard(a) ^ 0xFF for a in addresses}
+    return Schedule(name, cycles, quarter=True, preset=preset)
+
+
+def access():
+    period = FAST_PERIOD_NS
+    cycles = start_up(period, 1)
+    cycles += [write(0x1F, 0xFF, period, 1), read(0x1F, period, 1, window="read1"),
+               write(0x1F, 0x00, period, 1), read(0x1F, period, 1, window="read2")]
+    return Schedule("access", cycles)
+
+
+def standby(stop_ns=STANDBY_STOP_NS):
+    period = FAST_PERIOD_NS
+    cycles = start_up(period, 1)
+    cycles += [write(a, standby_byte(a), period, 1) for a in range(32)]
+
+    # Enter standby: iso at the first edge, header off at the second
+    cycles += [idle(period, 1, sleep=1), idle(period, 1, sleep=1)]
+
+    # Restart the clock with SLEEP low and wait for READY
+    cycles.append(idle(period, 1, stop_before_ns=stop_ns))
+    cycles += [idle(period, 1) for _ in range(9)]
+    cycles += [read(a, period, 1) for a in range(32)]
+    return Schedule("standby", cycles)
+
+
+def energy():
+    fast, slow = FAST_PERIOD_NS, LOW_ENERGY_PERIOD_NS
+    data = {a: rotate_left(0x55, a) for a in range(8)}
+    cycles = start_up(fast, 1)
+    cycles += [write(a, data[a], fast, 1) for a in range(8)]
+    cycles += [read(a, fast, 1, window="fast") for a in range(8)]
+    cycles.append(idle(slow, 0))
+    cycles += [read(a, slow, 0, window="le") for a in range(8)]
+    return Schedule("energy", cycles, preset=dict(data))
+
+
+def power():
+    period = FAST_PERIOD_NS
+    cycles = start_up(period, 1)
+    for a in range(8):
+        cycles += [write(a, rotate_left(0x55, a), period, 1, window="power"),
+                   read(a, period, 1, window="power")]
+    return Schedule("power", cycles)
+
+
+def all_schedules():
+    return [smoke(), pattern("pattern_fast", 1), pattern("pattern_le", 0), access(),
+            standby(), energy(), power()]
+
+
+# Timing
+
+def close(schedule):
+    # Add a last idle edge, so the last read has a rising edge to be sampled before
+    last = schedule.cycles[-1]
+    return schedule.cycles + [idle(last.period_ns, last.fast, sleep=last.sleep)]
+
+
+def rise_times(cycles):
+    rises = []
+    time = cycles[0].period_ns
+    for index, cycle in enumerate(cycles):
+        if index:
+            previous = cycles[index - 1]
+            if cycle.stop_before_ns > 0:
+                time += previous.period_ns / 2 + cycle.stop_before_ns
+            else:
+                time += previous.period_ns
+        rises.append(time)
+    return rises
+
+
+def input_change_times(cycles, rises):
+    # Inputs move at the falling clock edge before the cycle, so they share its breakpoints.
+    # After a stopped clock they move half a period before the restart instead, to keep SLEEP
+    # high through the whole standby.
+    times = [0.0]
+    for index in range(1, len(cycles)):
+        cycle, previous = cycles[index], cycles[index - 1]
+        if cycle.stop_before_ns > 0:
+            times.append(rises[index] - cycle.period_ns / 2)
+        else:
+            times.append(rises[index - 1] + previous.period_ns / 2)
+    return times
+
+
+def pin_levels(cycles, quarter):
+    levels = []
+    address, data = 0, 0
+    for cycle in cycles:
+        if cycle.op != "idle":
+            address = cycle.address
+        if cycle.op == "write":
+            data = cycle.data
+        level = {"en": int(cycle.op != "idle"), "we": int(cycle.op == "write"),
+                 "fast": cycle.fast, "sleep": cycle.sleep, "rstn": cycle.rstn}
+        for bit in range(3 if quarter else 5):
+            level[f"a{bit}"] = (address >> bit) & 1
+        for bit in range(8):
+            level[f"d{bit}"] = (data >> bit) & 1
+        levels.append(level)
+    return levels
+
+
+# Memory model
+
+def expected_reads(schedule, cycles):
+    memory = dict(schedule.preset)
+    expected = []
+    for cycle in cycles:
+        if cycle.op == "write":
+            memory[cycle.address] = cycle.data
+            expected.append(None)
+        elif cycle.op == "read":
+            expected.append(memory.get(cycle.address, "x"))
+        else:
+            expected.append(None)
+    return expected
+
+
+# Writers
+
+def level_token(bit):
+    return "{vdd}" if bit else "0"
+
+
+def pwl_source(pin, points):
+    tokens = [f"{format_ns(time)}n {level_token(bit)}" for time, bit in points]
+    lines = []
+    for start in range(0, len(tokens), 6):
+        lines.append(" ".join(tokens[start:start + 6]))
+    text = f"v_{pin} {pin}_src 0 pwl(" + lines[0]
+    for line in lines[1:]:
+        text += "\n+ " + line
+    return text + ")"
+
+
+def edge_points(changes, initial):
+    # Centre each 100 ps edge on its nominal time
+    points = [(0.0, initial)]
+    level = initial
+    for time, bit in changes:
+        if bit == level:
+            continue
+        points += [(time - EDGE_NS / 2, level), (time + EDGE_NS / 2, bit)]
+        level = bit
+    return points
+
+
+def clock_points(cycles, rises):
+    changes = []
+    for cycle, rise in zip(cycles, rises):
+        changes += [(rise, 1), (rise + cycle.period_ns / 2, 0)]
+    return edge_points(changes, 0)
+
+
+def windows(cycles, rises):
+    spans = {}
+    for cycle, rise in zip(cycles, rises):
+        if not cycle.window:
+            continue
+        start, _ = spans.get(cycle.window, (rise, rise))
+        spans[cycle.window] = (start, rise + cycle.period_ns)
+    return spans
+
+
+def banner(comment, name):
+    return (f"{comment} Generated by tools/stimulus.py (schedule {name}). Do not edit this file.\n"
+            f"{comment} Change the schedule in tools/stimulus.py and run python3 tools/stimulus.py.\n")
+
+
+def cell_node(address, bit):
+    row, half = address >> 1, address & 1
+    return f"xdut.xcore.xcol{2 * bit + half}.xb{row >> 2}.x{row & 3}"
+
+
+def preset_lines(schedule):
+    """Initial conditions of every cell: the schedule's preset, else 0."""
+    lines = ["* array preset"]
+    for address in range(32):
+        key = address & 7 if schedule.quarter else address
+        value = schedule.preset.get(key, 0)
+        for bit in range(8):
+            one = (value >> bit) & 1
+            node = cell_node(address, bit)
+            lines.append(f".ic v({node}.q)={level_token(one)} v({node}.qb)={level_token(1 - one)}")
+    return lines
+
+
+def spice_text(schedule):
+    cycles = close(schedule)
+    rises = rise_times(cycles)
+    changes = input_change_times(cycles, rises)
+    levels = pin_levels(cycles, schedule.quarter)
+    stop = rises[-1] + cycles[-1].period_ns
+
+    out = [banner("*", schedule.name).rstrip("\n")]
+    out.append(f"* {len(cycles)} cycles, {format_ns(stop)} ns")
+    out.append(f".param stim_stop={format_ns(stop)}n")
+    for name, (start, end) in windows(cycles, rises).items():
+        out.append(f".param window_{name}_start={format_ns(start)}n window_{name}_stop={format_ns(end)}n")
+    out.append("")
+
+    out.append(pwl_source("clk", clock_points(cycles, rises)))
+    for pin in PINS[1:]:
+        if schedule.quarter and pin == "a3":
+            out.append("v_a3 a3_src 0 dc {vdd*(quarter-2*floor(quarter/2))}")
+            continue
+        if schedule.quarter and pin == "a4":
+            out.append("v_a4 a4_src 0 dc {vdd*floor(quarter/2)}")
+            continue
+        pin_changes = [(time, level[pin]) for time, level in zip(changes[1:], levels[1:])]
+        points = edge_points(pin_changes, levels[0][pin])
+        if len(points) == 1:
+            out.append(f"v_{pin} {pin}_src 0 dc {level_token(points[0][1])}")
+        else:
+            out.append(pwl_source(pin, points))
+    return "\n".join(out) + "\n"
+
+
+def preset_text(schedule):
+    return "\n".join([banner("*", schedule.name).rstrip("\n")] + preset_lines(schedule)) + "\n"
+
+
+def address_text(address, quarter):
+    if address is None:
+        return ""
+    return f"q*8+{address}" if quarter else str(address)
+
+
+def csv_text(schedule):
+    cycles = close(schedule)
+    rises = rise_times(cycles)
+    expected = expected_reads(schedule, cycles)
+
+    buffer = io.StringIO()
+    buffer.write(banner("#", schedule.name))
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(CSV_COLUMNS)
+    for index, (cycle, rise, value) in enumerate(zip(cycles, rises, expected)):
+        if value is None:
+            expected_text = ""
+        else:
+            expected_text = value if value == "x" else format_byte(value)
+        writer.writerow([index, format_ns(rise), format_ns(cycle.period_ns), cycle.op,
+                         address_text(cycle.address, schedule.quarter),
+                         format_byte(cycle.data) if cycle.op == "write" else "",
+                         expected_text, cycle.fast, cycle.sleep, cycle.rstn, cycle.window])
+    return buffer.getvalue()
+
+
+def generate(directory):
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    for schedule in all_schedules():
+        (directory / f"{schedule.name}.sp").write_text(spice_text(schedule))
+        (directory / f"{schedule.name}.csv").write_text(csv_text(schedule))
+        (directory / f"{schedule.name}_preset.sp").write_text(preset_text(schedule))
+        cycles = close(schedule)
+        reads = sum(cycle.op == "read" for cycle in cycles)
+        stem = os.path.relpath(directory / schedule.name)
+        print(f"wrote {stem}.sp and {stem}.csv: {len(cycles)} cycles, {reads} reads")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the testbench stimulus files.")
+    parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "benches" / "stim"),
+                        help="output folder (default benches/stim)")
+    generate(parser.parse_args().out)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,95 @@
+# Access sequencer
+
+The access sequencer is the always-on control of the macro. It powers the periphery through the header switch, isolates it while VDDP is not valid, and sets the read mode. It is written in SystemVerilog (rtl/sram_seq.sv) and stays on VDD with the cells, while the rest of the periphery sits on VDDP behind the header.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | Clock. Every state change except reset happens at a rising edge |
+| en | in | Access enable. An edge with en low is an idle edge |
+| fast | in | Mode pin, 1 for fast mode and 0 for low-energy mode |
+| sleep | in | Standby request |
+| rstn | in | Asynchronous reset, active low |
+| le | out | Low-energy mode, the inverse of fast as sampled at the last idle edge |
+| iso | out | Isolation of the periphery. While it is high no access starts or continues |
+| hdr_n | out | Gate of the header pMOS. 0 powers the periphery |
+| ready | out | Accesses are accepted. It is always the inverse of iso |
+
+## Registers
+
+| Register | Reset | Function |
+|---|---|---|
+| le | 0 | Mode, loaded at idle edges only |
+| iso | 1 | Isolation |
+| hdr_n | 0 | Header off |
+| stopping | 0 | The header turns off at the next edge |
+| count[2:0] | 0 | Edges since the header turned on |
+
+## Operation
+
+In the active state (iso low) every rising edge with en high is an access. At an idle edge le takes the inverse of fast, so the mode never changes while an access starts.
+
+Standby is entered by a handshake. When sleep is high at an idle edge, iso rises and ready falls at that edge, and the header turns off at the next rising edge. You may stop the clock after that second edge. If sleep and en are both high at an edge, the access wins and sleep waits for the next idle edge. Once iso has risen, the header turns off at the next edge even if sleep has fallen again, and the wake-up below follows.
+
+To leave standby, run the clock with sleep low. The first rising edge turns the header on (hdr_n falls), and iso falls and ready rises at exactly the eighth rising edge after it, which leaves VDDP 64 ns to settle at 125 MHz.
+
+A low level on rstn puts the sequencer into the same wake-up at once, with the header on, iso high and le at fast mode. A VDD power-up with rstn low therefore starts isolated. The eighth rising edge after rstn rises ends the wake-up. If sleep is high at an edge of the wake-up, the header turns off at the next edge, so a power-up with sleep high settles in standby.
+
+## Co-simulation
+
+The transistor benches run the RTL inside ngspice through d_cosim and Icarus. The subcircuit `sequencer` in benches/lib/sequencer.sp holds the bridges, the RTL and a standard cell on every pin, so the pins see real gate loads and real edges. Its ports are CLK, EN, FAST, SLEEP, RSTN, LE, ISO, HDRN, READY, VDD and VSS, and it takes its levels from `.param vdd`. A bench includes it as `$ROOT/benches/lib/sequencer.sp`.
+
+Build the Icarus image before any run:
+
+```
+make rtl
+```
+
+Note the following when you use the subcircuit:
+
+- ivlng opens the image by its exact name, build/rtl/sram_seq.vvp. A missing image makes ngspice hang instead of failing.
+- ngspice lowers the case of a path in sim_args. signoff links the image into its run folder for that reason, and the plain demo does the same.
+- d_cosim starts its outputs at 0 at the operating point. A gate on rstn holds ISO high until the RTL's reset reaches it, so ISO falls 60 to 140 ps after READY rises at the end of a wake-up, far inside the 8 ns before the next edge.
+- A bridge sees its input only at the analog timepoints, so an edge reaches the RTL up to one timestep late (about 35 ps with the demo's step).
+- The RTL draws no supply current. Only the pin cells of the subcircuit show in a supply measurement.
+
+## Verification
+
+The Icarus testbench (tests/sram_seq_tb.sv) checks every output after every edge through reset, wake-up with en toggling, accesses, mode changes, the standby handshake with sleep and en high together and the clock stopped right after the second edge, wake-up from standby, sleep withdrawn or raised during wake-up, and reset in each state. It prints `checks`, `failures` and `unknown_outputs`, and counts an unknown value on any output at any time after reset. Run it with:
+
+```
+make test-rtl
+```
+
+## Demo
+
+benches/seq_demo.sp drives the sequencer from PWL sources through sg13g2_buf_2 cells at 125 MHz. It runs reset, wake-up, three accesses, a mode change, the standby handshake with the clock stopped, and the wake-up from standby, in 500 ns. Run it at one corner through signoff with:
+
+```
+signoff sim signoff/sram32x8.toml seq_demo --corner tt
+```
+
+This needs a bench entry named seq_demo with deck benches/seq_demo.sp in that configuration. For a plain ngspice run at the typical corner, use:
+
+```
+make demo
+```
+
+The target copies the kit's .spiceinit into build/seq_demo, exports PDK=ihp-sg13g2, writes a wrapper deck with `.lib cornerMOSlv.lib mos_tt`, the standard cells, `.param vdd=1.2` and `.temp 27`, and includes a copy of the bench without its title line, because ngspice reads the first line of an included file as a device.
+
+Results at the three main corners (signoff sim, schematic cells):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| ready_after_rstn_ns | 62.26 | 62.37 | 62.18 |
+| wake_from_standby_ns | 64.00 | 64.00 | 64.00 |
+| ready_edge_delay_ps | 173 | 248 | 120 |
+| le_edge_delay_ps | 173 | 248 | 120 |
+| iso_edge_delay_ps | 244 | 363 | 172 |
+| hdrn_edge_delay_ps | 173 | 248 | 120 |
+| iso_ready_wake_skew_ps | 84 | 137 | 59 |
+| Iterations | 8752 | 9105 | 8652 |
+| Analysis time (s) | 4.8 | 5.1 | 4.7 |
+
+The edge delays are measured from the clock edge named in the deck, so each one shows that the output moved at that edge. The tstep of 1 ns only limits the largest step. Steps of 0.1 ns and 0.2 ns give the same figures within 0.01 ps.
