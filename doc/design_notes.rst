@@ -58,3 +58,41 @@ sets it. A gate on RSTN (``sg13g2_nand2b_1`` in ``benches/lib/sequencer.sp``) ho
 high while RSTN is low. A missing Icarus image, or a path with capitals (ngspice lowers
 the case of ``sim_args``), leaves ngspice hung rather than stopped, so every bench needs
 ``make rtl`` first.
+
+Timestep too small at ss
+------------------------
+
+With reltol at its default of 1e-3, the access bench at ss, 1.08 V, -40 C stopped with
+"timestep too small" 2.7 ns into the run, and with a node shunt of 1 TOhm added it stopped
+in the first read, while RWLB fell. Trapezoidal integration and a doubled truncation
+tolerance failed at the same read. Tightening reltol to 5e-4 let the run finish (3.71 ns
+against 3.60 ns at 1e-4) for about 15 % more iterations than 1e-3, so every bench runs
+with reltol = 5e-4.
+
+Write margin of the first cell
+------------------------------
+
+The first cell sizing (pull-up 0.3/0.2 um) gave a nominal write margin of only 169 mV at
+sf, -40 C, 1.08 V. Halving the pull-up width and lengthening it to 0.3 um raised it to
+252 mV while the half-select margin stayed near 190 mV. The local bitline's junction
+capacitance sets the half-select margin and the strength of WR sets the write margin, so
+MASK is minimum and WR is four times the access device.
+
+Bench traps met on the way
+--------------------------
+
+An expression with spaces inside braces (``{t_wl_rise + wl_pulse}``) hid the parameter
+from signoff's scan of the deck, which then reported that the deck never used it. The
+benches write such expressions without spaces. An included file whose first line is
+``.control`` had its control block run before the deck's own, so every included control
+file starts with a title comment. In the sequencer's Icarus testbench, RSTN set low in its
+declaration gave no falling edge at time 0, so every output stayed unknown until the first
+clock edge; the testbench drives it low after ``#0``.
+
+Hold repair and standby current
+-------------------------------
+
+The stock flow's hold repair put seven delay cells on the routed sequencer, most on input
+paths, because the SDC allows a 0.1 ns minimum input delay. They raise the sequencer's
+standby current at ff, 1.32 V, 105 C from 0.58 uA (synthesised) to 0.94 uA (routed), about
+a fifth of the macro's standby limit. The minimum input delay is still open.
