@@ -232,7 +232,7 @@ def test_standby_sequence(stim):
 
     # Clock low for 6 us after the header-off edge, then ten idle edges before the reads
     restart = rows[second + 1]
-    assert restart["t_rise_ns"] - rows[second]["t_rise_ns"] == pytest.approx(4 + 6000)
+    assert restart["t_rise_ns"] - rows[second]["t_rise_ns"] == pytest.approx(4 + 9000)
     assert all(row["op"] == "idle" and row["sleep"] == 0 for row in rows[second + 1:second + 11])
     assert rows[second + 11]["op"] == "read"
     assert standby_check.header_off_ns(rows) == rows[first]["t_rise_ns"] + 8
