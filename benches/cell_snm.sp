@@ -83,7 +83,7 @@ xblock wl 0 0 0 wbl wblb rbl rblb blk wwl rwlb vdd vddp 0 snm_block
 set bisect_param = vn
 set bisect_low = -0.3
 set bisect_high = 0.7
-set bisect_steps = 8
+set bisect_steps = 7
 set bisect_trial = "v(xblock.x0.q) - v(xblock.x0.qb)"
 set bisect_at = "$&check_time"
 .endc

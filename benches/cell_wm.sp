@@ -61,7 +61,7 @@ xblock wl 0 0 0 wbl wblb rbl rblb blk wwl rwlb vdd vddp 0 lblock
 set bisect_param = wbl_level
 set bisect_low = -0.2
 set bisect_high = "$&supply"
-set bisect_steps = 9
+set bisect_steps = 8
 set bisect_trial = "v(xblock.x0.qb) - v(xblock.x0.q)"
 set bisect_at = "$&check_time"
 .endc

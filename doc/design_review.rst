@@ -35,7 +35,8 @@ Findings of the first review
        instead of an operating point, the step is bounded at 10 ns, idle cycles clock
        only the EN and WE latches, and each bench's time-out is set from its measured run.
      - CPU seconds and iterations of each bench are recorded in the README from the runs
-       named there. Runs now.
+       named there. Runs now. A pattern run costs 18 to 21 CPU-minutes with eight runs
+       sharing the machine, so the forty pattern runs alone fill most of CI's time.
    * - 3
      - The half-select margin as first defined measured a bias that never occurs.
      - serious
@@ -43,7 +44,9 @@ Findings of the first review
        block's cell keeps its data through a whole write access, with the real WL driver
        and the local bitline load.
      - ``cell_snm`` with 50 samples at sf and fs, both supplies and both temperature ends.
-       Runs now. The planted fault that doubles the local bitline load is later.
+       Runs now (157 mV worst). A doubled local bitline load only moves the nominal figure
+       at fs, 105 C, 1.08 V from 188 to 142 mV, so it cannot serve as the planted fault of
+       this row; another fault is still to be chosen (pending).
    * - 4
      - A pattern with equal bytes in both halves of a row cannot see a lost half or
        swapped bytes.
@@ -59,7 +62,8 @@ Findings of the first review
        previous 1 us, V(VDDP) is printed, and the read-back follows a wake-up from the
        collapsed VDDP. Driver and load cells have their own supply.
      - ``standby`` at ff (``benches/standby_check.py`` fails when VDDP never settles).
-       Runs now. The settled-against-early comparison outside CI is later.
+       The bench exists but does not finish yet: ngspice stops at the wake-up (pending).
+       The settled-against-early comparison outside CI is later.
    * - 6
      - Periphery state that powers up at random could write at wake-up.
      - serious
@@ -107,7 +111,8 @@ Cases of the second review
      - serious
      - ``standby`` writes all 32 bytes with values unique to their addresses
        (``{~A[2:0], A[4:0]}``) before it reads any, and counts the errors.
-     - ``standby.bit_errors`` at ff. Runs now.
+     - ``standby.bit_errors`` at ff. The bench is built; its run does not reach the
+       read-back yet (pending).
    * - 2
      - Standby leakage is measured without the always-on sequencer, which runs as RTL.
      - serious

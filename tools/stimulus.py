@@ -140,7 +140,8 @@ def energy():
     fast, slow = FAST_PERIOD_NS, LOW_ENERGY_PERIOD_NS
     data = {a: rotate_left(0x55, a) for a in range(8)}
     cycles = start_up(fast, 1)
-    cycles += [write(a, data[a], fast, 1) for a in range(8)]
+
+    # The preset holds the data, so the run spends no writes
     cycles += [read(a, fast, 1, window="fast") for a in range(8)]
     cycles.append(idle(slow, 0))
     cycles += [read(a, slow, 0, window="le") for a in range(8)]

@@ -52,15 +52,21 @@ Every figure below is from the schematic (no layout is drawn yet) and names the 
 | Figure | Limit | Value | Corner | Run |
 |---|---|---|---|---|
 | smoke.bit_errors | 0 | 0 | tt | `signoff sim signoff/sram32x8.toml smoke --corner tt` |
-| pattern_fast.bit_errors | 0 | 0 (block row 3) | tt | `signoff sim ... pattern_fast --corner tt --at quarter=3` |
-| pattern_le.bit_errors | 0 | 0 (block row 0) | tt | `signoff sim ... pattern_le --corner tt --at quarter=0` |
+| pattern_fast.bit_errors | 0 | 0 at tt, ff and sf; no figure at ss and fs | block row 3 | `signoff sim ... pattern_fast --corner tt --at quarter=3`, and `--corner ss,ff,sf,fs` |
+| pattern_le.bit_errors | 0 | 0 at tt, ss, ff and sf; no figure at fs | block row 0 at tt, 3 elsewhere | `signoff sim ... pattern_le --corner tt --at quarter=0`, and `--corner ss,ff,sf,fs --at quarter=3` |
 | access.t_access_ns | at most 4.0 | 3.62 | ss, 1.08 V, -40 C | `signoff sim ... access --corner ss` |
 | access.t_wl_to_rwlb_ns | | 0.95 | ss | same run |
-| cell_snm.hs_snm_mv | at least 50, mean - 3 sigma | 157 | worst of sf/fs, 1.08/1.32 V, -40/105 C | `signoff sim ... cell_snm --corner sf,fs`, 50 samples each |
-| cell_wm.wm_mv | at least 100, mean - 3 sigma | 193 | worst of sf/fs, 1.08/1.32 V, -40/105 C | `signoff sim ... cell_wm --corner sf,fs`, 50 samples each |
+| cell_snm.hs_snm_mv | at least 50, mean - 3 sigma | 157 | worst of sf/fs, 1.08/1.32 V, -40/105 C | `signoff sim ... cell_snm --corner sf,fs`, 50 samples each, 10 bisection steps |
+| cell_wm.wm_mv | at least 100, mean - 3 sigma | 193 | worst of sf/fs, 1.08/1.32 V, -40/105 C | `signoff sim ... cell_wm --corner sf,fs`, 50 samples each, 11 bisection steps |
+| standby.i_standby_ua | at most 5 | 1.21 before the run stopped, V(VDDP) 80 mV | ff, 1.32 V, 105 C | `signoff sim ... standby --corner ff` (stopped at the wake-up, see `signoff/pending`) |
+| energy.le_to_fast_ratio | at most 0.80 | 0.759 (1.43 against 1.88 pJ a read) | tt | `signoff sim ... energy --corner tt` |
+| energy F and H, fast mode | | F 1.39 pJ, H 0.49 pJ | tt | same run |
+| power.p_fast_mw | at most 1.2 | 0.202 | tt | `signoff sim ... power --corner tt` |
 | seq_reset.unknown_outputs | 0 | 0 | RTL | `signoff sim ... seq_reset` |
 | seq_flow setup / hold slack (ns) | at least 0 | 4.68 / 0.097 | slow and fast, 5 % derate | `signoff sim ... seq_flow` |
 | seq_flow.route_violations | 0 | 0 | | same run |
+
+The energy groups of a fast read are registers and timer 0.87 pJ, decoder with WL and BLK 0.24 pJ, column periphery 0.49 pJ and output latches 0.05 pJ; the rest of the 1.88 pJ is the array, the Q drivers and the sequencer's pin buffers on VDD. The synthesised sequencer, which runs as RTL in the benches, draws 0.58 uA in standby at ff, 1.32 V, 105 C (`tools/seq_standby_current.py`, run outside CI).
 
 The whole sign-off run (`signoff run signoff/sram32x8.toml`, every row at every corner) writes its table to `build/signoff/sram32x8/spec/table.md`. Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -75,10 +81,15 @@ ngspice runs one thread a simulation with KLU, gear integration and reltol = 5e-
 | smoke (8 accesses, 22 cycles) | tt | 11,106 | 363 | `signoff sim ... smoke --corner tt` |
 | access (4 accesses, 17 cycles) | ss | 6,553 | 223 | `signoff sim ... access --corner ss` |
 | pattern_fast (32 accesses, 45 cycles) | tt | 29,406 | 1,036 | `signoff sim ... pattern_fast --corner tt --at quarter=3` |
+| pattern_fast | ff / sf | 28,007 / 29,892 | 1,077 / 1,163 | `signoff sim ... pattern_fast pattern_le --corner ss,ff,sf,fs --at quarter=3` |
 | pattern_le (32 accesses, 45 cycles) | tt | 31,409 | 1,104 | `signoff sim ... pattern_le --corner tt --at quarter=0` |
+| pattern_le | ss / ff / sf | 31,670 / 29,815 / 32,157 | 1,203 / 1,163 / 1,242 | the same run of four corners |
+| energy (24 accesses, 38 cycles; the bench now reads from the preset and has 16 accesses in 30 cycles) | tt | 24,594 | 969 | `signoff sim ... energy --corner tt` |
+| power (16 accesses, 29 cycles) | tt | 17,078 | 706 | `signoff sim ... power --corner tt` |
+| standby, up to its stop at the wake-up | ff | 38,677 | 2,877 | `signoff sim ... standby --corner ff` |
 | cell_snm, cell_wm (one sample) | sf, fs | | about 5 | 400 samples each took 73 CPU-minutes in all |
 
-An access costs about 830 iterations and 29 CPU-seconds at tt (pattern_fast at tt, less its 13 idle cycles at about 220 iterations each), with eight ngspice runs sharing the machine. The pattern runs dominate CI.
+An access costs about 830 iterations and 29 CPU-seconds at tt, and about 900 iterations and 34 CPU-seconds at ss, each taken from a pattern run less its 13 idle cycles at about 220 iterations each. These runs shared the machine with seven to nine other ngspice runs, which slows each iteration from about 28 ms (smoke, nearly alone) to 35 to 40 ms, because the PSP models' instance data do not fit the shared cache. The pattern runs dominate CI.
 
 ## Use
 
