@@ -96,3 +96,15 @@ The stock flow's hold repair put seven delay cells on the routed sequencer, most
 paths, because the SDC allows a 0.1 ns minimum input delay. They raise the sequencer's
 standby current at ff, 1.32 V, 105 C from 0.58 uA (synthesised) to 0.94 uA (routed), about
 a fifth of the macro's standby limit. The minimum input delay is still open.
+
+CI time of the whole-macro runs
+-------------------------------
+
+A pattern run took 17 CPU-minutes when it shared the machine with a few other runs and
+about 19 when eight ran together, against about 28 ms an iteration for a run nearly alone.
+The PSP instances of some 3,500 transistors do not fit the shared cache, so eight runs slow
+each other. The forty pattern runs then take about 95 minutes of CI on eight cores, which
+leaves little room for the rest. The energy bench therefore reads from its preset instead
+of writing its data first, the cell bisections stop at a resolution of about 8 mV (SNM)
+and 6 mV (write margin), and the standby bench, which needs about 50 CPU-minutes and still
+stops at its wake-up, is given 10 minutes in CI.
