@@ -76,7 +76,7 @@ xblock wl 0 0 0 wbl wblb rbl rblb blk wwl rwlb vdd vddp 0 snm_block
 .ic v(xblock.x2.q)=0 v(xblock.x2.qb)={vdd}
 .ic v(xblock.x3.q)=0 v(xblock.x3.qb)={vdd}
 .save v(xblock.x0.q) v(xblock.x0.qb)
-.tran 20p {t_check + 0.1n}
+.tran 0.1n {t_check + 0.1n}
 
 * Find the largest noise voltage that the cell survives
 .control

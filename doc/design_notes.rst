@@ -106,5 +106,6 @@ The PSP instances of some 3,500 transistors do not fit the shared cache, so eigh
 each other. The forty pattern runs then take about 95 minutes of CI on eight cores, which
 leaves little room for the rest. The energy bench therefore reads from its preset instead
 of writing its data first, the cell bisections stop at a resolution of about 8 mV (SNM)
-and 6 mV (write margin), and the standby bench, which needs about 50 CPU-minutes and still
+and 6 mV (write margin) with a 0.1 ns print step (a quarter less time a sample, 4 mV
+from the 20 ps result on one sample), and the standby bench, which needs about 50 CPU-minutes and still
 stops at its wake-up, is given 10 minutes in CI.
