@@ -52,8 +52,8 @@ Every figure below is from the schematic (no layout is drawn yet) and names the 
 | Figure | Limit | Value | Corner | Run |
 |---|---|---|---|---|
 | smoke.bit_errors | 0 | 0 | tt | `signoff sim signoff/sram32x8.toml smoke --corner tt` |
-| pattern_fast.bit_errors | 0 | 0 at tt, ff and sf; no figure at ss and fs | block row 3 | `signoff sim ... pattern_fast --corner tt --at quarter=3`, and `--corner ss,ff,sf,fs` |
-| pattern_le.bit_errors | 0 | 0 at tt, ss, ff and sf; no figure at fs | block row 0 at tt, 3 elsewhere | `signoff sim ... pattern_le --corner tt --at quarter=0`, and `--corner ss,ff,sf,fs --at quarter=3` |
+| pattern_fast.bit_errors | 0 | 0 in 36 of 40 runs (all of tt, ff and sf); no figure at ss and fs for block rows 2 and 3 | every corner, block rows 0 to 3 | clean-clone CI run (`signoff run signoff/sram32x8.toml`) |
+| pattern_le.bit_errors | 0 | 0 in 39 of 40 runs; no figure at fs for block row 3 | every corner, block rows 0 to 3 | clean-clone CI run |
 | access.t_access_ns | at most 4.0 | 3.62 | ss, 1.08 V, -40 C | `signoff sim ... access --corner ss` |
 | access.t_wl_to_rwlb_ns | | 0.95 | ss | same run |
 | cell_snm.hs_snm_mv | at least 50, mean - 3 sigma | 157 | worst of sf/fs, 1.08/1.32 V, -40/105 C | `signoff sim ... cell_snm --corner sf,fs`, 50 samples each, 10 bisection steps |
