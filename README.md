@@ -109,6 +109,10 @@ make test
 
 `.ci/run` installs what it needs and calls `make test`.
 
+## CI time
+
+The clean-clone run of `.ci/run` on this 8-core machine (2026-12-22) ended in `SIGNOFF OPEN` after 125 minutes: 119 minutes for the specification rows, of which the forty pattern runs took about 97, and 6 minutes for the planted fault. That is over CI's limit of 120 minutes. The three commits after that run make the energy bench read from its preset instead of writing first, shorten the cell bisections, and give the standby bench (which does not finish yet) 10 minutes instead of 20; they take an estimated 10 minutes off the tail, which leaves CI at about 115 minutes, still close to its limit. The next step is to cut the cost of a pattern run.
+
 ## Layout of the repository
 
 | Folder | Contents |
