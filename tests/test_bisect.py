@@ -85,20 +85,13 @@ def test_step_count_sets_resolution(tmp_path):
     assert len(re.findall(r"(?m)^bisection step \d+:", output)) == 3
 
 
-def test_transient_threshold_at_the_given_time(tmp_path):
+@pytest.mark.parametrize("time_ns", [1, 2])
+def test_transient_threshold_at_the_given_time(tmp_path, time_ns):
     settings = SETTINGS | {"bisect_param": "amplitude", "bisect_low": "0", "bisect_high": "1.5",
-                           "bisect_trial": '"0.5 - v(c)"', "bisect_at": "1n"}
+                           "bisect_trial": '"0.5 - v(c)"', "bisect_at": f"{time_ns}n"}
     code, output, result = run_bisection(tmp_path, RC_CIRCUIT, settings)
     assert code == 0, output[-2000:]
-    assert result == pytest.approx(0.5 / (1 - math.exp(-1)), abs=2e-3)
-
-
-def test_later_time_moves_the_threshold(tmp_path):
-    settings = SETTINGS | {"bisect_param": "amplitude", "bisect_low": "0", "bisect_high": "1.5",
-                           "bisect_trial": '"0.5 - v(c)"', "bisect_at": "2n"}
-    code, output, result = run_bisection(tmp_path, RC_CIRCUIT, settings)
-    assert code == 0, output[-2000:]
-    assert result == pytest.approx(0.5 / (1 - math.exp(-2)), abs=2e-3)
+    assert result == pytest.approx(0.5 / (1 - math.exp(-time_ns)), abs=2e-3)
 
 
 def test_negative_threshold(tmp_path):
