@@ -9,27 +9,34 @@ STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SPICEINIT := $(KIT)/libs.tech/ngspice/.spiceinit
 
 RTL_IMAGE := build/rtl/sram_seq.vvp
+SEQ_GATES := build/rtl/sram_seq_gates.sp
 DEMO_DIR := build/seq_demo
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl stim sim test unit signoff test-rtl demo clean
+.PHONY: all rtl seqnet stim sim test unit signoff test-rtl demo clean
 
-all: rtl
+all: rtl seqnet
 
-# Icarus image for d_cosim
+# Icarus image of the sequencer, for its RTL tests
 rtl: $(RTL_IMAGE)
 
 $(RTL_IMAGE): rtl/sram_seq.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s sram_seq -o $@ $<
 
+# Sequencer gates on the kit's standard cells, as the transistor benches run it
+seqnet: $(SEQ_GATES)
+
+$(SEQ_GATES): rtl/sram_seq.sv tools/seq_netlist.py tools/seq_standby_current.py
+	$(PYTHON) tools/seq_netlist.py --out $@
+
 # Stimulus and array presets of the benches (generated, committed)
 stim:
 	$(PYTHON) tools/stimulus.py
 
 # Main simulation: the smoke bench at the typical corner, with what it read back
-sim: rtl
+sim: seqnet
 	signoff sim signoff/sram32x8.toml smoke --corner tt
 	@cat build/signoff/sram32x8.sim.smoke/spec/smoke/tt/post.log
 
@@ -39,7 +46,7 @@ test: unit signoff
 unit: rtl
 	$(PYTHON) -m pytest -v tests
 
-signoff: rtl
+signoff: rtl seqnet
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -51,13 +58,12 @@ test-rtl:
 
 # Plain ngspice run of the sequencer demo at the typical corner
 # The copied bench drops its title line, because ngspice reads the first line
-# of an included file as a device. The image is linked beside the deck and
-# named relative to it, because ngspice lowers the case of a sim_args path.
-demo: $(RTL_IMAGE)
+# of an included file as a device.
+demo: $(SEQ_GATES)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	mkdir -p $(DEMO_DIR)
 	cp $(SPICEINIT) $(DEMO_DIR)/.spiceinit
-	ln -sf $(CURDIR)/$(RTL_IMAGE) $(DEMO_DIR)/sram_seq.vvp
+	cp $(SEQ_GATES) $(DEMO_DIR)/sram_seq_gates.sp
 	sed -e 's|$$ROOT/build/rtl/|./|' benches/lib/sequencer.sp > $(DEMO_DIR)/sequencer.sp
 	sed -e '1d' -e 's|$$ROOT/benches/lib/|./|' benches/seq_demo.sp > $(DEMO_DIR)/seq_demo_body.sp
 	printf '%s\n' 'Sequencer demo at the typical corner' \
@@ -65,6 +71,7 @@ demo: $(RTL_IMAGE)
 		'.include $(STDCELL_SPICE)' \
 		'.param vdd=1.2' \
 		'.temp 27' \
+		'.options method=gear' \
 		'.include seq_demo_body.sp' \
 		'.end' > $(DEMO_DIR)/seq_demo_tt.sp
 	cd $(DEMO_DIR) && PDK=ihp-sg13g2 $(NGSPICE) -b seq_demo_tt.sp > seq_demo_tt.log 2>&1; \
