@@ -58,6 +58,8 @@ sets it. A gate on RSTN (``sg13g2_nand2b_1`` in ``benches/lib/sequencer.sp``) ho
 high while RSTN is low. A missing Icarus image, or a path with capitals (ngspice lowers
 the case of ``sim_args``), leaves ngspice hung rather than stopped, so every bench needs
 ``make rtl`` first.
+The benches now run the synthesised gates instead (``make seqnet``), whose reset
+flip-flops set iso directly, so the hold gate and the Icarus image are gone from them.
 
 Timestep too small at ss
 ------------------------

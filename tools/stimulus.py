@@ -64,10 +64,12 @@ def read(address, period_ns, fast, **extra):
     return Cycle(period_ns, "read", address, fast=fast, **extra)
 
 
-def start_up(period_ns, fast):
-    # Hold RSTN for two cycles, then give the sequencer ten idle edges (READY after eight)
-    cycles = [idle(period_ns, fast, rstn=0) for _ in range(2)]
-    cycles += [idle(period_ns, fast) for _ in range(10)]
+def start_up(fast):
+    # Hold RSTN for one cycle, then give the sequencer its eight wake-up edges
+    # The start-up always runs on the fast clock, because the wake-up only counts
+    # edges and a 50 ns start-up would cost each low-energy run 500 ns of idle.
+    cycles = [idle(FAST_PERIOD_NS, fast, rstn=0)]
+    cycles += [idle(FAST_PERIOD_NS, fast) for _ in range(8)]
     return cycles
 
 
@@ -88,7 +90,7 @@ def rotate_left(value, count):
 
 def smoke():
     fast, slow = FAST_PERIOD_NS, LOW_ENERGY_PERIOD_NS
-    cycles = start_up(fast, 1)
+    cycles = start_up(1)
     cycles += [write(0x1F, 0x35, fast, 1), write(0x1E, 0xC9, fast, 1),
                read(0x1F, fast, 1), read(0x1E, fast, 1)]
 
@@ -104,7 +106,7 @@ def smoke():
 def pattern(name, fast):
     period = FAST_PERIOD_NS if fast else LOW_ENERGY_PERIOD_NS
     addresses = range(8)
-    cycles = start_up(period, fast)
+    cycles = start_up(fast)
     cycles += [write(a, checkerboard(a), period, fast) for a in addresses]
     cycles += [read(a, period, fast) for a in addresses]
     cycles += [write(a, checkerboard(a) ^ 0xFF, period, fast) for a in reversed(addresses)]
@@ -115,7 +117,7 @@ def pattern(name, fast):
 
 def access():
     period = FAST_PERIOD_NS
-    cycles = start_up(period, 1)
+    cycles = start_up(1)
     cycles += [write(0x1F, 0xFF, period, 1), read(0x1F, period, 1, window="read1"),
                write(0x1F, 0x00, period, 1), read(0x1F, period, 1, window="read2")]
     return Schedule("access", cycles)
@@ -123,7 +125,7 @@ def access():
 
 def standby(stop_ns=STANDBY_STOP_NS):
     period = FAST_PERIOD_NS
-    cycles = start_up(period, 1)
+    cycles = start_up(1)
     cycles += [write(a, standby_byte(a), period, 1) for a in range(32)]
 
     # Enter standby: iso at the first edge, header off at the second
@@ -139,7 +141,7 @@ def standby(stop_ns=STANDBY_STOP_NS):
 def energy():
     fast, slow = FAST_PERIOD_NS, LOW_ENERGY_PERIOD_NS
     data = {a: rotate_left(0x55, a) for a in range(8)}
-    cycles = start_up(fast, 1)
+    cycles = start_up(1)
 
     # The preset holds the data, so the run spends no writes
     cycles += [read(a, fast, 1, window="fast") for a in range(8)]
@@ -150,7 +152,7 @@ def energy():
 
 def power():
     period = FAST_PERIOD_NS
-    cycles = start_up(period, 1)
+    cycles = start_up(1)
     for a in range(8):
         cycles += [write(a, rotate_left(0x55, a), period, 1, window="power"),
                    read(a, period, 1, window="power")]

@@ -36,23 +36,15 @@ To leave standby, run the clock with sleep low. The first rising edge turns the 
 
 A low level on rstn puts the sequencer into the same wake-up at once, with the header on, iso high and le at fast mode. A VDD power-up with rstn low therefore starts isolated. The eighth rising edge after rstn rises ends the wake-up. If sleep is high at an edge of the wake-up, the header turns off at the next edge, so a power-up with sleep high settles in standby.
 
-## Co-simulation
+## Gate netlist in the transistor benches
 
-The transistor benches run the RTL inside ngspice through d_cosim and Icarus. The subcircuit `sequencer` in benches/lib/sequencer.sp holds the bridges, the RTL and a standard cell on every pin, so the pins see real gate loads and real edges. Its ports are CLK, EN, FAST, SLEEP, RSTN, LE, ISO, HDRN, READY, VDD and VSS, and it takes its levels from `.param vdd`. A bench includes it as `$ROOT/benches/lib/sequencer.sp`.
-
-Build the Icarus image before any run:
+The transistor benches run the sequencer as its synthesised gates on the kit's standard cells. tools/seq_netlist.py runs Yosys on rtl/sram_seq.sv (38 cells, 7 of them sg13g2_dfrbpq_1 flip-flops) and writes the SPICE subcircuit build/rtl/sram_seq_gates.sp. Build it before any run:
 
 ```
-make rtl
+make seqnet
 ```
 
-Note the following when you use the subcircuit:
-
-- ivlng opens the image by its exact name, build/rtl/sram_seq.vvp. A missing image makes ngspice hang instead of failing.
-- ngspice lowers the case of a path in sim_args. signoff links the image into its run folder for that reason, and the plain demo does the same.
-- d_cosim starts its outputs at 0 at the operating point. A gate on rstn holds ISO high until the RTL's reset reaches it, so ISO falls 60 to 140 ps after READY rises at the end of a wake-up, far inside the 8 ns before the next edge.
-- A bridge sees its input only at the analog timepoints, so an edge reaches the RTL up to one timestep late (about 35 ps with the demo's step).
-- The RTL draws no supply current. Only the pin cells of the subcircuit show in a supply measurement.
+The subcircuit `sequencer` in benches/lib/sequencer.sp places those gates on VDD, with kit buffers on LE, ISO, HDRN and READY. Its ports are CLK, EN, FAST, SLEEP, RSTN, LE, ISO, HDRN, READY, VDD and VSS, and a bench includes it as `$ROOT/benches/lib/sequencer.sp`. The pins load the synthesised gates directly, and the sequencer's own current shows in every supply measurement of VDD, standby included. The reset flip-flops clear at the first time point of a bench because every bench starts with rstn low.
 
 ## Verification
 
@@ -76,20 +68,19 @@ This needs a bench entry named seq_demo with deck benches/seq_demo.sp in that co
 make demo
 ```
 
-The target copies the kit's .spiceinit into build/seq_demo, exports PDK=ihp-sg13g2, writes a wrapper deck with `.lib cornerMOSlv.lib mos_tt`, the standard cells, `.param vdd=1.2` and `.temp 27`, and includes a copy of the bench without its title line, because ngspice reads the first line of an included file as a device.
+The target copies the kit's .spiceinit and the gate netlist into build/seq_demo, exports PDK=ihp-sg13g2, writes a wrapper deck with `.lib cornerMOSlv.lib mos_tt`, the standard cells, `.param vdd=1.2`, `.temp 27` and gear integration, and includes a copy of the bench without its title line, because ngspice reads the first line of an included file as a device.
 
-Results at the three main corners (signoff sim, schematic cells):
+Results of `make demo` on the gate netlist at the typical corner (2026-12-22). The other corners have not been run on the gates yet.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| ready_after_rstn_ns | 62.26 | 62.37 | 62.18 |
-| wake_from_standby_ns | 64.00 | 64.00 | 64.00 |
-| ready_edge_delay_ps | 173 | 248 | 120 |
-| le_edge_delay_ps | 173 | 248 | 120 |
-| iso_edge_delay_ps | 244 | 363 | 172 |
-| hdrn_edge_delay_ps | 173 | 248 | 120 |
-| iso_ready_wake_skew_ps | 84 | 137 | 59 |
-| Iterations | 8752 | 9105 | 8652 |
-| Analysis time (s) | 4.8 | 5.1 | 4.7 |
+| Figure | tt |
+|---|---|
+| ready_after_rstn_ns | 62.46 |
+| wake_from_standby_ns | 64.06 |
+| ready_edge_delay_ps | 390 |
+| le_edge_delay_ps | 292 |
+| iso_edge_delay_ps | 356 |
+| hdrn_edge_delay_ps | 359 |
+| iso_ready_wake_skew_ps | -41 |
+| Transient iterations | 10,018 |
 
-The edge delays are measured from the clock edge named in the deck, so each one shows that the output moved at that edge. The tstep of 1 ns only limits the largest step. Steps of 0.1 ns and 0.2 ns give the same figures within 0.01 ps.
+The edge delays are measured from the clock edge named in the deck, so each one shows that the output moved at that edge. ISO now falls 41 ps before READY rises at the end of a wake-up, because both come from the same flip-flop. With trapezoidal integration the demo stopped with "timestep too small" at a falling clock edge.
