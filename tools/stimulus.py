@@ -31,6 +31,8 @@ class Cycle:
     rstn: int = 1
     window: str = ""
     stop_before_ns: float = 0.0  # clock held low this long before the cycle
+    rstn_fall_ns: float | None = None  # RSTN falls this long after the cycle's rising edge
+    check: bool = True  # a read whose data the schedule expects
 
 
 @dataclass
@@ -159,9 +161,40 @@ def power():
     return Schedule("power", cycles)
 
 
+def reset_read():
+    period = FAST_PERIOD_NS
+    cycles = start_up(1)
+
+    # Reset in the middle of a read of row 15, with its wordline up
+    cycles.append(read(0x1E, period, 1, rstn_fall_ns=1.5, check=False))
+    cycles.append(idle(period, 1, rstn=0))
+
+    # Wake up again and read the whole row
+    cycles += [idle(period, 1) for _ in range(8)]
+    cycles += [read(0x1E, period, 1), read(0x1F, period, 1)]
+    return Schedule("reset_read", cycles, preset={a: standby_byte(a) for a in range(32)})
+
+
+def write_release():
+    period = FAST_PERIOD_NS
+    cycles = start_up(1)
+
+    # Write a 1 and then a 0 into every cell of address 31, far row and far column
+    cycles += [write(0x1F, 0xFF, period, 1, window="write1"), write(0x1F, 0x00, period, 1, window="write2"),
+               read(0x1F, period, 1)]
+    return Schedule("write_release", cycles)
+
+
+def wakeup():
+    period = FAST_PERIOD_NS
+    cycles = start_up(1)
+    cycles += [read(a, period, 1) for a in range(32)]
+    return Schedule("wakeup", cycles, preset={a: standby_byte(a) for a in range(32)})
+
+
 def all_schedules():
     return [smoke(), pattern("pattern_fast", 1), pattern("pattern_le", 0), access(),
-            standby(), energy(), power()]
+            standby(), energy(), power(), reset_read(), write_release(), wakeup()]
 
 
 # Timing
@@ -228,7 +261,7 @@ def expected_reads(schedule, cycles):
             memory[cycle.address] = cycle.data
             expected.append(None)
         elif cycle.op == "read":
-            expected.append(memory.get(cycle.address, "x"))
+            expected.append(memory.get(cycle.address, "x") if cycle.check else "x")
         else:
             expected.append(None)
     return expected
@@ -326,6 +359,10 @@ def spice_text(schedule):
             out.append("v_a4 a4_src 0 dc {vdd*floor(quarter/2)}")
             continue
         pin_changes = [(time, level[pin]) for time, level in zip(changes[1:], levels[1:])]
+        if pin == "rstn":
+            pin_changes = sorted(pin_changes + [(rise + cycle.rstn_fall_ns, 0)
+                                                for cycle, rise in zip(cycles, rises)
+                                                if cycle.rstn_fall_ns is not None])
         points = edge_points(pin_changes, levels[0][pin])
         if len(points) == 1:
             out.append(f"v_{pin} {pin}_src 0 dc {level_token(points[0][1])}")
