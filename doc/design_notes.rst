@@ -111,3 +111,34 @@ of writing its data first, the cell bisections stop at a resolution of about 8 m
 and 6 mV (write margin) with a 0.1 ns print step (a quarter less time a sample, 4 mV
 from the 20 ps result on one sample), and the standby bench, which needs about 50 CPU-minutes and still
 stops at its wake-up, is given 10 minutes in CI.
+
+Where the iterations of an access go
+------------------------------------
+
+The smoke bench at tt (sequencer as gates, old start-up) took 10,945 Newton iterations
+over 2,467 time points, of which 543 (22 %) were rejected. The accepted points of each
+8 ns cycle, counted from the run's output, fall into three groups: about 19 in the first
+0.5 ns after the rising clock edge, about 25 around the falling edge where the inputs
+change, and about 70 more in the 3.5 ns of an access. An idle cycle therefore costs about
+55 points and an access cycle about 125. The clock and input ramps are 100 ps PWL segments,
+and ngspice restarts at first order with a step of a tenth of the last one at each corner,
+so every edge begins with steps of about 1 ps.
+
+Raising the iteration limit per point (itl4 = 20) left the count unchanged, so the
+rejections are truncation-error rejections, not Newton failures. Loosening abstol to
+1e-10 or vntol to 1e-5 changed the count by less than 1 %. reltol = 1e-3 cut it by 18 %
+and trapezoidal integration by 18 %, but both stopped with "timestep too small" in other
+runs: reltol = 1e-3 in pattern_fast at tt (quarter 0, as SAE rose in a read) and in
+pattern_fast at ss (quarter 2, in the first nanoseconds), trapezoidal integration in
+pattern_fast at ss (quarter 2, at 155 ns). A larger truncation tolerance (trtol 10 or 14)
+stopped in the smoke bench's first writes. Sources with smooth tanh edges in place of the
+PWL ramps stopped in the first nanoseconds.
+
+The node that ngspice names with these stops is not their cause. It was always the
+internal node of the first buffer of the harness, and moving another buffer ahead of it
+in the netlist moved the name to that buffer at the same time point. Each stop began
+with a step of normal size (50 ps in a read, 1.5 ns in an idle stretch) whose iteration
+failed, and every smaller step then failed too. The cause is still open. The benches keep
+gear integration with reltol = 5e-4, which finished every run tried with the sequencer as
+gates, and the start-up shrank to one reset cycle and eight wake-up edges on the fast
+clock (pattern_fast 344 ns instead of 368 ns, pattern_le 1,730 ns instead of 2,250 ns).
