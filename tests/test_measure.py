@@ -230,12 +230,12 @@ def test_standby_sequence(stim):
     first, second = sleeping
     assert second == first + 1 and rows[first]["op"] == rows[second]["op"] == "idle"
 
-    # Clock low for 6 us after the header-off edge, then ten idle edges before the reads
+    # Clock low for STANDBY_STOP_NS after the header-off edge, then ten idle edges before the reads
     restart = rows[second + 1]
-    assert restart["t_rise_ns"] - rows[second]["t_rise_ns"] == pytest.approx(4 + 9000)
+    assert restart["t_rise_ns"] - rows[second]["t_rise_ns"] == pytest.approx(4 + stimulus.STANDBY_STOP_NS)
     assert all(row["op"] == "idle" and row["sleep"] == 0 for row in rows[second + 1:second + 11])
     assert rows[second + 11]["op"] == "read"
-    assert standby_check.header_off_ns(rows) == rows[first]["t_rise_ns"] + 8
+    assert standby_check.standby_span_ns(rows) == (rows[first]["t_rise_ns"] + 8, restart["t_rise_ns"] - 4)
 
 
 def test_access_energy_power(stim):
@@ -520,13 +520,14 @@ HEADER_OFF_S = 1e-6
 FLOOR_V = 0.35
 TAU_S = 0.4e-6
 STEP_S = 5e-9
+RAMP_A_PER_S = 0.01
 
 
 def decay(end_s=12e-6, tau_s=TAU_S):
     time = np.arange(0, end_s + STEP_S / 2, STEP_S)
     after = np.clip(time - HEADER_OFF_S, 0, None)
     vddp = FLOOR_V + (VDD - FLOOR_V) * np.exp(-after / tau_s)
-    current = -(1e-6 + 0.2 * time)
+    current = -(1e-6 + RAMP_A_PER_S * time)
     return time, vddp, current
 
 
@@ -564,13 +565,47 @@ def test_standby_current_of_known_ramp(stim, tmp_path):
     assert result.returncode == 0
     found = figures(result.stdout)
 
-    # Ramp: 1 uA plus 0.2 uA/us, so the 1 us mean is its value at the window's middle
+    # Ramp: 1 uA plus 0.01 uA/us, slow enough for two windows to agree at once, so the 1 us mean
+    # is its value at the middle of the window after settling
     settled = standby_check.settle_time(time, vddp, HEADER_OFF_S)
     middle = settled + 0.5e-6
-    assert found["i_standby_ua"] == pytest.approx(1 + 0.2 * middle * 1e6, abs=1e-4)
+    assert found["i_standby_ua"] == pytest.approx(1 + RAMP_A_PER_S * middle * 1e6, abs=1e-4)
     mean_vddp = FLOOR_V + (VDD - FLOOR_V) * TAU_S / 1e-6 * (
         math.exp(-(settled - HEADER_OFF_S) / TAU_S) - math.exp(-(settled + 1e-6 - HEADER_OFF_S) / TAU_S))
     assert found["vddp_settled_v"] == pytest.approx(mean_vddp, abs=1e-4)
+
+
+@pytest.mark.parametrize("before_ua, after_ua", [(3.0, 2.0), (2.0, 3.0)])
+def test_standby_current_waits_for_two_windows_to_agree(before_ua, after_ua):
+    # VDDP settles near 3.6 us, the current steps at 5 us, and the windows agree from about 5.96 us
+    time, vddp, _ = decay()
+    current = -np.where(time < 5e-6, before_ua, after_ua) * 1e-6
+    waves = {"time": time, standby_check.VDDP: vddp, "i(v_vdd)": current}
+    start, mean, _, previous = standby_check.measure(waves, "i(v_vdd)", HEADER_OFF_S)
+    # The window before holds (6 us - start) of the old level; 2 % of the larger mean allows this much
+    lag_us = 0.02 * after_ua / 0.98 if before_ua > after_ua else 0.02 * after_ua
+    print(f"{before_ua} to {after_ua} uA: steady from {start * 1e6:.4f} us, {previous * 1e6:.4f} then {mean * 1e6:.4f} uA")
+    assert mean == pytest.approx(after_ua * 1e-6, abs=1e-12)
+    assert 6e-6 - lag_us * 1e-6 <= start < 6e-6 - lag_us * 1e-6 + STEP_S + 1e-15
+
+
+def test_standby_current_that_drifts_fails():
+    # 0.2 uA/us moves two 1 us windows apart by about 10 %
+    time, vddp, _ = decay()
+    waves = {"time": time, standby_check.VDDP: vddp, "i(v_vdd)": -(1e-6 + 0.2 * time)}
+    with pytest.raises(standby_check.MeasureError, match="never agrees"):
+        standby_check.measure(waves, "i(v_vdd)", HEADER_OFF_S)
+
+
+def test_standby_windows_end_before_the_wake():
+    # The same step as above agrees only after 5.96 us, so a wake at 6.5 us leaves no steady window
+    time, vddp, _ = decay()
+    waves = {"time": time, standby_check.VDDP: vddp, "i(v_vdd)": -np.where(time < 5e-6, 3e-6, 2e-6)}
+    assert standby_check.measure(waves, "i(v_vdd)", HEADER_OFF_S)[1] == pytest.approx(2e-6, abs=1e-12)
+    with pytest.raises(standby_check.MeasureError, match="never agrees"):
+        standby_check.measure(waves, "i(v_vdd)", HEADER_OFF_S, wake=6.5e-6)
+    with pytest.raises(standby_check.MeasureError, match="runs past the data or the wake"):
+        standby_check.measure(waves, "i(v_vdd)", HEADER_OFF_S, wake=4e-6)
 
 
 def test_standby_current_from_branch_name(stim, tmp_path):
@@ -582,20 +617,20 @@ def test_standby_current_from_branch_name(stim, tmp_path):
 
 def test_standby_header_off_from_schedule(stim, tmp_path):
     rows = schedule_rows(stim, "standby")
-    header_off = standby_check.header_off_ns(rows)
+    header_off, wake = standby_check.standby_span_ns(rows)
     time = np.arange(0, (header_off + 4000) * 1e-9, STEP_S)
     vddp = np.where(time < header_off * 1e-9 + 0.5e-6, VDD, 0.3)
     current = np.where(time < header_off * 1e-9 + 0.5e-6, -50e-6, -2e-6)
     write_standby(tmp_path / "standby.txt", time, vddp, current)
     result = run_script("standby_check.py", ["standby"], tmp_path, stim)
     assert result.returncode == 0
-    assert f"header off at {header_off:.1f} ns" in result.stdout
+    assert f"header off at {header_off:.1f} ns, SLEEP falls at {wake:.1f} ns" in result.stdout
     assert figures(result.stdout) == {"i_standby_ua": pytest.approx(2.0, abs=1e-6),
                                       "vddp_settled_v": pytest.approx(0.3, abs=1e-9)}
 
 
 @pytest.mark.parametrize("kind, message", [
-    ("never settles", "never stays"), ("window past data", "runs past the data"),
+    ("never settles", "never stays"), ("window past data", "runs past the data or the wake"),
     ("missing file", "does not exist"), ("garbled line", "not a number"),
     ("missing column", "v(xdut.vddp) is missing"), ("header off outside", "outside the data")])
 def test_standby_check_refuses_bad_data(stim, tmp_path, kind, message):
