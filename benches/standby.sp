@@ -19,6 +19,6 @@ save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.vddp) i(v_vdd)
 run
 wrdata q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 wrdata standby.txt v(xdut.vddp) i(v_vdd)
-rusage totiter trantime
+rusage all
 .endc
 .end

@@ -107,5 +107,80 @@ each other. The forty pattern runs then take about 95 minutes of CI on eight cor
 leaves little room for the rest. The energy bench therefore reads from its preset instead
 of writing its data first, the cell bisections stop at a resolution of about 8 mV (SNM)
 and 6 mV (write margin) with a 0.1 ns print step (a quarter less time a sample, 4 mV
-from the 20 ps result on one sample), and the standby bench, which needs about 50 CPU-minutes and still
-stops at its wake-up, is given 10 minutes in CI.
+from the 20 ps result on one sample). The standby bench, whose cost is given below, has
+40 minutes.
+
+Standby run stopped after the wake-up
+-------------------------------------
+
+With the sequencer in the loop as RTL (d_cosim), the standby run at ff stopped with
+"timestep too small" at 6.51 us after 48 CPU-minutes. The stop was not at the header's
+turn-on but within the eighth read after the clock restarted (address 7). A short debug
+deck with the RTL sequencer (eight bytes written, a 6 us stop, the eight bytes read, run
+through ``signoff sim`` at ff and not kept in the project) stopped in the same read, 1.25 ns
+after its clock edge, and ngspice named no node ("cause unrecorded"). The same deck with the
+sequencer as kit gates read all eight bytes back, and so did the whole bench
+(``signoff sim signoff/sram32x8.toml standby --corner ff``). A stop that names no node points at the
+event-driven part of the simulation rather than at a circuit node, which agrees with the
+design review's finding that Icarus cannot undo a time point that ngspice rejects after a
+digital event. The gate-level sequencer is the fix, and the header is unchanged.
+
+The wake-up itself converges at ff. In a debug deck with an 8 us stop, VDDP rises from 80 mV to 90 % of VDD within 0.3 ns
+of the header's gate crossing half supply, and the current from VDD peaks at 6.2 mA. A
+soft start would limit that peak on a real supply grid, but the simulation does not need
+one.
+
+A debug run that paused the transient with ``stop when`` and ``resume``, to print the CPU
+time of each phase, stopped at 191 ns with "trouble with node xbclk.net1" (the clock
+driver of the testbench), where the same deck without the pause went on. The benches
+print ``rusage all`` once, after the run.
+
+Cost of the standby run
+-----------------------
+
+VDDP and the leakage-charged internal nodes settle smoothly once the clock stops, so the
+stop costs little. At the 50 ns step limit it takes about 27 accepted time points a
+microsecond. The whole run (``signoff sim signoff/sram32x8.toml standby --corner ff``,
+which also runs the 85 C row) took 56,838 iterations and 1,643 CPU-seconds
+(13,004 time points, 3,130 of them rejected) on a machine shared with about eight other
+runs, and 57,829 iterations and 1,704 CPU-seconds at 85 C. The accepted time points
+split as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - Time points
+     - Share
+   * - Reset and wake-up before the writes
+     - 12
+     - 705
+     - 7 %
+   * - Writes
+     - 32
+     - 3,967
+     - 40 %
+   * - Standby entry and the clock stop of 14 us
+     - 2
+     - 445
+     - 5 %
+   * - Wake-up after the stop
+     - 10
+     - 582
+     - 6 %
+   * - Reads and the closing edge
+     - 33
+     - 4,174
+     - 42 %
+
+The 64 accesses (about 125 time points and 760 iterations each) are 82 % of the run, so
+the bench costs about twice a pattern run and only a cheaper access can shorten it. The
+clock stops for 14 us because V(VDDP) and the current are steady about 5.7 us after the
+header turns off at 105 C and 10.2 us after it at 85 C, where the leakage is half as
+large, and the current is then averaged over one more microsecond.
+
+The post script counts the current as settled only when V(VDDP) has moved less than 1 mV
+over the previous 1 us and the mean current over that 1 us agrees with the mean over the
+following 1 us within 2 % (10 nA at least). The first such window before SLEEP falls is
+taken. It fails when none is found.

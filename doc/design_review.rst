@@ -59,11 +59,12 @@ Findings of the first review
      - Standby leakage read while VDDP was still falling.
      - serious
      - The current is averaged over 1 us once V(VDDP) has moved less than 1 mV in the
-       previous 1 us, V(VDDP) is printed, and the read-back follows a wake-up from the
-       collapsed VDDP. Driver and load cells have their own supply.
-     - ``standby`` at ff (``benches/standby_check.py`` fails when VDDP never settles).
-       The bench exists but does not finish yet: ngspice stops at the wake-up (pending).
-       The settled-against-early comparison outside CI is later.
+       previous 1 us and the mean current of that previous 1 us agrees with it within
+       2 %, V(VDDP) is printed, and the read-back follows a wake-up from the collapsed VDDP. Driver and
+       load cells have their own supply.
+     - ``standby`` at ff, 105 C and 85 C (``benches/standby_check.py`` fails when VDDP or
+       the current never settles). Runs now. The settled-against-early comparison outside
+       CI is later.
    * - 6
      - Periphery state that powers up at random could write at wake-up.
      - serious
@@ -111,13 +112,12 @@ Cases of the second review
      - serious
      - ``standby`` writes all 32 bytes with values unique to their addresses
        (``{~A[2:0], A[4:0]}``) before it reads any, and counts the errors.
-     - ``standby.bit_errors`` at ff. The bench is built; its run does not reach the
-       read-back yet (pending).
+     - ``standby.bit_errors`` at ff. Runs now.
    * - 2
      - Standby leakage is measured without the always-on sequencer, which runs as RTL.
      - serious
-     - Add the synthesised sequencer's transistor-level standby current.
-     - Later (pending).
+     - The benches run the synthesised sequencer as kit gates on VDD.
+     - ``standby.i_standby_ua`` at ff includes it. Runs now.
    * - 3
      - RSTN during a read could raise BLK while WL is still falling and corrupt the row.
      - serious

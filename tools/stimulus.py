@@ -11,7 +11,7 @@ from pathlib import Path
 FAST_PERIOD_NS = 8.0
 LOW_ENERGY_PERIOD_NS = 50.0
 EDGE_NS = 0.1
-STANDBY_STOP_NS = 9000.0
+STANDBY_STOP_NS = 14000.0
 
 CSV_COLUMNS = ["index", "t_rise_ns", "period_ns", "op", "address", "data", "expected",
                "fast", "sleep", "rstn", "window"]

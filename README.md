@@ -58,7 +58,9 @@ Every figure below is from the schematic (no layout is drawn yet) and names the 
 | access.t_wl_to_rwlb_ns | | 0.95 | ss | same run |
 | cell_snm.hs_snm_mv | at least 50, mean - 3 sigma | 157 | worst of sf/fs, 1.08/1.32 V, -40/105 C | `signoff sim ... cell_snm --corner sf,fs`, 50 samples each, 10 bisection steps |
 | cell_wm.wm_mv | at least 100, mean - 3 sigma | 193 | worst of sf/fs, 1.08/1.32 V, -40/105 C | `signoff sim ... cell_wm --corner sf,fs`, 50 samples each, 11 bisection steps |
-| standby.i_standby_ua | at most 5 | 1.21 before the run stopped, V(VDDP) 80 mV | ff, 1.32 V, 105 C | `signoff sim ... standby --corner ff` (stopped at the wake-up, see `signoff/pending`) |
+| standby.i_standby_ua | at most 5 | 1.72, V(VDDP) 80 mV | ff, 1.32 V, 105 C | `signoff sim ... standby --corner ff` |
+| standby.bit_errors | 0 | 0 | ff, 1.32 V, 105 C | same run |
+| standby.i_standby_ua (stretch) | at most 2 | 0.90, V(VDDP) 79 mV | ff, 1.32 V, 85 C | same run |
 | energy.le_to_fast_ratio | at most 0.80 | 0.759 (1.43 against 1.88 pJ a read) | tt | `signoff sim ... energy --corner tt` |
 | energy F and H, fast mode | | F 1.39 pJ, H 0.49 pJ | tt | same run |
 | power.p_fast_mw | at most 1.2 | 0.202 | tt | `signoff sim ... power --corner tt` |
@@ -86,7 +88,7 @@ ngspice runs one thread a simulation with KLU, gear integration and reltol = 5e-
 | pattern_le | ss / ff / sf | 31,670 / 29,815 / 32,157 | 1,203 / 1,163 / 1,242 | the same run of four corners |
 | energy (24 accesses, 38 cycles; the bench now reads from the preset and has 16 accesses in 30 cycles) | tt | 24,594 | 969 | `signoff sim ... energy --corner tt` |
 | power (16 accesses, 29 cycles) | tt | 17,078 | 706 | `signoff sim ... power --corner tt` |
-| standby, up to its stop at the wake-up | ff | 38,677 | 2,877 | `signoff sim ... standby --corner ff` |
+| standby (64 accesses, 89 cycles, 14 us clock stop) | ff, 105 C / 85 C | 56,838 / 57,829 | 1,643 / 1,704 | `signoff sim ... standby --corner ff` |
 | cell_snm, cell_wm (one sample) | sf, fs | | about 5 | 400 samples each took 73 CPU-minutes in all |
 
 An access costs about 830 iterations and 29 CPU-seconds at tt, and about 900 iterations and 34 CPU-seconds at ss, each taken from a pattern run less its 13 idle cycles at about 220 iterations each. These runs shared the machine with seven to nine other ngspice runs, which slows each iteration from about 28 ms (smoke, nearly alone) to 35 to 40 ms, because the PSP models' instance data do not fit the shared cache. The pattern runs dominate CI.
