@@ -128,16 +128,17 @@ def access():
 def standby(stop_ns=STANDBY_STOP_NS):
     period = FAST_PERIOD_NS
     cycles = start_up(1)
-    cycles += [write(a, standby_byte(a), period, 1) for a in range(32)]
 
-    # Enter standby: iso at the first edge, header off at the second
+    # Enter standby, iso at the first edge and the header off at the second
+    # Every byte holds a value unique to its address from the preset, which saves 32
+    # writes that would cost as much as the reads after the stop.
     cycles += [idle(period, 1, sleep=1), idle(period, 1, sleep=1)]
 
     # Restart the clock with SLEEP low and wait for READY
     cycles.append(idle(period, 1, stop_before_ns=stop_ns))
     cycles += [idle(period, 1) for _ in range(9)]
     cycles += [read(a, period, 1) for a in range(32)]
-    return Schedule("standby", cycles)
+    return Schedule("standby", cycles, preset={a: standby_byte(a) for a in range(32)})
 
 
 def energy():
