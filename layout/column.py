@@ -1,0 +1,393 @@
+# Drawn column of sram32x8
+import os
+import sys
+
+import klayout.db as db
+
+# Column pitch, cell height and block periphery height (um)
+P = 3.6
+XC = P / 2
+H = 2.32
+HP = 6.0
+
+# Vertical Metal4 tracks, as offsets from the column axis
+M4 = {"WBL": -1.575, "RBL": -1.125, "VDDP": -0.675, "WWL": -0.225,
+      "VSS": 0.225, "VDD": 0.675, "RBLB": 1.125, "WBLB": 1.575}
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0),
+    "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
+    "m4": (50, 0), "nwell": (31, 0), "boundary": (189, 4),
+}
+PINS = {"m1": (8, 2, 25), "m2": (10, 2, 25), "m3": (30, 2, 25), "m4": (50, 2, 25)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(index[layer]).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def square(cell, layer, x, y, width, height=None):
+    height = width if height is None else height
+    box(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def region(cell, layer, region_shapes):
+    cell.shapes(index[layer]).insert(region_shapes)
+
+
+def rect(x1, y1, x2, y2):
+    return db.Region(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def cont(cell, x, y):
+    square(cell, "cont", x, y, 0.16)
+
+
+def via(cell, level, x, y):
+    square(cell, f"via{level}", x, y, 0.19)
+
+
+def stack(cell, x, y, top, bottom=1, m2=(0.38, 0.38), m3=(0.38, 0.38)):
+    """Vias from metal `bottom` up to metal `top` at one point, with pads between."""
+    for level in range(bottom, top):
+        via(cell, level, x, y)
+    if bottom <= 1 < top:
+        square(cell, "m1", x, y, 0.3)
+    if bottom <= 2 < top:
+        square(cell, "m2", x, y, *m2)
+    if bottom <= 3 < top:
+        square(cell, "m3", x, y, *m3)
+
+
+def label(cell, metal, x, y, text, width=0.2, height=0.2):
+    layer, pin, txt = PINS[metal]
+    pin_layer = layout.layer(layer, pin)
+    text_layer = layout.layer(layer, txt)
+    cell.shapes(pin_layer).insert(db.Box(nm(x - width / 2), nm(y - height / 2), nm(x + width / 2), nm(y + height / 2)))
+    cell.shapes(pin_layer).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+    cell.shapes(text_layer).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+
+def place(parent, child, x, y, mirror_y=False, mirror_x=False):
+    if mirror_y and mirror_x:
+        trans = db.Trans(db.Trans.R180, nm(x), nm(y))
+    elif mirror_y:
+        trans = db.Trans(db.Trans.M0, nm(x), nm(y))
+    elif mirror_x:
+        trans = db.Trans(db.Trans.M90, nm(x), nm(y))
+    else:
+        trans = db.Trans(nm(x), nm(y))
+    parent.insert(db.CellInstArray(child.cell_index(), trans))
+
+
+def strip(cell, x0, y0, width, items, contacts=None):
+    """Horizontal diffusion with vertical gates.
+
+    items: 'c' for a contacted source or drain, ('g', L) for a gate.
+    Returns the centres of the contacts and of the gates, left to right.
+    Diffusion narrower than a contact gets 0.3 um heads around the contacts."""
+    x = x0
+    contact_x, gate_x = [], []
+    narrow = width < 0.3
+    head = 0.3 if narrow else width
+    pieces = db.Region()
+    previous = None
+    for item in items:
+        if item == "c":
+            if previous is None:
+                x += 0.07
+            else:
+                x += 0.14 if narrow else 0.11
+            contact_x.append(x + 0.08)
+            x += 0.16
+            previous = "c"
+        else:
+            length = item[1]
+            x += 0.14 if (narrow and previous == "c") else (0.11 if previous == "c" else 0.18)
+            gate_x.append(x + length / 2)
+            x += length
+            previous = "g"
+    x_end = x + 0.07
+    pieces += rect(x0, y0, x_end, y0 + head)
+    if narrow:
+        for gx, item in zip(gate_x, [i for i in items if i != "c"]):
+            half = item[1] / 2 + 0.07
+            pieces -= rect(gx - half, y0 + width, gx + half, y0 + head)
+    region(cell, "activ", pieces)
+    rows = contacts or 1
+    for cx in contact_x:
+        for k in range(rows):
+            cont(cell, cx, y0 + head / 2 + (k - (rows - 1) / 2) * 0.34)
+    return contact_x, gate_x, x_end
+
+
+# ---------------------------------------------------------------- bitcell
+
+def bitcell(name, strap_right):
+    cell = layout.create_cell(name)
+    c = XC
+
+    # Pull-down row: LBL | PG1 | q | PD1 | VSS | PD2 | qb | PG2 | LBLB
+    activ = rect(c - 1.35, 0.58, c + 1.35, 0.88)
+    for gx in (c - 0.915, c + 0.915):
+        activ -= rect(gx - 0.135, 0.73, gx + 0.135, 0.88)
+    region(cell, "activ", activ)
+    for cx in (c - 1.20, c - 0.63, c, c + 0.63, c + 1.20):
+        cont(cell, cx, 0.73)
+
+    # Pull-up row: q | PU1 | VDD | PU2 | qb
+    activ = rect(c - 0.895, 1.80, c + 0.895, 2.10)
+    for gx in (c - 0.375, c + 0.375):
+        activ -= rect(gx - 0.22, 1.95, gx + 0.22, 2.10)
+    region(cell, "activ", activ)
+    for cx in (c - 0.745, c, c + 0.745):
+        cont(cell, cx, 1.95)
+
+    # Access gates and wordline poly
+    for gx in (c - 0.915, c + 0.915):
+        box(cell, "poly", gx - 0.065, 0.09, gx + 0.065, 1.06)
+    box(cell, "poly", -0.15, 0.09, P + 0.15, 0.22)
+
+    # Inverter gates, with the cross-coupling pads
+    for sign in (-1, 1):
+        gx = c + sign * 0.375
+        box(cell, "poly", gx - 0.065, 0.40, gx + 0.065, 1.73)
+        box(cell, "poly", gx - 0.15, 1.62, gx + 0.15, 2.22)
+    box(cell, "poly", c + 0.075, 0.95, c + 0.44, 1.25)
+    box(cell, "poly", c - 0.44, 1.43, c - 0.075, 1.73)
+    cont(cell, c + 0.225, 1.10)
+    cont(cell, c - 0.225, 1.58)
+
+    # Cross-coupling in Metal1
+    box(cell, "m1", c - 0.875, 0.60, c - 0.55, 2.03)
+    box(cell, "m1", c - 0.875, 1.02, c + 0.355, 1.18)
+    box(cell, "m1", c + 0.55, 0.60, c + 0.875, 2.03)
+    box(cell, "m1", c - 0.355, 1.50, c + 0.875, 1.66)
+
+    # Ground: contact to a via on the VSS track
+    box(cell, "m1", c - 0.13, 0.105, c + 0.13, 0.81)
+    box(cell, "m1", c - 0.82, 0.105, c + 0.13, 0.315)
+    via(cell, 1, c - 0.675, 0.21)
+
+    # Supply: contact to the rail in the shared gap, with the well tie at the edge
+    box(cell, "m1", c - 0.13, 1.87, c + 0.13, H)
+    box(cell, "m1", c - 0.13, H - 0.105, P + 0.13, H + 0.105)
+    via(cell, 1, c + 0.675, H)
+    box(cell, "activ", P - 0.15, H - 0.21, P + 0.15, H + 0.21)
+    cont(cell, P, H)
+
+    # Bitline contacts
+    for sign in (-1, 1):
+        cx = c + sign * 1.20
+        box(cell, "m1", cx + sign * 0.15, 0.57, cx - sign * 0.14, 0.89)
+        via(cell, 1, cx, 0.73)
+
+    # Wells and implant
+    box(cell, "nwell", c - 1.205, 1.49, P + 0.39, H)
+    box(cell, "psd", c - 1.075, 1.50, c + 1.075, H)
+
+    # Vertical tracks: bitlines and supplies on Metal2, wordline on Metal3
+    for x in (c - 1.20, c + 1.20, c - 0.675, c + 0.675):
+        box(cell, "m2", x - 0.1, 0, x + 0.1, H)
+    box(cell, "m3", -0.15, 0.14, P + 0.15, 0.34)
+
+    # Wordline strap at one edge, shared with the mirrored neighbour column
+    x = P if strap_right else 0.0
+    box(cell, "poly", x - 0.15, 0.09, x + 0.15, 0.39)
+    cont(cell, x, 0.24)
+    box(cell, "m1", x - 0.15, 0.09, x + 0.15, 0.39)
+    via(cell, 1, x, 0.24)
+    box(cell, "m2", x - 0.1, 0.095, x + 0.1, 0.815)
+    via(cell, 2, x, 0.24)
+    return cell
+
+
+# ---------------------------------------------------------------- block periphery
+
+def block_periph():
+    cell = layout.create_cell("block_periph")
+    c = XC
+    gate = ("g", 0.13)
+    five = ["c", gate, "c", gate, "c"]
+
+    # Substrate tie, strapped to the VSS track
+    box(cell, "activ", c - 1.3, 0.30, c + 1.3, 0.60)
+    box(cell, "psd", c - 1.33, 0.27, c + 1.33, 0.63)
+    for cx in (c - 1.1, c - 0.5, c + 0.225, c + 0.8):
+        cont(cell, cx, 0.45)
+    box(cell, "m1", c - 1.23, 0.37, c + 1.23, 0.53)
+    stack(cell, c + M4["VSS"], 0.45, 4)
+
+    # Read buffers: RBL | RD2 (LBLB) | RWLB | RD1 (LBL) | RBLB
+    xs, _, _ = strip(cell, c - 0.66, 0.95, 0.3, five)
+    for cx in xs:
+        square(cell, "m1", cx, 1.10, 0.3)
+        via(cell, 1, cx, 1.10)
+        box(cell, "m2", cx - 0.1, 0.955, cx + 0.1, 1.675)
+        via(cell, 2, cx, 1.10)
+    for sign, net in ((-1, "RBL"), (1, "RBLB")):
+        x = c + sign * 0.51
+        box(cell, "m3", x - sign * 0.145, 1.0, c + M4[net] + sign * 0.145, 1.2)
+        via(cell, 3, c + M4[net], 1.10)
+    box(cell, "m3", c - 0.1, 0.955, c + 0.1, 3.90)
+
+    # Pair gates shared by the read buffers and the cross-coupled pull-ups
+    for gx in (c - 0.255, c + 0.255):
+        box(cell, "poly", gx - 0.065, 0.77, gx + 0.065, 2.79)
+    box(cell, "poly", c - 0.005, 1.41, c + 0.32, 1.71)
+    box(cell, "poly", c - 0.32, 1.89, c + 0.005, 2.19)
+    cont(cell, c + 0.145, 1.56)
+    cont(cell, c - 0.145, 2.04)
+
+    # Pull-ups: LBL | P2 (LBLB) | cs | P3 (LBL) | LBLB
+    xs, _, _ = strip(cell, c - 0.66, 2.31, 0.3, five)
+    box(cell, "m1", c - 0.615, 1.43, c - 0.405, 2.41)
+    box(cell, "m1", c - 0.59, 1.43, c + 0.225, 1.69)
+    box(cell, "m1", c + 0.405, 1.91, c + 0.615, 2.41)
+    box(cell, "m1", c - 0.225, 1.91, c + 0.59, 2.17)
+    for sign in (-1, 1):
+        x = c + sign * 0.51
+        box(cell, "m1", x - 0.105, 2.315, x + 0.105, 2.605)
+        via(cell, 1, x, 2.46)
+        box(cell, "m2", x - sign * 0.145, 2.36, c + sign * 1.1, 2.56)
+    box(cell, "m1", c - 0.13, 2.38, c + 0.13, 3.38)
+
+    # Head switch, split in two halves: VDDP | P1a | cs | P1b | VDDP
+    xs, _, _ = strip(cell, c - 0.66, 3.15, 0.3, five)
+    for gx in (c - 0.255, c + 0.255):
+        box(cell, "poly", gx - 0.065, 2.97, gx + 0.065, 3.86)
+    box(cell, "poly", c - 0.32, 3.73, c + 0.32, 3.86)
+    box(cell, "poly", c - 0.32, 3.65, c + 0.32, 3.95)
+    cont(cell, c, 3.80)
+    box(cell, "m1", c - 0.22, 3.695, c + 0.22, 3.905)
+    via(cell, 1, c, 3.80)
+    box(cell, "m2", c - 0.36, 3.70, c + 0.36, 3.90)
+    via(cell, 2, c, 3.80)
+    box(cell, "m3", 0.105, 3.70, P - 0.105, 3.90)
+
+    # Supply of the head switch and the well ties
+    for sign in (-1, 1):
+        x = c + sign * 0.51
+        square(cell, "m1", x, 3.30, 0.3)
+        via(cell, 1, x, 3.30)
+        tie = c + sign * 1.02
+        box(cell, "activ", tie - 0.15, 3.09, tie + 0.15, 3.51)
+        cont(cell, tie, 3.30)
+        box(cell, "m1", tie + sign * 0.13, 3.22, x, 3.38)
+    box(cell, "m2", c - 0.61, 3.155, c + 0.61, 3.445)
+    box(cell, "m3", c - 0.82, 3.14, c - 0.365, 3.46)
+    via(cell, 2, c - 0.51, 3.30)
+    via(cell, 3, c + M4["VDDP"], 3.30)
+    box(cell, "nwell", c - 1.41, 2.00, c + 1.41, 3.76)
+    box(cell, "psd", c - 0.84, 2.01, c + 0.84, 3.75)
+
+    # Mask and write devices: LBL | WWL | WBL | BLK | LBL, one column of diffusion a side
+    for sign in (-1, 1):
+        x = c + sign * 1.0
+        activ = rect(x - 0.3, 4.10, x + 0.3, 4.91) + rect(x - 0.075, 4.91, x + 0.075, 5.18) + rect(x - 0.15, 5.18, x + 0.15, 5.48)
+        region(cell, "activ", activ)
+        for y in (4.25, 4.76, 5.33):
+            cont(cell, x, y)
+        for y in (4.25, 5.33):
+            box(cell, "m1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+            via(cell, 1, x, y)
+        box(cell, "m2", x - 0.1, 2.36, x + 0.1, 5.60)
+        box(cell, "m2", x, 5.40, x + sign * 0.3, 5.60)
+        box(cell, "m2", x + sign * 0.1, 5.40, x + sign * 0.3, HP)
+
+        # write bitline to its Metal4 track
+        xw = c + sign * 1.575
+        box(cell, "m1", x - sign * 0.08, 4.615, xw + sign * 0.105, 4.905)
+        via(cell, 1, xw, 4.76)
+        box(cell, "m2", xw - 0.1, 4.185, xw + 0.1, 4.905)
+        via(cell, 2, xw, 4.40)
+        box(cell, "m3", xw - 0.1, 4.12, xw + 0.1, 4.84)
+        via(cell, 3, xw, 4.40)
+    box(cell, "poly", c - 1.48, 4.44, c + 1.48, 4.57)
+    box(cell, "poly", c - 1.255, 4.98, c + 1.255, 5.11)
+
+    # WWL to its Metal4 track, BLK to its Metal3 line
+    xw = c + M4["WWL"]
+    box(cell, "poly", xw - 0.15, 4.355, xw + 0.15, 4.655)
+    cont(cell, xw, 4.505)
+    stack(cell, xw, 4.505, 4)
+    xb = c + 0.35
+    box(cell, "poly", xb - 0.15, 4.895, xb + 0.15, 5.195)
+    cont(cell, xb, 5.045)
+    square(cell, "m1", xb, 5.045, 0.3)
+    via(cell, 1, xb, 5.045)
+    box(cell, "m2", xb - 0.1, 4.90, xb + 0.1, 5.62)
+    via(cell, 2, xb, 5.475)
+    box(cell, "m3", 0, 5.375, P, 5.575)
+    return cell
+
+
+# ---------------------------------------------------------------- local block
+
+def lblock(cells, periph, name="lblock"):
+    block = layout.create_cell(name)
+    c = XC
+    place(block, periph, 0, 0)
+    for k in range(4):
+        if k % 2 == 0:
+            place(block, cells[0], 0, HP + k * H)
+        else:
+            place(block, cells[1], 0, HP + (k + 1) * H, mirror_y=True)
+
+    # Supplies of the cells to their Metal4 tracks, in both shared pull-up gaps
+    for k in (1, 3):
+        y = HP + k * H
+        via(block, 2, c + M4["VDD"], y)
+        box(block, "m3", c + M4["VDD"] - 0.1, y - 0.36, c + M4["VDD"] + 0.1, y + 0.36)
+        via(block, 3, c + M4["VDD"], y)
+        via(block, 2, c - 0.675, y)
+        box(block, "m3", c - 0.82, y - 0.15, c + M4["VSS"] + 0.1, y + 0.15)
+        via(block, 3, c + M4["VSS"], y)
+
+    # Vertical Metal4 tracks
+    top = HP + 4 * H
+    for x in M4.values():
+        box(block, "m4", c + x - 0.1, 0, c + x + 0.1, top)
+    return block
+
+
+def labelled_lblock(body):
+    cell = layout.create_cell("lblock")
+    c = XC
+    place(cell, body, 0, 0)
+    for k in range(4):
+        y = HP + k * H + (0.24 if k % 2 == 0 else H - 0.24)
+        label(cell, "m3", c, y, f"WL{k}")
+    for net in ("WBL", "WBLB", "RBL", "RBLB", "VDDP", "WWL", "VSS", "VDD"):
+        label(cell, "m4", c + M4[net], 2.0, net)
+    label(cell, "m3", c + 1.2, 3.80, "RWLB")
+    label(cell, "m3", c + 1.2, 5.475, "BLK")
+    return cell
+
+
+def write(cell, path):
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    layout.write(path, options)
+    print(f"column.py: wrote {path}")
+
+
+if __name__ == "__main__":
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    os.makedirs(out, exist_ok=True)
+
+    # Draw the leaves and the local block
+    cells = (bitcell("bitcell", False), bitcell("bitcell_r", True))
+    periph = block_periph()
+    body = lblock(cells, periph, "lblock_body")
+
+    # Write each checked top cell to its own file
+    write(labelled_lblock(body), os.path.join(out, "lblock.gds"))
