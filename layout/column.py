@@ -88,7 +88,7 @@ def place(parent, child, x, y, mirror_y=False, mirror_x=False):
     parent.insert(db.CellInstArray(child.cell_index(), trans))
 
 
-def strip(cell, x0, y0, width, items, contacts=None):
+def strip(cell, x0, y0, width, items, contacts=None, endcap="y"):
     """Horizontal diffusion with vertical gates.
 
     items: 'c' for a contacted source or drain, ('g', L) for a gate.
@@ -101,7 +101,12 @@ def strip(cell, x0, y0, width, items, contacts=None):
     pieces = db.Region()
     previous = None
     for item in items:
-        if item == "c":
+        if item == "u":
+            x += 0.38
+            previous = "u"
+        elif isinstance(item, tuple) and item[0] == "w":
+            x += item[1]
+        elif item == "c":
             if previous is None:
                 x += 0.07
             else:
@@ -111,21 +116,24 @@ def strip(cell, x0, y0, width, items, contacts=None):
             previous = "c"
         else:
             length = item[1]
-            x += 0.14 if (narrow and previous == "c") else (0.11 if previous == "c" else 0.18)
+            x += 0.14 if (narrow and previous == "c") else (0.11 if previous == "c" else (0.0 if previous == "u" else 0.18))
             gate_x.append(x + length / 2)
             x += length
             previous = "g"
     x_end = x + 0.07
     pieces += rect(x0, y0, x_end, y0 + head)
     if narrow:
-        for gx, item in zip(gate_x, [i for i in items if i != "c"]):
+        for gx, item in zip(gate_x, [i for i in items if isinstance(i, tuple) and i[0] == "g"]):
             half = item[1] / 2 + 0.07
             pieces -= rect(gx - half, y0 + width, gx + half, y0 + head)
     region(cell, "activ", pieces)
-    rows = contacts or 1
+    rows = contacts or max(1, int((head - 0.14 + 0.18) / 0.34 + 1e-6))
+    span = (rows - 1) * 0.34
     for cx in contact_x:
         for k in range(rows):
             cont(cell, cx, y0 + head / 2 + (k - (rows - 1) / 2) * 0.34)
+        ends = (0.13, 0.08) if endcap == "x" else (0.08, 0.13)
+        box(cell, "m1", cx - ends[0], y0 + head / 2 - span / 2 - ends[1], cx + ends[0], y0 + head / 2 + span / 2 + ends[1])
     return contact_x, gate_x, x_end
 
 
@@ -248,7 +256,7 @@ def block_periph():
     cont(cell, c - 0.145, 2.04)
 
     # Pull-ups: LBL | P2 (LBLB) | cs | P3 (LBL) | LBLB
-    xs, _, _ = strip(cell, c - 0.66, 2.31, 0.3, five)
+    xs, _, _ = strip(cell, c - 0.66, 2.31, 0.3, five, endcap="x")
     box(cell, "m1", c - 0.615, 1.43, c - 0.405, 2.41)
     box(cell, "m1", c - 0.59, 1.43, c + 0.225, 1.69)
     box(cell, "m1", c + 0.405, 1.91, c + 0.615, 2.41)
@@ -359,6 +367,333 @@ def lblock(cells, periph, name="lblock"):
     return block
 
 
+# ---------------------------------------------------------------- precharge
+
+HPC = 2.6
+
+
+def precharge():
+    cell = layout.create_cell("precharge")
+    c = XC
+    gate = ("g", 0.13)
+
+    # Pull-ups to VDDP and the equaliser: RBL | P1 | VDDP | P2 | RBLB, then RBL | P3 | RBLB
+    strip(cell, c - 0.66, 0.5, 0.6, ["c", gate, "c", gate, "c"])
+    strip(cell, c - 0.405, 1.40, 0.3, ["c", gate, "c"])
+    for gx in (c - 0.255, c + 0.255):
+        box(cell, "poly", gx - 0.065, 0.22, gx + 0.065, 1.30)
+    box(cell, "poly", c - 0.065, 1.17, c + 0.065, 1.88)
+    box(cell, "poly", c - 0.32, 1.17, c + 0.32, 1.30)
+    box(cell, "poly", c - 0.32, 0.22, c + 0.32, 0.35)
+    box(cell, "poly", c - 0.32, 0.13, c + 0.32, 0.43)
+
+    # PCHB to its Metal3 line
+    cont(cell, c, 0.28)
+    square(cell, "m1", c, 0.28, 0.3)
+    via(cell, 1, c, 0.28)
+    box(cell, "m2", c - 0.36, 0.18, c + 0.36, 0.38)
+    via(cell, 2, c, 0.28)
+    box(cell, "m3", 0.105, 0.18, P - 0.105, 0.38)
+
+    # Read bitlines to their Metal4 tracks
+    for sign, net in ((-1, "RBL"), (1, "RBLB")):
+        x = c + sign * 0.51
+        xb = c + sign * 0.255
+        box(cell, "m1", x - 0.08, 0.72, x + 0.08, 1.63)
+        box(cell, "m1", x - 0.08, 1.40, xb, 1.70)
+        square(cell, "m1", xb, 1.55, 0.3)
+        via(cell, 1, xb, 1.55)
+        box(cell, "m2", xb - 0.1, 1.405, xb + 0.1, 2.125)
+        via(cell, 2, xb, 1.55)
+        box(cell, "m3", xb - sign * 0.145, 1.45, c + M4[net] + sign * 0.145, 1.65)
+        via(cell, 3, c + M4[net], 1.55)
+
+    # VDDP and the well tie
+    square(cell, "m1", c, 0.8, 0.3)
+    via(cell, 1, c, 0.8)
+    square(cell, "m2", c, 0.8, 0.38)
+    via(cell, 2, c, 0.8)
+    tie = c + 1.2
+    box(cell, "activ", tie - 0.15, 0.59, tie + 0.15, 1.01)
+    cont(cell, tie, 0.8)
+    stack(cell, tie, 0.8, 3)
+    box(cell, "m3", c + M4["VDDP"] - 0.145, 0.70, tie + 0.19, 0.90)
+    via(cell, 3, c + M4["VDDP"], 0.8)
+    box(cell, "nwell", 0, 0, P, HPC)
+    box(cell, "psd", c - 0.84, 0.2, c + 0.84, 2.0)
+    return cell
+
+
+# ---------------------------------------------------------------- write driver
+
+HWD = 7.0
+
+
+def write_driver():
+    cell = layout.create_cell("write_driver")
+    c = XC
+    gate = ("g", 0.13)
+
+    # Pull-downs: VSS | NA2 (wenb) | WBL | NA1 (db) | VSS | NB1 (D) | WBLB | NB2 (wenb) | VSS
+    wide = ("w", 0.255)
+    strip(cell, c - 1.425, 0.55, 1.0, ["c", gate, "c", gate, wide, "c", wide, gate, "c", gate, "c"])
+    for x in (c - 1.275, c, c + 1.275):
+        box(cell, "m1", x - 0.08, 0.15, x + 0.08, 1.35)
+    box(cell, "m1", c - 1.43, 0.15, c + 1.43, 0.31)
+    stack(cell, c + M4["VSS"], 0.23, 4)
+
+    # Series pull-ups: WBL | PA2 (wenb) | pa | PA1 (db) | VDDP and its mirror
+    strip(cell, c - 1.425, 2.17, 1.2, ["c", gate, "u", gate, "c"])
+    strip(cell, c + 0.105, 2.17, 1.2, ["c", gate, "u", gate, "c"])
+    for x in (c - 1.275, c + 1.275):
+        box(cell, "m1", x - 0.105, 2.35, x + 0.105, 3.19)
+        via(cell, 1, x, 2.77)
+    box(cell, "m2", c - 1.42, 2.67, c + 1.42, 2.87)
+    via(cell, 2, c + M4["VDDP"], 2.77)
+    square(cell, "m3", c + M4["VDDP"], 2.77, 0.38)
+    via(cell, 3, c + M4["VDDP"], 2.77)
+
+    # Outputs, joined in the gap and taken to the write bitline tracks
+    for sign, net in ((-1, "WBL"), (1, "WBLB")):
+        xn = c + sign * 0.765
+        xp = c + sign * 0.255
+        xw = c + M4[net]
+        box(cell, "m1", xn - 0.08, 0.80, xn + 0.08, 1.955)
+        box(cell, "m1", xp - 0.08, 1.745, xp + 0.08, 3.19)
+        box(cell, "m1", xw - sign * 0.105, 1.745, xp, 1.955)
+        box(cell, "m1", xw - 0.105, 1.705, xw + 0.105, 1.995)
+        via(cell, 1, xw, 1.85)
+        box(cell, "m2", xw - 0.1, 1.49, xw + 0.1, 2.21)
+        via(cell, 2, xw, 1.85)
+        box(cell, "m3", xw - 0.1, 1.49, xw + 0.1, 2.21)
+        via(cell, 3, xw, 1.85)
+
+    # Gates through both rows: db, wenb (joined above), D (on to the inverter)
+    box(cell, "poly", c - 1.085, 0.37, c - 0.955, 3.81)
+    for gx in (c - 0.51, c + 0.51):
+        box(cell, "poly", gx - 0.065, 0.37, gx + 0.065, 3.71)
+    box(cell, "poly", c - 0.575, 3.58, c + 0.575, 3.71)
+    box(cell, "poly", c + 0.955, 0.37, c + 1.085, 6.65)
+
+    # db from its inverter to the NOR gate
+    box(cell, "poly", c - 1.17, 3.51, c - 0.87, 3.81)
+    cont(cell, c - 1.02, 3.66)
+    square(cell, "m1", c - 1.02, 3.66, 0.3)
+    via(cell, 1, c - 1.02, 3.66)
+    box(cell, "m2", c - 1.165, 3.56, c + 1.42, 3.76)
+    via(cell, 1, c + 1.275, 3.66)
+    box(cell, "m1", c + 1.17, 3.51, c + 1.38, 3.81)
+    box(cell, "m1", c + 1.195, 3.51, c + 1.355, 5.37)
+
+    # wenb from its inverter to the joined gates
+    box(cell, "poly", c - 0.15, 3.495, c + 0.15, 3.795)
+    cont(cell, c, 3.645)
+    box(cell, "m1", c - 0.13, 3.565, c + 0.335, 3.725)
+    box(cell, "m1", c + 0.175, 3.565, c + 0.335, 5.37)
+
+    # Inverters: wenb | WEN | VSS | D | db over wenb | WEN | VDDP | D | db
+    strip(cell, c + 0.105, 4.07, 0.3, ["c", gate, "c", gate, "c"])
+    strip(cell, c + 0.105, 4.99, 0.6, ["c", gate, "c", gate, "c"])
+    box(cell, "poly", c + 0.445, 3.89, c + 0.575, 6.10)
+    stack(cell, c + 0.765, 4.22, 3)
+    box(cell, "m3", c + M4["VSS"] - 0.145, 4.12, c + 0.955, 4.32)
+    via(cell, 3, c + M4["VSS"], 4.22)
+    stack(cell, c + 0.765, 5.29, 3)
+    box(cell, "m3", c + M4["VDDP"] - 0.145, 5.19, c + 0.955, 5.39)
+    via(cell, 3, c + M4["VDDP"], 5.29)
+
+    # Well tie of the pull-up well, on the VDDP strap
+    tie = c + M4["VDDP"]
+    box(cell, "activ", tie - 0.15, 5.08, tie + 0.15, 5.50)
+    cont(cell, tie, 5.29)
+    stack(cell, tie, 5.29, 3)
+
+    # WEN to its Metal3 line, D to a Metal3 pin
+    box(cell, "poly", c + 0.36, 5.80, c + 0.66, 6.10)
+    cont(cell, c + 0.51, 5.95)
+    square(cell, "m1", c + 0.51, 5.95, 0.3)
+    via(cell, 1, c + 0.51, 5.95)
+    box(cell, "m2", c + 0.15, 5.85, c + 0.87, 6.05)
+    via(cell, 2, c + 0.51, 5.95)
+    box(cell, "m3", 0.105, 5.85, P - 0.105, 6.05)
+    box(cell, "poly", c + 0.87, 6.35, c + 1.17, 6.65)
+    cont(cell, c + 1.02, 6.5)
+    stack(cell, c + 1.02, 6.5, 3)
+    square(cell, "m3", c + 1.02, 6.5, 0.38)
+
+    # Wells and implant
+    box(cell, "nwell", 0, 1.86, P, 3.68)
+    box(cell, "nwell", 0, 3.68, c - 0.205, 5.90)
+    box(cell, "nwell", c - 0.205, 4.68, P, 5.90)
+    box(cell, "psd", c - 1.605, 1.87, c + 1.605, 3.67)
+    box(cell, "psd", c - 0.075, 4.69, c + 1.605, 5.89)
+    return cell
+
+
+# ---------------------------------------------------------------- sense amplifier
+
+HSA = 7.6
+SON_TRACK = -0.225
+SOP_TRACK = 0.675
+
+
+def sense_amp():
+    cell = layout.create_cell("sense_amp")
+    c = XC
+    gate = ("g", 0.13)
+    long_gate = ("g", 0.2)
+
+    # SAE to its lower Metal3 line, tied to the upper one on a free Metal4 track
+    for gx in (c - 0.255, c + 0.255):
+        box(cell, "poly", gx - 0.065, 0.22, gx + 0.065, 1.18)
+    box(cell, "poly", c - 0.32, 0.13, c + 0.32, 0.43)
+    cont(cell, c, 0.28)
+    square(cell, "m1", c, 0.28, 0.3)
+    via(cell, 1, c, 0.28)
+    box(cell, "m2", c - 0.36, 0.18, c + 0.36, 0.38)
+    via(cell, 2, c, 0.28)
+    box(cell, "m3", 0.105, 0.18, P - 0.105, 0.38)
+    via(cell, 3, c + 1.55, 0.28)
+    via(cell, 3, c + 1.55, 7.12)
+    box(cell, "m4", c + 1.45, 0.13, c + 1.65, 7.27)
+
+    # Tail: VSS | T (SAE) | tail | T (SAE) | VSS, with a substrate tie
+    strip(cell, c - 0.66, 0.5, 0.5, ["c", gate, "c", gate, "c"])
+    for x in (c - 0.51, c + 0.51):
+        square(cell, "m1", x, 0.75, 0.3)
+        via(cell, 1, x, 0.75)
+    tie = c - 1.2
+    box(cell, "activ", tie - 0.15, 0.54, tie + 0.15, 0.96)
+    box(cell, "psd", tie - 0.25, 0.49, tie + 0.25, 1.01)
+    cont(cell, tie, 0.75)
+    square(cell, "m1", tie, 0.75, 0.3)
+    via(cell, 1, tie, 0.75)
+    box(cell, "m2", tie - 0.145, 0.65, c + 0.655, 0.85)
+    via(cell, 2, c + M4["VSS"], 0.75)
+    box(cell, "m3", c + M4["VSS"] - 0.36, 0.65, c + M4["VSS"] + 0.36, 0.85)
+    via(cell, 3, c + M4["VSS"], 0.75)
+
+    # Input pair in one row, A B B A: x1 | A | tail | B | x2 | B | tail | A | x1
+    strip(cell, c - 1.31, 1.85, 0.5, ["c", long_gate, "c", long_gate, "c", long_gate, "c", long_gate, "c"])
+    for gx in (c - 0.87, c + 0.87):
+        box(cell, "poly", gx - 0.1, 1.36, gx + 0.1, 2.53)
+    box(cell, "poly", c - 0.97, 1.36, c + 0.97, 1.49)
+    for gx in (c - 0.29, c + 0.29):
+        box(cell, "poly", gx - 0.1, 1.67, gx + 0.1, 2.55)
+    box(cell, "poly", c - 0.39, 2.42, c + 0.39, 2.55)
+
+    # Dummy gates beyond the ends of the row, on field oxide
+    for gx in (c - 1.48, c + 1.48):
+        box(cell, "poly", gx - 0.1, 1.67, gx + 0.1, 2.53)
+
+    # Tail taps of the row, down to the tail device
+    for x in (c - 0.58, c + 0.58):
+        box(cell, "m1", x - 0.08, 1.12, x + 0.08, 2.10)
+    box(cell, "m1", c - 0.66, 1.12, c + 0.66, 1.28)
+    box(cell, "m1", c - 0.08, 0.75, c + 0.08, 1.28)
+
+    # INP (A) and INN (B) to the read bitline tracks
+    box(cell, "poly", c - 1.275, 1.15, c - 0.77, 1.49)
+    cont(cell, c - 1.125, 1.30)
+    stack(cell, c - 1.125, 1.30, 4)
+    box(cell, "poly", c + 0.27, 2.42, c + 0.57, 2.72)
+    cont(cell, c + 0.42, 2.57)
+    square(cell, "m1", c + 0.42, 2.57, 0.3)
+    via(cell, 1, c + 0.42, 2.57)
+    square(cell, "m2", c + 0.42, 2.57, 0.38)
+    via(cell, 2, c + 0.42, 2.57)
+    box(cell, "m3", c + 0.275, 2.47, c + 1.27, 2.67)
+    via(cell, 3, c + 1.125, 2.57)
+
+    # x1 from both ends of the row, x2 from its middle
+    for x in (c - 1.16, c + 1.16):
+        box(cell, "m1", x - 0.08, 1.97, x + 0.08, 3.07)
+        box(cell, "m1", x - 0.105, 2.925, x + 0.105, 3.215)
+        via(cell, 1, x, 3.07)
+    box(cell, "m2", c - 1.305, 2.97, c + 1.305, 3.17)
+    box(cell, "m1", c - 0.08, 2.10, c + 0.08, 3.43)
+    box(cell, "m1", c - 0.08, 3.27, c + 0.43, 3.43)
+    box(cell, "m1", c + 0.27, 3.27, c + 0.43, 3.80)
+
+    # Latch pull-downs, mirrored: OUTN | LN1 (OUTP) | x1 and x2 | LN2 (OUTN) | OUTP
+    strip(cell, c - 1.01, 3.55, 0.5, ["c", gate, "c"])
+    strip(cell, c + 0.20, 3.55, 0.5, ["c", gate, "c"])
+    for sign in (-1, 1):
+        x = c + sign * 0.35
+        square(cell, "m1", x, 3.80, 0.3)
+        via(cell, 1, x, 3.80)
+        box(cell, "m2", x - sign * 0.145, 3.70, c + sign * 1.5, 3.90)
+        box(cell, "m2", c + sign * 1.3, 3.70, c + sign * 1.5, 6.80)
+        box(cell, "m2", c + sign * 1.5, 6.60, c + sign * 0.715, 6.80)
+        via(cell, 1, c + sign * 0.86, 6.70)
+        square(cell, "m1", c + sign * 0.86, 6.70, 0.3)
+    box(cell, "m2", c - 0.45, 2.97, c - 0.25, 3.895)
+
+    # Cross-coupled gates, shared by the pull-downs and pull-ups
+    for sign in (-1, 1):
+        gx = c + sign * 0.605
+        box(cell, "poly", gx - 0.065, 3.37, gx + 0.065, 5.51)
+    box(cell, "poly", c + 0.305, 4.12, c + 0.67, 4.42)
+    box(cell, "poly", c - 0.67, 4.46, c - 0.305, 4.76)
+    cont(cell, c + 0.455, 4.27)
+    cont(cell, c - 0.455, 4.61)
+    box(cell, "m1", c - 0.94, 4.19, c + 0.585, 4.35)
+    box(cell, "m1", c - 0.585, 4.53, c + 0.94, 4.69)
+    for sign in (-1, 1):
+        x = c + sign * 0.86
+        box(cell, "m1", x - 0.08, 3.80, x + 0.08, 6.07)
+
+    # Latch pull-ups: OUTN | LP1 (OUTP) | VDDP and VDDP | LP2 (OUTN) | OUTP
+    strip(cell, c - 1.01, 4.83, 0.5, ["c", gate, "c"])
+    strip(cell, c + 0.20, 4.83, 0.5, ["c", gate, "c"])
+    for sign in (-1, 1):
+        x = c + sign * 0.35
+        box(cell, "m1", x - 0.08, 5.08, x + 0.08, 6.70)
+    box(cell, "m1", c - 0.43, 5.49, c + 0.43, 5.65)
+
+    # Outputs to their Metal4 tracks
+    for sign, track in ((-1, SON_TRACK), (1, SOP_TRACK)):
+        x = c + sign * 0.86
+        box(cell, "m1", x - 0.105, 5.455, x + 0.105, 5.745)
+        via(cell, 1, x, 5.6)
+        square(cell, "m2", x, 5.6, 0.38)
+        via(cell, 2, x, 5.6)
+        box(cell, "m3", min(x, c + track) - 0.145, 5.44, max(x, c + track) + 0.145, 5.76)
+        via(cell, 3, c + track, 5.6)
+        box(cell, "m4", c + track - 0.1, 0, c + track + 0.1, 5.745)
+
+    # Reset of the outputs and of the internal nodes, all on SAE
+    strip(cell, c - 1.01, 5.87, 0.4, ["c", gate, "c"])
+    strip(cell, c + 0.20, 5.87, 0.4, ["c", gate, "c"])
+    strip(cell, c - 1.01, 6.55, 0.3, ["c", gate, "c"])
+    strip(cell, c + 0.20, 6.55, 0.3, ["c", gate, "c"])
+    for sign in (-1, 1):
+        gx = c + sign * 0.605
+        box(cell, "poly", gx - 0.065, 5.69, gx + 0.065, 7.16)
+    box(cell, "poly", c - 0.67, 7.03, c + 0.67, 7.16)
+    box(cell, "poly", c - 0.15, 6.97, c + 0.15, 7.27)
+    cont(cell, c, 7.12)
+    square(cell, "m1", c, 7.12, 0.3)
+    via(cell, 1, c, 7.12)
+    box(cell, "m2", c - 0.36, 7.02, c + 0.36, 7.22)
+    via(cell, 2, c, 7.12)
+    box(cell, "m3", 0.105, 7.02, P - 0.105, 7.22)
+
+    # VDDP of the pull-ups to its Metal4 track
+    x = c - 0.35
+    box(cell, "m1", x - 0.105, 6.235, x + 0.105, 6.525)
+    via(cell, 1, x, 6.38)
+    box(cell, "m2", x - 0.1, 6.02, x + 0.1, 6.74)
+    via(cell, 2, x, 6.38)
+    box(cell, "m3", c + M4["VDDP"] - 0.145, 6.23, x + 0.145, 6.53)
+    via(cell, 3, c + M4["VDDP"], 6.38)
+
+    # Wells and implant
+    box(cell, "nwell", 0, 4.52, P, HSA)
+    box(cell, "psd", c - 1.19, 4.53, c + 1.19, 7.15)
+    return cell
+
+
 def labelled_lblock(body):
     cell = layout.create_cell("lblock")
     c = XC
@@ -370,6 +705,53 @@ def labelled_lblock(body):
         label(cell, "m4", c + M4[net], 2.0, net)
     label(cell, "m3", c + 1.2, 3.80, "RWLB")
     label(cell, "m3", c + 1.2, 5.475, "BLK")
+    return cell
+
+
+# ---------------------------------------------------------------- column
+
+Y_BLOCK = HSA + HPC + HWD
+HB = HP + 4 * H
+
+
+def column(block, periphery):
+    cell = layout.create_cell("column")
+    c = XC
+    sense, pre, driver = periphery
+
+    # Periphery at the foot, then the four blocks
+    place(cell, sense, 0, 0)
+    place(cell, pre, 0, HSA)
+    place(cell, driver, 0, HSA + HPC)
+    for b in range(4):
+        place(cell, block, 0, Y_BLOCK + b * HB)
+
+    # Global Metal4 tracks through the periphery
+    for net, bottom in (("RBL", 1.15), ("RBLB", 1.15), ("VSS", 0.0), ("VDDP", 0.0),
+                        ("WBL", HSA + HPC), ("WBLB", HSA + HPC)):
+        x = c + M4[net]
+        box(cell, "m4", x - 0.1, bottom, x + 0.1, Y_BLOCK)
+
+    # Ports
+    for b in range(4):
+        y0 = Y_BLOCK + b * HB
+        for k in range(4):
+            y = y0 + HP + k * H + (0.24 if k % 2 == 0 else H - 0.24)
+            label(cell, "m3", c, y, f"WL{4 * b + k}")
+        label(cell, "m3", c + 1.2, y0 + 5.475, f"BLK{b}")
+        label(cell, "m3", c + 1.2, y0 + 3.80, f"RWLB{b}")
+    label(cell, "m4", c + M4["WWL"], Y_BLOCK + 2.0, "WWL")
+    label(cell, "m4", c + M4["VDD"], Y_BLOCK + 2.0, "VDD")
+    label(cell, "m4", c + M4["VDDP"], 2.0, "VDDP")
+    label(cell, "m4", c + M4["VSS"], 2.0, "VSS")
+    label(cell, "m3", c - 1.2, 0.28, "SAE")
+    label(cell, "m4", c + SON_TRACK, 0.3, "SON")
+    label(cell, "m4", c + SOP_TRACK, 0.3, "SOP")
+    label(cell, "m3", c - 1.2, HSA + 0.28, "PCHB")
+    label(cell, "m3", c - 1.2, HSA + HPC + 5.95, "WEN")
+    label(cell, "m3", c + 1.02, HSA + HPC + 6.5, "D")
+
+    box(cell, "boundary", 0, 0, P, Y_BLOCK + 4 * HB)
     return cell
 
 
@@ -389,5 +771,10 @@ if __name__ == "__main__":
     periph = block_periph()
     body = lblock(cells, periph, "lblock_body")
 
+    # Draw the column periphery and the column
+    periphery = (sense_amp(), precharge(), write_driver())
+    top = column(body, periphery)
+
     # Write each checked top cell to its own file
     write(labelled_lblock(body), os.path.join(out, "lblock.gds"))
+    write(top, os.path.join(out, "column.gds"))
