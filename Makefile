@@ -31,6 +31,14 @@ seqnet: $(SEQ_GATES)
 $(SEQ_GATES): rtl/sram_seq.sv tools/seq_netlist.py tools/seq_standby_current.py
 	$(PYTHON) tools/seq_netlist.py --out $@
 
+# Drawn column, from its klayout.db script. KLAYOUT_PYTHON must import klayout.
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+.PHONY: layout
+layout: build/gds/column.gds
+
+build/gds/column.gds: layout/column.py
+	$(KLAYOUT_PYTHON) layout/column.py build/gds
+
 # Stimulus and array presets of the benches (generated, committed)
 stim:
 	$(PYTHON) tools/stimulus.py

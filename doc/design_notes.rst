@@ -111,3 +111,66 @@ of writing its data first, the cell bisections stop at a resolution of about 8 m
 and 6 mV (write margin) with a 0.1 ns print step (a quarter less time a sample, 4 mV
 from the 20 ps result on one sample), and the standby bench, which needs about 50 CPU-minutes and still
 stops at its wake-up, is given 10 minutes in CI.
+
+Drawn column
+------------
+
+``layout/column.py`` draws one column with klayout.db, from the kit's layers: the sense
+amplifier at the foot, the precharge and the write driver above it, and the four local
+blocks. You build it with ``make layout`` (``build/gds/column.gds``) and check it with
+``signoff run signoff/column.toml``. LVS compares it with ``layout/column_leaves.sp``,
+which is the column of the design built from the leaf cells without the estimated wire
+capacitors, because the layout brings its own wires.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size (um)
+   * - Column pitch
+     - 3.6
+   * - Column height
+     - 78.32
+   * - Bitcell
+     - 3.6 x 2.32
+   * - Block periphery, sense amplifier, precharge, write driver (height)
+     - 6.0, 7.6, 2.6, 7.0
+
+Cells are mirrored about every row boundary, so two cells share one supply rail and well
+tie, and the wordline strap alternates between the two edges, where the mirrored column
+beside shares it. Metal1 is used inside the cells, Metal2 for the local bitlines and the
+cells' supplies, Metal3 for the horizontal lines and Metal4 for the eight vertical tracks
+(WBL, RBL, VDDP, WWL, VSS, VDD, RBLB, WBLB). The sense amplifier's input pair is one row
+in A B B A order between two dummy poly lines on field oxide, and its latch and resets
+are drawn in two mirrored halves on shared gates.
+
+Only WL and BLK run to the edges and join the neighbouring columns. WWL, RWLB, PCHB, WEN
+and SAE belong to one byte half, and adjacent columns hold different halves, so these
+lines stop short of both edges. The array therefore needs a second track or an odd-column
+variant for them. D is a Metal3 pin inside the write driver, and SOP and SON reach the
+foot on Metal4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check (``signoff run signoff/column.toml``)
+     - Result
+   * - DRC, kit deck
+     - clean, also beside mirrored neighbours
+   * - LVS
+     - match (165 transistors in the layout, split devices merged)
+   * - Read delay, extracted, tt / ss / ff / sf / fs
+     - 0.135 / 0.314 / 0.068 / 0.218 / 0.174 ns (row limit 0.75 ns)
+
+The read delay runs from RWLB falling at the column's pin to a 120 mV split of the read
+bitlines, for row 12 in the block farthest from the sense amplifier. The column is 78 um
+tall, against about 26 um behind the schematic's wire estimates. Extraction (capacitance
+only) gives 33 fF on each read bitline, 19 fF on each write bitline and 3.9 fF on each
+local bitline, against 4, 4 and 2.4 fF in the schematic, and the read delay at ss rises
+from 0.10 ns on the schematic to 0.31 ns.
+
+.. figure:: column_layout.png
+
+   The column on its side, foot at the left, written by
+   ``python layout/column.py build/gds --png doc/column_layout.png`` with the kit's
+   KLayout colours.

@@ -4,13 +4,13 @@ import sys
 
 import klayout.db as db
 
-# Column pitch, cell height and block periphery height (um)
+# Set pitch and heights (um)
 P = 3.6
 XC = P / 2
 H = 2.32
 HP = 6.0
 
-# Vertical Metal4 tracks, as offsets from the column axis
+# Place Metal4 tracks about the column axis
 M4 = {"WBL": -1.575, "RBL": -1.125, "VDDP": -0.675, "WWL": -0.225,
       "VSS": 0.225, "VDD": 0.675, "RBLB": 1.125, "WBLB": 1.575}
 
@@ -137,13 +137,12 @@ def strip(cell, x0, y0, width, items, contacts=None, endcap="y"):
     return contact_x, gate_x, x_end
 
 
-# ---------------------------------------------------------------- bitcell
 
 def bitcell(name, strap_right):
     cell = layout.create_cell(name)
     c = XC
 
-    # Pull-down row: LBL | PG1 | q | PD1 | VSS | PD2 | qb | PG2 | LBLB
+    # Draw pull-down row (LBL PG1 q PD1 VSS PD2 qb PG2 LBLB)
     activ = rect(c - 1.35, 0.58, c + 1.35, 0.88)
     for gx in (c - 0.915, c + 0.915):
         activ -= rect(gx - 0.135, 0.73, gx + 0.135, 0.88)
@@ -151,7 +150,7 @@ def bitcell(name, strap_right):
     for cx in (c - 1.20, c - 0.63, c, c + 0.63, c + 1.20):
         cont(cell, cx, 0.73)
 
-    # Pull-up row: q | PU1 | VDD | PU2 | qb
+    # Draw pull-up row (q PU1 VDD PU2 qb)
     activ = rect(c - 0.895, 1.80, c + 0.895, 2.10)
     for gx in (c - 0.375, c + 0.375):
         activ -= rect(gx - 0.22, 1.95, gx + 0.22, 2.10)
@@ -159,12 +158,12 @@ def bitcell(name, strap_right):
     for cx in (c - 0.745, c, c + 0.745):
         cont(cell, cx, 1.95)
 
-    # Access gates and wordline poly
+    # Draw access gates and wordline
     for gx in (c - 0.915, c + 0.915):
         box(cell, "poly", gx - 0.065, 0.09, gx + 0.065, 1.06)
     box(cell, "poly", -0.15, 0.09, P + 0.15, 0.22)
 
-    # Inverter gates, with the cross-coupling pads
+    # Draw inverter gates and their pads
     for sign in (-1, 1):
         gx = c + sign * 0.375
         box(cell, "poly", gx - 0.065, 0.40, gx + 0.065, 1.73)
@@ -174,40 +173,40 @@ def bitcell(name, strap_right):
     cont(cell, c + 0.225, 1.10)
     cont(cell, c - 0.225, 1.58)
 
-    # Cross-coupling in Metal1
+    # Cross-couple in Metal1
     box(cell, "m1", c - 0.875, 0.60, c - 0.55, 2.03)
     box(cell, "m1", c - 0.875, 1.02, c + 0.355, 1.18)
     box(cell, "m1", c + 0.55, 0.60, c + 0.875, 2.03)
     box(cell, "m1", c - 0.355, 1.50, c + 0.875, 1.66)
 
-    # Ground: contact to a via on the VSS track
+    # Tie ground to its track
     box(cell, "m1", c - 0.13, 0.105, c + 0.13, 0.81)
     box(cell, "m1", c - 0.82, 0.105, c + 0.13, 0.315)
     via(cell, 1, c - 0.675, 0.21)
 
-    # Supply: contact to the rail in the shared gap, with the well tie at the edge
+    # Tie supply and well in the shared gap
     box(cell, "m1", c - 0.13, 1.87, c + 0.13, H)
     box(cell, "m1", c - 0.13, H - 0.105, P + 0.13, H + 0.105)
     via(cell, 1, c + 0.675, H)
     box(cell, "activ", P - 0.15, H - 0.21, P + 0.15, H + 0.21)
     cont(cell, P, H)
 
-    # Bitline contacts
+    # Contact local bitlines
     for sign in (-1, 1):
         cx = c + sign * 1.20
         box(cell, "m1", cx + sign * 0.15, 0.57, cx - sign * 0.14, 0.89)
         via(cell, 1, cx, 0.73)
 
-    # Wells and implant
+    # Draw well and implant
     box(cell, "nwell", c - 1.205, 1.49, P + 0.39, H)
     box(cell, "psd", c - 1.075, 1.50, c + 1.075, H)
 
-    # Vertical tracks: bitlines and supplies on Metal2, wordline on Metal3
+    # Run tracks through the cell
     for x in (c - 1.20, c + 1.20, c - 0.675, c + 0.675):
         box(cell, "m2", x - 0.1, 0, x + 0.1, H)
     box(cell, "m3", -0.15, 0.14, P + 0.15, 0.34)
 
-    # Wordline strap at one edge, shared with the mirrored neighbour column
+    # Strap wordline at one edge
     x = P if strap_right else 0.0
     box(cell, "poly", x - 0.15, 0.09, x + 0.15, 0.39)
     cont(cell, x, 0.24)
@@ -218,7 +217,6 @@ def bitcell(name, strap_right):
     return cell
 
 
-# ---------------------------------------------------------------- block periphery
 
 def block_periph():
     cell = layout.create_cell("block_periph")
@@ -226,7 +224,7 @@ def block_periph():
     gate = ("g", 0.13)
     five = ["c", gate, "c", gate, "c"]
 
-    # Substrate tie, strapped to the VSS track
+    # Tie substrate to VSS
     box(cell, "activ", c - 1.3, 0.30, c + 1.3, 0.60)
     box(cell, "psd", c - 1.33, 0.27, c + 1.33, 0.63)
     for cx in (c - 1.1, c - 0.5, c + 0.225, c + 0.8):
@@ -234,7 +232,7 @@ def block_periph():
     box(cell, "m1", c - 1.23, 0.37, c + 1.23, 0.53)
     stack(cell, c + M4["VSS"], 0.45, 4)
 
-    # Read buffers: RBL | RD2 (LBLB) | RWLB | RD1 (LBL) | RBLB
+    # Draw read buffers (RBL RD2 RWLB RD1 RBLB)
     xs, _, _ = strip(cell, c - 0.66, 0.95, 0.3, five)
     for cx in xs:
         square(cell, "m1", cx, 1.10, 0.3)
@@ -247,7 +245,7 @@ def block_periph():
         via(cell, 3, c + M4[net], 1.10)
     box(cell, "m3", c - 0.1, 0.955, c + 0.1, 3.90)
 
-    # Pair gates shared by the read buffers and the cross-coupled pull-ups
+    # Share pair gates with the pull-ups
     for gx in (c - 0.255, c + 0.255):
         box(cell, "poly", gx - 0.065, 0.77, gx + 0.065, 2.79)
     box(cell, "poly", c - 0.005, 1.41, c + 0.32, 1.71)
@@ -255,7 +253,7 @@ def block_periph():
     cont(cell, c + 0.145, 1.56)
     cont(cell, c - 0.145, 2.04)
 
-    # Pull-ups: LBL | P2 (LBLB) | cs | P3 (LBL) | LBLB
+    # Draw pull-ups (LBL P2 cs P3 LBLB)
     xs, _, _ = strip(cell, c - 0.66, 2.31, 0.3, five, endcap="x")
     box(cell, "m1", c - 0.615, 1.43, c - 0.405, 2.41)
     box(cell, "m1", c - 0.59, 1.43, c + 0.225, 1.69)
@@ -268,7 +266,7 @@ def block_periph():
         box(cell, "m2", x - sign * 0.145, 2.36, c + sign * 1.1, 2.56)
     box(cell, "m1", c - 0.13, 2.38, c + 0.13, 3.38)
 
-    # Head switch, split in two halves: VDDP | P1a | cs | P1b | VDDP
+    # Draw head switch halves (VDDP P1a cs P1b VDDP)
     xs, _, _ = strip(cell, c - 0.66, 3.15, 0.3, five)
     for gx in (c - 0.255, c + 0.255):
         box(cell, "poly", gx - 0.065, 2.97, gx + 0.065, 3.86)
@@ -279,9 +277,12 @@ def block_periph():
     via(cell, 1, c, 3.80)
     box(cell, "m2", c - 0.36, 3.70, c + 0.36, 3.90)
     via(cell, 2, c, 3.80)
+
+    # Stop RWLB short of both edges. The mirrored neighbour holds the other byte half, so
+    # this line, WWL, PCHB, WEN and SAE must not join it; WL and BLK do.
     box(cell, "m3", 0.105, 3.70, P - 0.105, 3.90)
 
-    # Supply of the head switch and the well ties
+    # Feed head switch and well ties
     for sign in (-1, 1):
         x = c + sign * 0.51
         square(cell, "m1", x, 3.30, 0.3)
@@ -297,7 +298,7 @@ def block_periph():
     box(cell, "nwell", c - 1.41, 2.00, c + 1.41, 3.76)
     box(cell, "psd", c - 0.84, 2.01, c + 0.84, 3.75)
 
-    # Mask and write devices: LBL | WWL | WBL | BLK | LBL, one column of diffusion a side
+    # Draw mask and write devices (LBL WR WBL MASK LBL)
     for sign in (-1, 1):
         x = c + sign * 1.0
         activ = rect(x - 0.3, 4.10, x + 0.3, 4.91) + rect(x - 0.075, 4.91, x + 0.075, 5.18) + rect(x - 0.15, 5.18, x + 0.15, 5.48)
@@ -311,7 +312,7 @@ def block_periph():
         box(cell, "m2", x, 5.40, x + sign * 0.3, 5.60)
         box(cell, "m2", x + sign * 0.1, 5.40, x + sign * 0.3, HP)
 
-        # write bitline to its Metal4 track
+        # take WBL to its track
         xw = c + sign * 1.575
         box(cell, "m1", x - sign * 0.08, 4.615, xw + sign * 0.105, 4.905)
         via(cell, 1, xw, 4.76)
@@ -322,7 +323,7 @@ def block_periph():
     box(cell, "poly", c - 1.48, 4.44, c + 1.48, 4.57)
     box(cell, "poly", c - 1.255, 4.98, c + 1.255, 5.11)
 
-    # WWL to its Metal4 track, BLK to its Metal3 line
+    # Strap WWL and BLK
     xw = c + M4["WWL"]
     box(cell, "poly", xw - 0.15, 4.355, xw + 0.15, 4.655)
     cont(cell, xw, 4.505)
@@ -338,7 +339,6 @@ def block_periph():
     return cell
 
 
-# ---------------------------------------------------------------- local block
 
 def lblock(cells, periph, name="lblock"):
     block = layout.create_cell(name)
@@ -350,7 +350,7 @@ def lblock(cells, periph, name="lblock"):
         else:
             place(block, cells[1], 0, HP + (k + 1) * H, mirror_y=True)
 
-    # Supplies of the cells to their Metal4 tracks, in both shared pull-up gaps
+    # Strap cell supplies to Metal4
     for k in (1, 3):
         y = HP + k * H
         via(block, 2, c + M4["VDD"], y)
@@ -360,14 +360,13 @@ def lblock(cells, periph, name="lblock"):
         box(block, "m3", c - 0.82, y - 0.15, c + M4["VSS"] + 0.1, y + 0.15)
         via(block, 3, c + M4["VSS"], y)
 
-    # Vertical Metal4 tracks
+    # Run Metal4 tracks
     top = HP + 4 * H
     for x in M4.values():
         box(block, "m4", c + x - 0.1, 0, c + x + 0.1, top)
     return block
 
 
-# ---------------------------------------------------------------- precharge
 
 HPC = 2.6
 
@@ -377,7 +376,7 @@ def precharge():
     c = XC
     gate = ("g", 0.13)
 
-    # Pull-ups to VDDP and the equaliser: RBL | P1 | VDDP | P2 | RBLB, then RBL | P3 | RBLB
+    # Draw pull-ups and equaliser (RBL P1 VDDP P2 RBLB, RBL P3 RBLB)
     strip(cell, c - 0.66, 0.5, 0.6, ["c", gate, "c", gate, "c"])
     strip(cell, c - 0.405, 1.40, 0.3, ["c", gate, "c"])
     for gx in (c - 0.255, c + 0.255):
@@ -387,7 +386,7 @@ def precharge():
     box(cell, "poly", c - 0.32, 0.22, c + 0.32, 0.35)
     box(cell, "poly", c - 0.32, 0.13, c + 0.32, 0.43)
 
-    # PCHB to its Metal3 line
+    # Strap PCHB
     cont(cell, c, 0.28)
     square(cell, "m1", c, 0.28, 0.3)
     via(cell, 1, c, 0.28)
@@ -395,7 +394,7 @@ def precharge():
     via(cell, 2, c, 0.28)
     box(cell, "m3", 0.105, 0.18, P - 0.105, 0.38)
 
-    # Read bitlines to their Metal4 tracks
+    # Take read bitlines to their tracks
     for sign, net in ((-1, "RBL"), (1, "RBLB")):
         x = c + sign * 0.51
         xb = c + sign * 0.255
@@ -408,7 +407,7 @@ def precharge():
         box(cell, "m3", xb - sign * 0.145, 1.45, c + M4[net] + sign * 0.145, 1.65)
         via(cell, 3, c + M4[net], 1.55)
 
-    # VDDP and the well tie
+    # Feed VDDP and well tie
     square(cell, "m1", c, 0.8, 0.3)
     via(cell, 1, c, 0.8)
     square(cell, "m2", c, 0.8, 0.38)
@@ -424,7 +423,6 @@ def precharge():
     return cell
 
 
-# ---------------------------------------------------------------- write driver
 
 HWD = 7.0
 
@@ -434,7 +432,7 @@ def write_driver():
     c = XC
     gate = ("g", 0.13)
 
-    # Pull-downs: VSS | NA2 (wenb) | WBL | NA1 (db) | VSS | NB1 (D) | WBLB | NB2 (wenb) | VSS
+    # Draw NOR pull-downs (VSS NA2 WBL NA1 VSS NB1 WBLB NB2 VSS)
     wide = ("w", 0.255)
     strip(cell, c - 1.425, 0.55, 1.0, ["c", gate, "c", gate, wide, "c", wide, gate, "c", gate, "c"])
     for x in (c - 1.275, c, c + 1.275):
@@ -442,7 +440,7 @@ def write_driver():
     box(cell, "m1", c - 1.43, 0.15, c + 1.43, 0.31)
     stack(cell, c + M4["VSS"], 0.23, 4)
 
-    # Series pull-ups: WBL | PA2 (wenb) | pa | PA1 (db) | VDDP and its mirror
+    # Draw series pull-ups (WBL PA2 pa PA1 VDDP, mirrored)
     strip(cell, c - 1.425, 2.17, 1.2, ["c", gate, "u", gate, "c"])
     strip(cell, c + 0.105, 2.17, 1.2, ["c", gate, "u", gate, "c"])
     for x in (c - 1.275, c + 1.275):
@@ -453,7 +451,7 @@ def write_driver():
     square(cell, "m3", c + M4["VDDP"], 2.77, 0.38)
     via(cell, 3, c + M4["VDDP"], 2.77)
 
-    # Outputs, joined in the gap and taken to the write bitline tracks
+    # Join outputs, take them to their tracks
     for sign, net in ((-1, "WBL"), (1, "WBLB")):
         xn = c + sign * 0.765
         xp = c + sign * 0.255
@@ -468,14 +466,14 @@ def write_driver():
         box(cell, "m3", xw - 0.1, 1.49, xw + 0.1, 2.21)
         via(cell, 3, xw, 1.85)
 
-    # Gates through both rows: db, wenb (joined above), D (on to the inverter)
+    # Run gates db, wenb and D
     box(cell, "poly", c - 1.085, 0.37, c - 0.955, 3.81)
     for gx in (c - 0.51, c + 0.51):
         box(cell, "poly", gx - 0.065, 0.37, gx + 0.065, 3.71)
     box(cell, "poly", c - 0.575, 3.58, c + 0.575, 3.71)
     box(cell, "poly", c + 0.955, 0.37, c + 1.085, 6.65)
 
-    # db from its inverter to the NOR gate
+    # Route db
     box(cell, "poly", c - 1.17, 3.51, c - 0.87, 3.81)
     cont(cell, c - 1.02, 3.66)
     square(cell, "m1", c - 1.02, 3.66, 0.3)
@@ -485,13 +483,13 @@ def write_driver():
     box(cell, "m1", c + 1.17, 3.51, c + 1.38, 3.81)
     box(cell, "m1", c + 1.195, 3.51, c + 1.355, 5.37)
 
-    # wenb from its inverter to the joined gates
+    # Route wenb
     box(cell, "poly", c - 0.15, 3.495, c + 0.15, 3.795)
     cont(cell, c, 3.645)
     box(cell, "m1", c - 0.13, 3.565, c + 0.335, 3.725)
     box(cell, "m1", c + 0.175, 3.565, c + 0.335, 5.37)
 
-    # Inverters: wenb | WEN | VSS | D | db over wenb | WEN | VDDP | D | db
+    # Draw inverters (wenb WEN supply D db)
     strip(cell, c + 0.105, 4.07, 0.3, ["c", gate, "c", gate, "c"])
     strip(cell, c + 0.105, 4.99, 0.6, ["c", gate, "c", gate, "c"])
     box(cell, "poly", c + 0.445, 3.89, c + 0.575, 6.10)
@@ -502,13 +500,13 @@ def write_driver():
     box(cell, "m3", c + M4["VDDP"] - 0.145, 5.19, c + 0.955, 5.39)
     via(cell, 3, c + M4["VDDP"], 5.29)
 
-    # Well tie of the pull-up well, on the VDDP strap
+    # Tie pull-up well
     tie = c + M4["VDDP"]
     box(cell, "activ", tie - 0.15, 5.08, tie + 0.15, 5.50)
     cont(cell, tie, 5.29)
     stack(cell, tie, 5.29, 3)
 
-    # WEN to its Metal3 line, D to a Metal3 pin
+    # Strap WEN and D
     box(cell, "poly", c + 0.36, 5.80, c + 0.66, 6.10)
     cont(cell, c + 0.51, 5.95)
     square(cell, "m1", c + 0.51, 5.95, 0.3)
@@ -521,7 +519,7 @@ def write_driver():
     stack(cell, c + 1.02, 6.5, 3)
     square(cell, "m3", c + 1.02, 6.5, 0.38)
 
-    # Wells and implant
+    # Draw well and implant
     box(cell, "nwell", 0, 1.86, P, 3.68)
     box(cell, "nwell", 0, 3.68, c - 0.205, 5.90)
     box(cell, "nwell", c - 0.205, 4.68, P, 5.90)
@@ -530,7 +528,6 @@ def write_driver():
     return cell
 
 
-# ---------------------------------------------------------------- sense amplifier
 
 HSA = 7.6
 SON_TRACK = -0.225
@@ -543,7 +540,7 @@ def sense_amp():
     gate = ("g", 0.13)
     long_gate = ("g", 0.2)
 
-    # SAE to its lower Metal3 line, tied to the upper one on a free Metal4 track
+    # Strap SAE, both lines joined on Metal4
     for gx in (c - 0.255, c + 0.255):
         box(cell, "poly", gx - 0.065, 0.22, gx + 0.065, 1.18)
     box(cell, "poly", c - 0.32, 0.13, c + 0.32, 0.43)
@@ -557,7 +554,7 @@ def sense_amp():
     via(cell, 3, c + 1.55, 7.12)
     box(cell, "m4", c + 1.45, 0.13, c + 1.65, 7.27)
 
-    # Tail: VSS | T (SAE) | tail | T (SAE) | VSS, with a substrate tie
+    # Draw tail and substrate tie
     strip(cell, c - 0.66, 0.5, 0.5, ["c", gate, "c", gate, "c"])
     for x in (c - 0.51, c + 0.51):
         square(cell, "m1", x, 0.75, 0.3)
@@ -573,7 +570,7 @@ def sense_amp():
     box(cell, "m3", c + M4["VSS"] - 0.36, 0.65, c + M4["VSS"] + 0.36, 0.85)
     via(cell, 3, c + M4["VSS"], 0.75)
 
-    # Input pair in one row, A B B A: x1 | A | tail | B | x2 | B | tail | A | x1
+    # Draw input pair (x1 A tail B x2 B tail A x1)
     strip(cell, c - 1.31, 1.85, 0.5, ["c", long_gate, "c", long_gate, "c", long_gate, "c", long_gate, "c"])
     for gx in (c - 0.87, c + 0.87):
         box(cell, "poly", gx - 0.1, 1.36, gx + 0.1, 2.53)
@@ -582,17 +579,17 @@ def sense_amp():
         box(cell, "poly", gx - 0.1, 1.67, gx + 0.1, 2.55)
     box(cell, "poly", c - 0.39, 2.42, c + 0.39, 2.55)
 
-    # Dummy gates beyond the ends of the row, on field oxide
+    # Add dummy gates on field oxide. They form no device, so LVS has nothing to drop.
     for gx in (c - 1.48, c + 1.48):
         box(cell, "poly", gx - 0.1, 1.67, gx + 0.1, 2.53)
 
-    # Tail taps of the row, down to the tail device
+    # Join tail taps
     for x in (c - 0.58, c + 0.58):
         box(cell, "m1", x - 0.08, 1.12, x + 0.08, 2.10)
     box(cell, "m1", c - 0.66, 1.12, c + 0.66, 1.28)
     box(cell, "m1", c - 0.08, 0.75, c + 0.08, 1.28)
 
-    # INP (A) and INN (B) to the read bitline tracks
+    # Take INP and INN to the read bitlines
     box(cell, "poly", c - 1.275, 1.15, c - 0.77, 1.49)
     cont(cell, c - 1.125, 1.30)
     stack(cell, c - 1.125, 1.30, 4)
@@ -605,7 +602,7 @@ def sense_amp():
     box(cell, "m3", c + 0.275, 2.47, c + 1.27, 2.67)
     via(cell, 3, c + 1.125, 2.57)
 
-    # x1 from both ends of the row, x2 from its middle
+    # Route x1 and x2
     for x in (c - 1.16, c + 1.16):
         box(cell, "m1", x - 0.08, 1.97, x + 0.08, 3.07)
         box(cell, "m1", x - 0.105, 2.925, x + 0.105, 3.215)
@@ -615,7 +612,7 @@ def sense_amp():
     box(cell, "m1", c - 0.08, 3.27, c + 0.43, 3.43)
     box(cell, "m1", c + 0.27, 3.27, c + 0.43, 3.80)
 
-    # Latch pull-downs, mirrored: OUTN | LN1 (OUTP) | x1 and x2 | LN2 (OUTN) | OUTP
+    # Draw latch pull-downs (OUTN LN1 x1, x2 LN2 OUTP)
     strip(cell, c - 1.01, 3.55, 0.5, ["c", gate, "c"])
     strip(cell, c + 0.20, 3.55, 0.5, ["c", gate, "c"])
     for sign in (-1, 1):
@@ -629,7 +626,7 @@ def sense_amp():
         square(cell, "m1", c + sign * 0.86, 6.70, 0.3)
     box(cell, "m2", c - 0.45, 2.97, c - 0.25, 3.895)
 
-    # Cross-coupled gates, shared by the pull-downs and pull-ups
+    # Cross-couple the latch
     for sign in (-1, 1):
         gx = c + sign * 0.605
         box(cell, "poly", gx - 0.065, 3.37, gx + 0.065, 5.51)
@@ -643,7 +640,7 @@ def sense_amp():
         x = c + sign * 0.86
         box(cell, "m1", x - 0.08, 3.80, x + 0.08, 6.07)
 
-    # Latch pull-ups: OUTN | LP1 (OUTP) | VDDP and VDDP | LP2 (OUTN) | OUTP
+    # Draw latch pull-ups (OUTN LP1 VDDP, VDDP LP2 OUTP)
     strip(cell, c - 1.01, 4.83, 0.5, ["c", gate, "c"])
     strip(cell, c + 0.20, 4.83, 0.5, ["c", gate, "c"])
     for sign in (-1, 1):
@@ -651,7 +648,7 @@ def sense_amp():
         box(cell, "m1", x - 0.08, 5.08, x + 0.08, 6.70)
     box(cell, "m1", c - 0.43, 5.49, c + 0.43, 5.65)
 
-    # Outputs to their Metal4 tracks
+    # Take outputs to Metal4
     for sign, track in ((-1, SON_TRACK), (1, SOP_TRACK)):
         x = c + sign * 0.86
         box(cell, "m1", x - 0.105, 5.455, x + 0.105, 5.745)
@@ -662,7 +659,7 @@ def sense_amp():
         via(cell, 3, c + track, 5.6)
         box(cell, "m4", c + track - 0.1, 0, c + track + 0.1, 5.745)
 
-    # Reset of the outputs and of the internal nodes, all on SAE
+    # Draw resets on SAE
     strip(cell, c - 1.01, 5.87, 0.4, ["c", gate, "c"])
     strip(cell, c + 0.20, 5.87, 0.4, ["c", gate, "c"])
     strip(cell, c - 1.01, 6.55, 0.3, ["c", gate, "c"])
@@ -679,7 +676,7 @@ def sense_amp():
     via(cell, 2, c, 7.12)
     box(cell, "m3", 0.105, 7.02, P - 0.105, 7.22)
 
-    # VDDP of the pull-ups to its Metal4 track
+    # Feed pull-ups from VDDP
     x = c - 0.35
     box(cell, "m1", x - 0.105, 6.235, x + 0.105, 6.525)
     via(cell, 1, x, 6.38)
@@ -688,27 +685,12 @@ def sense_amp():
     box(cell, "m3", c + M4["VDDP"] - 0.145, 6.23, x + 0.145, 6.53)
     via(cell, 3, c + M4["VDDP"], 6.38)
 
-    # Wells and implant
+    # Draw well and implant
     box(cell, "nwell", 0, 4.52, P, HSA)
     box(cell, "psd", c - 1.19, 4.53, c + 1.19, 7.15)
     return cell
 
 
-def labelled_lblock(body):
-    cell = layout.create_cell("lblock")
-    c = XC
-    place(cell, body, 0, 0)
-    for k in range(4):
-        y = HP + k * H + (0.24 if k % 2 == 0 else H - 0.24)
-        label(cell, "m3", c, y, f"WL{k}")
-    for net in ("WBL", "WBLB", "RBL", "RBLB", "VDDP", "WWL", "VSS", "VDD"):
-        label(cell, "m4", c + M4[net], 2.0, net)
-    label(cell, "m3", c + 1.2, 3.80, "RWLB")
-    label(cell, "m3", c + 1.2, 5.475, "BLK")
-    return cell
-
-
-# ---------------------------------------------------------------- column
 
 Y_BLOCK = HSA + HPC + HWD
 HB = HP + 4 * H
@@ -719,20 +701,20 @@ def column(block, periphery):
     c = XC
     sense, pre, driver = periphery
 
-    # Periphery at the foot, then the four blocks
+    # Place periphery and blocks
     place(cell, sense, 0, 0)
     place(cell, pre, 0, HSA)
     place(cell, driver, 0, HSA + HPC)
     for b in range(4):
         place(cell, block, 0, Y_BLOCK + b * HB)
 
-    # Global Metal4 tracks through the periphery
+    # Run global tracks through the periphery
     for net, bottom in (("RBL", 1.15), ("RBLB", 1.15), ("VSS", 0.0), ("VDDP", 0.0),
                         ("WBL", HSA + HPC), ("WBLB", HSA + HPC)):
         x = c + M4[net]
         box(cell, "m4", x - 0.1, bottom, x + 0.1, Y_BLOCK)
 
-    # Ports
+    # Label ports
     for b in range(4):
         y0 = Y_BLOCK + b * HB
         for k in range(4):
@@ -755,6 +737,29 @@ def column(block, periphery):
     return cell
 
 
+def picture(cell, path):
+    """Draw the column lying on its side, foot at the left, with the kit's layer colours."""
+    import klayout.lay as lay
+
+    view_layout = db.Layout()
+    view_layout.assign(layout)
+    flat = view_layout.cell(cell.name)
+    side = view_layout.create_cell("column_side")
+    side.insert(db.CellInstArray(flat.cell_index(), db.Trans(db.Trans.R270, 0, 0)))
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.show_layout(view_layout, False)
+    kit = os.environ.get("KLAYOUT_PATH", os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
+    view.load_layer_props(os.path.join(kit, "tech", "sg13g2.lyp"))
+    view.active_cellview().cell = side
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 1600, 130)
+    print(f"column.py: wrote {path}")
+
+
 def write(cell, path):
     options = db.SaveLayoutOptions()
     options.select_cell(cell.cell_index())
@@ -764,17 +769,18 @@ def write(cell, path):
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    png = sys.argv[sys.argv.index("--png") + 1] if "--png" in sys.argv else None
     os.makedirs(out, exist_ok=True)
 
-    # Draw the leaves and the local block
+    # Draw leaves and local block
     cells = (bitcell("bitcell", False), bitcell("bitcell_r", True))
     periph = block_periph()
     body = lblock(cells, periph, "lblock_body")
 
-    # Draw the column periphery and the column
+    # Draw periphery and column
     periphery = (sense_amp(), precharge(), write_driver())
     top = column(body, periphery)
 
-    # Write each checked top cell to its own file
-    write(labelled_lblock(body), os.path.join(out, "lblock.gds"))
     write(top, os.path.join(out, "column.gds"))
+    if png:
+        picture(top, png)
