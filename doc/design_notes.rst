@@ -141,8 +141,9 @@ tie, and the wordline strap alternates between the two edges, where the mirrored
 beside shares it. Metal1 is used inside the cells, Metal2 for the local bitlines and the
 cells' supplies, Metal3 for the horizontal lines and Metal4 for the eight vertical tracks
 (WBL, RBL, VDDP, WWL, VSS, VDD, RBLB, WBLB). The sense amplifier's input pair is one row
-in A B B A order between two dummy poly lines on field oxide, and its latch and resets
-are drawn in two mirrored halves on shared gates.
+in A B B A order between two dummy poly lines on field oxide. Its latch and resets are
+drawn in two mirrored halves on shared gates, with dummy poly lines outside and between
+the halves. The dummies form no device, so LVS sees none.
 
 Only WL and BLK run to the edges and join the neighbouring columns. WWL, RWLB, PCHB, WEN
 and SAE belong to one byte half, and adjacent columns hold different halves, so these

@@ -626,6 +626,10 @@ def sense_amp():
         square(cell, "m1", c + sign * 0.86, 6.70, 0.3)
     box(cell, "m2", c - 0.45, 2.97, c - 0.25, 3.895)
 
+    # Add latch dummies on field oxide, outside both halves and between them
+    for gx in (c - 1.155, c, c + 1.155):
+        box(cell, "poly", gx - 0.065, 3.37, gx + 0.065, 5.51)
+
     # Cross-couple the latch
     for sign in (-1, 1):
         gx = c + sign * 0.605
