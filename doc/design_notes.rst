@@ -139,8 +139,10 @@ capacitors, because the layout brings its own wires.
 Cells are mirrored about every row boundary, so two cells share one supply rail and well
 tie, and the wordline strap alternates between the two edges, where the mirrored column
 beside shares it. Metal1 is used inside the cells, Metal2 for the local bitlines and the
-cells' supplies, Metal3 for the horizontal lines and Metal4 for the eight vertical tracks
-(WBL, RBL, VDDP, WWL, VSS, VDD, RBLB, WBLB). The sense amplifier's input pair is one row
+cells' supplies, Metal3 for the horizontal lines and Metal4 for six vertical tracks (WBL,
+VDDP, WWL, VSS, VDD, WBLB). The read bitlines run on Metal5, above the gaps left for them
+in Metal4, because on Metal4 between their neighbours they carried 33 fF each, most of it
+to WBL and VDDP. The sense amplifier's input pair is one row
 in A B B A order between two dummy poly lines on field oxide. Its latch and resets are
 drawn in two mirrored halves on shared gates, with dummy poly lines outside and between
 the halves. The dummies form no device, so LVS sees none.
@@ -161,14 +163,14 @@ foot on Metal4.
    * - LVS
      - match (165 transistors in the layout, split devices merged)
    * - Read delay, extracted, tt / ss / ff / sf / fs
-     - 0.135 / 0.314 / 0.068 / 0.218 / 0.174 ns (row limit 0.75 ns)
+     - 0.100 / 0.252 / 0.046 / 0.169 / 0.126 ns (row limit 0.75 ns)
 
 The read delay runs from RWLB falling at the column's pin to a 120 mV split of the read
 bitlines, for row 12 in the block farthest from the sense amplifier. The column is 78 um
 tall, against about 26 um behind the schematic's wire estimates. Extraction (capacitance
-only) gives 33 fF on each read bitline, 19 fF on each write bitline and 3.9 fF on each
+only) gives 12 fF on each read bitline, 11.5 fF on each write bitline and 3.9 fF on each
 local bitline, against 4, 4 and 2.4 fF in the schematic, and the read delay at ss rises
-from 0.10 ns on the schematic to 0.31 ns.
+from 0.10 ns on the schematic to 0.25 ns.
 
 .. figure:: column_layout.png
 

@@ -17,7 +17,7 @@ M4 = {"WBL": -1.575, "RBL": -1.125, "VDDP": -0.675, "WWL": -0.225,
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0),
     "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
-    "m4": (50, 0), "nwell": (31, 0), "boundary": (189, 4),
+    "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "nwell": (31, 0), "boundary": (189, 4),
 }
 PINS = {"m1": (8, 2, 25), "m2": (10, 2, 25), "m3": (30, 2, 25), "m4": (50, 2, 25)}
 
@@ -65,6 +65,12 @@ def stack(cell, x, y, top, bottom=1, m2=(0.38, 0.38), m3=(0.38, 0.38)):
         square(cell, "m2", x, y, *m2)
     if bottom <= 3 < top:
         square(cell, "m3", x, y, *m3)
+
+
+def read_tap(cell, x, y):
+    """Metal4 pad and via from a read bitline's Metal3 up to its Metal5 line."""
+    box(cell, "m4", x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+    via(cell, 4, x, y)
 
 
 def label(cell, metal, x, y, text, width=0.2, height=0.2):
@@ -243,6 +249,7 @@ def block_periph():
         x = c + sign * 0.51
         box(cell, "m3", x - sign * 0.145, 1.0, c + M4[net] + sign * 0.145, 1.2)
         via(cell, 3, c + M4[net], 1.10)
+        read_tap(cell, c + M4[net], 1.10)
     box(cell, "m3", c - 0.1, 0.955, c + 0.1, 3.90)
 
     # Share pair gates with the pull-ups
@@ -360,10 +367,11 @@ def lblock(cells, periph, name="lblock"):
         box(block, "m3", c - 0.82, y - 0.15, c + M4["VSS"] + 0.1, y + 0.15)
         via(block, 3, c + M4["VSS"], y)
 
-    # Run Metal4 tracks
+    # Run Metal4 tracks; the read bitlines run on Metal5, away from their neighbours
     top = HP + 4 * H
-    for x in M4.values():
-        box(block, "m4", c + x - 0.1, 0, c + x + 0.1, top)
+    for net, x in M4.items():
+        if net not in ("RBL", "RBLB"):
+            box(block, "m4", c + x - 0.1, 0, c + x + 0.1, top)
     return block
 
 
@@ -406,6 +414,7 @@ def precharge():
         via(cell, 2, xb, 1.55)
         box(cell, "m3", xb - sign * 0.145, 1.45, c + M4[net] + sign * 0.145, 1.65)
         via(cell, 3, c + M4[net], 1.55)
+        read_tap(cell, c + M4[net], 1.55)
 
     # Feed VDDP and well tie
     square(cell, "m1", c, 0.8, 0.3)
@@ -593,6 +602,7 @@ def sense_amp():
     box(cell, "poly", c - 1.275, 1.15, c - 0.77, 1.49)
     cont(cell, c - 1.125, 1.30)
     stack(cell, c - 1.125, 1.30, 4)
+    read_tap(cell, c - 1.125, 1.30)
     box(cell, "poly", c + 0.27, 2.42, c + 0.57, 2.72)
     cont(cell, c + 0.42, 2.57)
     square(cell, "m1", c + 0.42, 2.57, 0.3)
@@ -601,6 +611,7 @@ def sense_amp():
     via(cell, 2, c + 0.42, 2.57)
     box(cell, "m3", c + 0.275, 2.47, c + 1.27, 2.67)
     via(cell, 3, c + 1.125, 2.57)
+    read_tap(cell, c + 1.125, 2.57)
 
     # Route x1 and x2
     for x in (c - 1.16, c + 1.16):
@@ -713,10 +724,12 @@ def column(block, periphery):
         place(cell, block, 0, Y_BLOCK + b * HB)
 
     # Run global tracks through the periphery
-    for net, bottom in (("RBL", 1.15), ("RBLB", 1.15), ("VSS", 0.0), ("VDDP", 0.0),
-                        ("WBL", HSA + HPC), ("WBLB", HSA + HPC)):
+    for net, bottom in (("VSS", 0.0), ("VDDP", 0.0), ("WBL", HSA + HPC), ("WBLB", HSA + HPC)):
         x = c + M4[net]
         box(cell, "m4", x - 0.1, bottom, x + 0.1, Y_BLOCK)
+    for net in ("RBL", "RBLB"):
+        x = c + M4[net]
+        box(cell, "m5", x - 0.1, 0.94, x + 0.1, Y_BLOCK + 4 * HB)
 
     # Label ports
     for b in range(4):
