@@ -19,7 +19,7 @@ LAYERS = {
     "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
     "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "nwell": (31, 0), "boundary": (189, 4),
 }
-PINS = {"m1": (8, 2, 25), "m2": (10, 2, 25), "m3": (30, 2, 25), "m4": (50, 2, 25)}
+PINS = {"m3": (30, 2, 25), "m4": (50, 2, 25)}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -55,16 +55,15 @@ def via(cell, level, x, y):
     square(cell, f"via{level}", x, y, 0.19)
 
 
-def stack(cell, x, y, top, bottom=1, m2=(0.38, 0.38), m3=(0.38, 0.38)):
-    """Vias from metal `bottom` up to metal `top` at one point, with pads between."""
-    for level in range(bottom, top):
+def stack(cell, x, y, top):
+    """Vias from Metal1 up to metal `top` at one point, with pads between."""
+    for level in range(1, top):
         via(cell, level, x, y)
-    if bottom <= 1 < top:
-        square(cell, "m1", x, y, 0.3)
-    if bottom <= 2 < top:
-        square(cell, "m2", x, y, *m2)
-    if bottom <= 3 < top:
-        square(cell, "m3", x, y, *m3)
+    square(cell, "m1", x, y, 0.3)
+    if top > 2:
+        square(cell, "m2", x, y, 0.38)
+    if top > 3:
+        square(cell, "m3", x, y, 0.38)
 
 
 def read_tap(cell, x, y):
@@ -94,54 +93,38 @@ def place(parent, child, x, y, mirror_y=False, mirror_x=False):
     parent.insert(db.CellInstArray(child.cell_index(), trans))
 
 
-def strip(cell, x0, y0, width, items, contacts=None, endcap="y"):
-    """Horizontal diffusion with vertical gates.
+def strip(cell, x0, y0, width, items, endcap="y"):
+    """Horizontal diffusion of one width with vertical gates, and Metal1 on its contacts.
 
-    items: 'c' for a contacted source or drain, ('g', L) for a gate.
-    Returns the centres of the contacts and of the gates, left to right.
-    Diffusion narrower than a contact gets 0.3 um heads around the contacts."""
+    items, left to right: "c" a contacted source or drain, ("g", L) a gate, "u" an
+    uncontacted node at contacted pitch, ("w", dx) extra diffusion length.
+    Returns the centres of the contacts."""
     x = x0
-    contact_x, gate_x = [], []
-    narrow = width < 0.3
-    head = 0.3 if narrow else width
-    pieces = db.Region()
+    contact_x = []
     previous = None
     for item in items:
         if item == "u":
             x += 0.38
             previous = "u"
-        elif isinstance(item, tuple) and item[0] == "w":
+        elif item[0] == "w":
             x += item[1]
         elif item == "c":
-            if previous is None:
-                x += 0.07
-            else:
-                x += 0.14 if narrow else 0.11
+            x += 0.07 if previous is None else 0.11
             contact_x.append(x + 0.08)
             x += 0.16
             previous = "c"
         else:
-            length = item[1]
-            x += 0.14 if (narrow and previous == "c") else (0.11 if previous == "c" else (0.0 if previous == "u" else 0.18))
-            gate_x.append(x + length / 2)
-            x += length
+            x += {"c": 0.11, "u": 0.0}.get(previous, 0.18) + item[1]
             previous = "g"
-    x_end = x + 0.07
-    pieces += rect(x0, y0, x_end, y0 + head)
-    if narrow:
-        for gx, item in zip(gate_x, [i for i in items if isinstance(i, tuple) and i[0] == "g"]):
-            half = item[1] / 2 + 0.07
-            pieces -= rect(gx - half, y0 + width, gx + half, y0 + head)
-    region(cell, "activ", pieces)
-    rows = contacts or max(1, int((head - 0.14 + 0.18) / 0.34 + 1e-6))
+    box(cell, "activ", x0, y0, x + 0.07, y0 + width)
+    rows = max(1, int((width - 0.14 + 0.18) / 0.34 + 1e-6))
     span = (rows - 1) * 0.34
     for cx in contact_x:
         for k in range(rows):
-            cont(cell, cx, y0 + head / 2 + (k - (rows - 1) / 2) * 0.34)
+            cont(cell, cx, y0 + width / 2 + (k - (rows - 1) / 2) * 0.34)
         ends = (0.13, 0.08) if endcap == "x" else (0.08, 0.13)
-        box(cell, "m1", cx - ends[0], y0 + head / 2 - span / 2 - ends[1], cx + ends[0], y0 + head / 2 + span / 2 + ends[1])
-    return contact_x, gate_x, x_end
-
+        box(cell, "m1", cx - ends[0], y0 + width / 2 - span / 2 - ends[1], cx + ends[0], y0 + width / 2 + span / 2 + ends[1])
+    return contact_x
 
 
 def bitcell(name, strap_right):
@@ -149,6 +132,8 @@ def bitcell(name, strap_right):
     c = XC
 
     # Draw pull-down row (LBL PG1 q PD1 VSS PD2 qb PG2 LBLB)
+    # The 0.15 um access and pull-up devices sit in notches of 0.3 um diffusion, which
+    # leaves room for the contacts; gates keep 0.07 um from the notch corners.
     activ = rect(c - 1.35, 0.58, c + 1.35, 0.88)
     for gx in (c - 0.915, c + 0.915):
         activ -= rect(gx - 0.135, 0.73, gx + 0.135, 0.88)
@@ -223,7 +208,6 @@ def bitcell(name, strap_right):
     return cell
 
 
-
 def block_periph():
     cell = layout.create_cell("block_periph")
     c = XC
@@ -239,7 +223,7 @@ def block_periph():
     stack(cell, c + M4["VSS"], 0.45, 4)
 
     # Draw read buffers (RBL RD2 RWLB RD1 RBLB)
-    xs, _, _ = strip(cell, c - 0.66, 0.95, 0.3, five)
+    xs = strip(cell, c - 0.66, 0.95, 0.3, five)
     for cx in xs:
         square(cell, "m1", cx, 1.10, 0.3)
         via(cell, 1, cx, 1.10)
@@ -261,7 +245,7 @@ def block_periph():
     cont(cell, c - 0.145, 2.04)
 
     # Draw pull-ups (LBL P2 cs P3 LBLB)
-    xs, _, _ = strip(cell, c - 0.66, 2.31, 0.3, five, endcap="x")
+    strip(cell, c - 0.66, 2.31, 0.3, five, endcap="x")
     box(cell, "m1", c - 0.615, 1.43, c - 0.405, 2.41)
     box(cell, "m1", c - 0.59, 1.43, c + 0.225, 1.69)
     box(cell, "m1", c + 0.405, 1.91, c + 0.615, 2.41)
@@ -274,7 +258,7 @@ def block_periph():
     box(cell, "m1", c - 0.13, 2.38, c + 0.13, 3.38)
 
     # Draw head switch halves (VDDP P1a cs P1b VDDP)
-    xs, _, _ = strip(cell, c - 0.66, 3.15, 0.3, five)
+    strip(cell, c - 0.66, 3.15, 0.3, five)
     for gx in (c - 0.255, c + 0.255):
         box(cell, "poly", gx - 0.065, 2.97, gx + 0.065, 3.86)
     box(cell, "poly", c - 0.32, 3.73, c + 0.32, 3.86)
@@ -346,9 +330,8 @@ def block_periph():
     return cell
 
 
-
-def lblock(cells, periph, name="lblock"):
-    block = layout.create_cell(name)
+def lblock(cells, periph):
+    block = layout.create_cell("lblock")
     c = XC
     place(block, periph, 0, 0)
     for k in range(4):
@@ -373,7 +356,6 @@ def lblock(cells, periph, name="lblock"):
         if net not in ("RBL", "RBLB"):
             box(block, "m4", c + x - 0.1, 0, c + x + 0.1, top)
     return block
-
 
 
 HPC = 2.6
@@ -430,7 +412,6 @@ def precharge():
     box(cell, "nwell", 0, 0, P, HPC)
     box(cell, "psd", c - 0.84, 0.2, c + 0.84, 2.0)
     return cell
-
 
 
 HWD = 7.0
@@ -535,7 +516,6 @@ def write_driver():
     box(cell, "psd", c - 1.605, 1.87, c + 1.605, 3.67)
     box(cell, "psd", c - 0.075, 4.69, c + 1.605, 5.89)
     return cell
-
 
 
 HSA = 7.6
@@ -706,7 +686,6 @@ def sense_amp():
     return cell
 
 
-
 Y_BLOCK = HSA + HPC + HWD
 HB = HP + 4 * H
 
@@ -792,7 +771,7 @@ if __name__ == "__main__":
     # Draw leaves and local block
     cells = (bitcell("bitcell", False), bitcell("bitcell_r", True))
     periph = block_periph()
-    body = lblock(cells, periph, "lblock_body")
+    body = lblock(cells, periph)
 
     # Draw periphery and column
     periphery = (sense_amp(), precharge(), write_driver())
