@@ -142,10 +142,10 @@ beside shares it. Metal1 is used inside the cells, Metal2 for the local bitlines
 cells' supplies, Metal3 for the horizontal lines and Metal4 for six vertical tracks (WBL,
 VDDP, WWL, VSS, VDD, WBLB). The read bitlines run on Metal5, above the gaps left for them
 in Metal4, because on Metal4 between their neighbours they carried 33 fF each, most of it
-to WBL and VDDP. The sense amplifier's input pair is one row
-in A B B A order between two dummy poly lines on field oxide. Its latch and resets are
-drawn in two mirrored halves on shared gates, with dummy poly lines outside and between
-the halves. The dummies form no device, so LVS sees none.
+to WBL and VDDP. The sense amplifier's input pair is one row in A B B A order between two
+dummy poly lines on field oxide. Its latch and resets are drawn in two mirrored halves on
+shared gates, with dummy poly lines outside and between the halves. The dummies form no
+device, so LVS sees none.
 
 Only WL and BLK run to the edges and join the neighbouring columns. WWL, RWLB, PCHB, WEN
 and SAE belong to one byte half, and adjacent columns hold different halves, so these
@@ -159,7 +159,8 @@ foot on Metal4.
    * - Check (``signoff run signoff/column.toml``)
      - Result
    * - DRC, kit deck
-     - clean, also beside mirrored neighbours
+     - clean (a tile of three mirrored columns, checked with the kit's deck outside
+       signoff, is clean too)
    * - LVS
      - match (165 transistors in the layout, split devices merged)
    * - Read delay, extracted, tt / ss / ff / sf / fs
@@ -170,7 +171,7 @@ bitlines, for row 12 in the block farthest from the sense amplifier. The column 
 tall, against about 26 um behind the schematic's wire estimates. Extraction (capacitance
 only) gives 12 fF on each read bitline, 11.5 fF on each write bitline and 3.9 fF on each
 local bitline, against 4, 4 and 2.4 fF in the schematic, and the read delay at ss rises
-from 0.10 ns on the schematic to 0.25 ns.
+from 0.10 ns on the schematic without wire loads to 0.25 ns.
 
 .. figure:: column_layout.png
 
