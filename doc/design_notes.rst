@@ -130,11 +130,11 @@ capacitors, because the layout brings its own wires.
    * - Column pitch
      - 3.6
    * - Column height
-     - 78.32
+     - 79.42
    * - Bitcell
      - 3.6 x 2.32
    * - Block periphery, sense amplifier, precharge, write driver (height)
-     - 6.0, 7.6, 2.6, 7.0
+     - 6.0, 8.7, 2.6, 7.0
 
 Cells are mirrored about every row boundary, so two cells share one supply rail and well
 tie, and the wordline strap alternates between the two edges, where the mirrored column
@@ -142,10 +142,13 @@ beside shares it. Metal1 is used inside the cells, Metal2 for the local bitlines
 cells' supplies, Metal3 for the horizontal lines and Metal4 for six vertical tracks (WBL,
 VDDP, WWL, VSS, VDD, WBLB). The read bitlines run on Metal5, above the gaps left for them
 in Metal4, because on Metal4 between their neighbours they carried 33 fF each, most of it
-to WBL and VDDP. The sense amplifier's input pair is one row in A B B A order between two
-dummy poly lines on field oxide. Its latch and resets are drawn in two mirrored halves on
-shared gates, with dummy poly lines outside and between the halves. The dummies form no
-device, so LVS sees none.
+to WBL and VDDP. The sense amplifier's input pair is a cross quad of two rows (x1 A tail B
+x2 over x2 B tail A x1) between dummy poly lines on field oxide, so each input device has
+one finger in each row and x1 and x2 get the same junctions. Its latch and resets are
+drawn in two mirrored halves on shared gates, with dummy poly lines outside and between
+the halves, and SOP and SON leave on the two outer Metal4 tracks. The dummies form no
+device, so LVS sees none. Extraction gives 2.36 and 2.41 fF of wiring on SOP and SON, and
+1.88 and 2.11 fF on x1 and x2, whose crossing link is on Metal2 for x1 and Metal3 for x2.
 
 Only WL and BLK run to the edges and join the neighbouring columns. WWL, RWLB, PCHB, WEN
 and SAE belong to one byte half, and adjacent columns hold different halves, so these
@@ -164,14 +167,14 @@ foot on Metal4.
    * - LVS
      - match (165 transistors in the layout, split devices merged)
    * - Read delay, extracted, tt / ss / ff / sf / fs
-     - 0.100 / 0.252 / 0.046 / 0.169 / 0.126 ns (row limit 0.75 ns)
+     - 0.103 / 0.258 / 0.048 / 0.173 / 0.130 ns (row limit 0.75 ns)
 
 The read delay runs from RWLB falling at the column's pin to a 120 mV split of the read
-bitlines, for row 12 in the block farthest from the sense amplifier. The column is 78 um
+bitlines, for row 12 in the block farthest from the sense amplifier. The column is 79 um
 tall, against about 26 um behind the schematic's wire estimates. Extraction (capacitance
-only) gives 12 fF on each read bitline, 11.5 fF on each write bitline and 3.9 fF on each
+only) gives 13 fF on each read bitline, 11.5 fF on each write bitline and 3.9 fF on each
 local bitline, against 4, 4 and 2.4 fF in the schematic, and the read delay at ss rises
-from 0.10 ns on the schematic without wire loads to 0.25 ns.
+from 0.10 ns on the schematic without wire loads to 0.26 ns.
 
 .. figure:: column_layout.png
 

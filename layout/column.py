@@ -518,9 +518,11 @@ def write_driver():
     return cell
 
 
-HSA = 7.6
-SON_TRACK = -0.225
-SOP_TRACK = 0.675
+SA_LIFT = 1.1
+HSA = 7.6 + SA_LIFT
+SON_TRACK = -1.575
+SOP_TRACK = 1.575
+SAE_TRACK = 0.675
 
 
 def sense_amp():
@@ -528,6 +530,7 @@ def sense_amp():
     c = XC
     gate = ("g", 0.13)
     long_gate = ("g", 0.2)
+    d = SA_LIFT
 
     # Strap SAE, both lines joined on Metal4
     for gx in (c - 0.255, c + 0.255):
@@ -539,9 +542,9 @@ def sense_amp():
     box(cell, "m2", c - 0.36, 0.18, c + 0.36, 0.38)
     via(cell, 2, c, 0.28)
     box(cell, "m3", 0.105, 0.18, P - 0.105, 0.38)
-    via(cell, 3, c + 1.55, 0.28)
-    via(cell, 3, c + 1.55, 7.12)
-    box(cell, "m4", c + 1.45, 0.13, c + 1.65, 7.27)
+    via(cell, 3, c + SAE_TRACK, 0.28)
+    via(cell, 3, c + SAE_TRACK, d + 7.12)
+    box(cell, "m4", c + SAE_TRACK - 0.1, 0.13, c + SAE_TRACK + 0.1, d + 7.27)
 
     # Draw tail and substrate tie
     strip(cell, c - 0.66, 0.5, 0.5, ["c", gate, "c", gate, "c"])
@@ -559,130 +562,150 @@ def sense_amp():
     box(cell, "m3", c + M4["VSS"] - 0.36, 0.65, c + M4["VSS"] + 0.36, 0.85)
     via(cell, 3, c + M4["VSS"], 0.75)
 
-    # Draw input pair (x1 A tail B x2 B tail A x1)
-    strip(cell, c - 1.31, 1.85, 0.5, ["c", long_gate, "c", long_gate, "c", long_gate, "c", long_gate, "c"])
-    for gx in (c - 0.87, c + 0.87):
-        box(cell, "poly", gx - 0.1, 1.36, gx + 0.1, 2.53)
-    box(cell, "poly", c - 0.97, 1.36, c + 0.97, 1.49)
-    for gx in (c - 0.29, c + 0.29):
-        box(cell, "poly", gx - 0.1, 1.67, gx + 0.1, 2.55)
-    box(cell, "poly", c - 0.39, 2.42, c + 0.39, 2.55)
+    # Draw input pair as a cross quad (x1 A tail B x2 over x2 B tail A x1)
+    # Each half gets one end of each row, so x1 and x2 see the same junctions.
+    pair = ["c", long_gate, "c", long_gate, "c"]
+    strip(cell, c - 0.73, 1.9, 0.5, pair)
+    strip(cell, c - 0.73, 3.0, 0.5, pair)
+    box(cell, "m1", c - 0.08, 0.75, c + 0.08, 3.25)
 
     # Add dummy gates on field oxide. They form no device, so LVS has nothing to drop.
-    for gx in (c - 1.48, c + 1.48):
-        box(cell, "poly", gx - 0.1, 1.67, gx + 0.1, 2.53)
+    for gx in (c - 0.90, c + 0.90):
+        box(cell, "poly", gx - 0.1, 1.86, gx + 0.1, 3.40)
 
-    # Join tail taps
-    for x in (c - 0.58, c + 0.58):
-        box(cell, "m1", x - 0.08, 1.12, x + 0.08, 2.10)
-    box(cell, "m1", c - 0.66, 1.12, c + 0.66, 1.28)
-    box(cell, "m1", c - 0.08, 0.75, c + 0.08, 1.28)
+    # Take the lower row's gates down and out to the read bitlines
+    for sign, net in ((-1, "RBL"), (1, "RBLB")):
+        gx = c + sign * 0.29
+        xp = c + sign * 0.6
+        box(cell, "poly", gx - 0.1, 1.53, gx + 0.1, 2.58)
+        box(cell, "poly", gx + sign * 0.1, 1.53, xp + sign * 0.15, 1.66)
+        box(cell, "poly", xp - 0.15, 1.36, xp + 0.15, 1.66)
+        cont(cell, xp, 1.51)
+        stack(cell, xp, 1.51, 3)
+        xr = c + M4[net]
+        box(cell, "m3", xp - sign * 0.145, 1.41, xr + sign * 0.145, 1.61)
+        via(cell, 3, xr, 1.51)
+        read_tap(cell, xr, 1.51)
 
-    # Take INP and INN to the read bitlines
-    box(cell, "poly", c - 1.275, 1.15, c - 0.77, 1.49)
-    cont(cell, c - 1.125, 1.30)
-    stack(cell, c - 1.125, 1.30, 4)
-    read_tap(cell, c - 1.125, 1.30)
-    box(cell, "poly", c + 0.27, 2.42, c + 0.57, 2.72)
-    cont(cell, c + 0.42, 2.57)
-    square(cell, "m1", c + 0.42, 2.57, 0.3)
-    via(cell, 1, c + 0.42, 2.57)
-    square(cell, "m2", c + 0.42, 2.57, 0.38)
-    via(cell, 2, c + 0.42, 2.57)
-    box(cell, "m3", c + 0.275, 2.47, c + 1.27, 2.67)
-    via(cell, 3, c + 1.125, 2.57)
-    read_tap(cell, c + 1.125, 2.57)
+    # Take the upper row's gates up and out, crossing on two levels
+    for sign in (-1, 1):
+        gx = c + sign * 0.29
+        xp = c + sign * 0.6
+        box(cell, "poly", gx - 0.1, 2.82, gx + 0.1, 3.83)
+        box(cell, "poly", gx + sign * 0.1, 3.70, xp + sign * 0.15, 3.83)
+        box(cell, "poly", xp - 0.15, 3.70, xp + 0.15, 4.00)
+        cont(cell, xp, 3.85)
+        square(cell, "m1", xp, 3.85, 0.3)
+        via(cell, 1, xp, 3.85)
+    xp = c - 0.6
+    square(cell, "m2", xp, 3.85, 0.38)
+    via(cell, 2, xp, 3.85)
+    box(cell, "m3", xp - 0.145, 3.75, c + M4["RBLB"] + 0.145, 3.95)
+    via(cell, 3, c + M4["RBLB"], 3.85)
+    read_tap(cell, c + M4["RBLB"], 3.85)
+    xp = c + 0.6
+    box(cell, "m2", xp - 0.1, 3.705, xp + 0.1, 4.555)
+    via(cell, 2, xp, 4.41)
+    box(cell, "m3", c + M4["RBL"] - 0.145, 4.31, xp + 0.145, 4.51)
+    via(cell, 3, c + M4["RBL"], 4.41)
+    read_tap(cell, c + M4["RBL"], 4.41)
 
-    # Route x1 and x2
-    for x in (c - 1.16, c + 1.16):
-        box(cell, "m1", x - 0.08, 1.97, x + 0.08, 3.07)
-        box(cell, "m1", x - 0.105, 2.925, x + 0.105, 3.215)
-        via(cell, 1, x, 3.07)
-    box(cell, "m2", c - 1.305, 2.97, c + 1.305, 3.17)
-    box(cell, "m1", c - 0.08, 2.10, c + 0.08, 3.43)
-    box(cell, "m1", c - 0.08, 3.27, c + 0.43, 3.43)
-    box(cell, "m1", c + 0.27, 3.27, c + 0.43, 3.80)
+    # Join x1 across the rows on Metal2 and x2 on Metal3
+    for sign in (-1, 1):
+        for y in (2.15, 3.25):
+            x = c + sign * 0.58
+            square(cell, "m1", x, y, 0.3)
+            via(cell, 1, x, y)
+            square(cell, "m2", x, y, 0.38)
+    box(cell, "m2", c - 0.68, 2.15, c - 0.48, 2.80)
+    box(cell, "m2", c - 0.68, 2.60, c + 0.68, 2.80)
+    box(cell, "m2", c + 0.48, 2.60, c + 0.68, 3.25)
+    for x, y in ((c + 0.58, 2.15), (c - 0.58, 3.25)):
+        via(cell, 2, x, y)
+    box(cell, "m3", c + 0.48, 2.005, c + 0.68, 2.80)
+    box(cell, "m3", c - 0.68, 2.60, c + 0.68, 2.80)
+    box(cell, "m3", c - 0.68, 2.60, c - 0.48, 3.395)
 
     # Draw latch pull-downs (OUTN LN1 x1, x2 LN2 OUTP)
-    strip(cell, c - 1.01, 3.55, 0.5, ["c", gate, "c"])
-    strip(cell, c + 0.20, 3.55, 0.5, ["c", gate, "c"])
+    strip(cell, c - 1.01, d + 3.55, 0.5, ["c", gate, "c"])
+    strip(cell, c + 0.20, d + 3.55, 0.5, ["c", gate, "c"])
     for sign in (-1, 1):
         x = c + sign * 0.35
-        square(cell, "m1", x, 3.80, 0.3)
-        via(cell, 1, x, 3.80)
-        box(cell, "m2", x - sign * 0.145, 3.70, c + sign * 1.5, 3.90)
-        box(cell, "m2", c + sign * 1.3, 3.70, c + sign * 1.5, 6.80)
-        box(cell, "m2", c + sign * 1.5, 6.60, c + sign * 0.715, 6.80)
-        via(cell, 1, c + sign * 0.86, 6.70)
-        square(cell, "m1", c + sign * 0.86, 6.70, 0.3)
-    box(cell, "m2", c - 0.45, 2.97, c - 0.25, 3.895)
+        square(cell, "m1", x, d + 3.80, 0.3)
+        via(cell, 1, x, d + 3.80)
+        box(cell, "m2", x - sign * 0.145, d + 3.70, c + sign * 1.5, d + 3.90)
+        box(cell, "m2", c + sign * 1.3, 2.05, c + sign * 1.5, d + 6.80)
+        box(cell, "m2", c + sign * 0.58, 2.05, c + sign * 1.5, 2.25)
+        box(cell, "m2", c + sign * 1.5, d + 6.60, c + sign * 0.715, d + 6.80)
+        via(cell, 1, c + sign * 0.86, d + 6.70)
+        square(cell, "m1", c + sign * 0.86, d + 6.70, 0.3)
 
     # Add latch dummies on field oxide, outside both halves and between them
     for gx in (c - 1.155, c, c + 1.155):
-        box(cell, "poly", gx - 0.065, 3.37, gx + 0.065, 5.51)
+        box(cell, "poly", gx - 0.065, d + 3.37, gx + 0.065, d + 5.51)
 
     # Cross-couple the latch
     for sign in (-1, 1):
         gx = c + sign * 0.605
-        box(cell, "poly", gx - 0.065, 3.37, gx + 0.065, 5.51)
-    box(cell, "poly", c + 0.305, 4.12, c + 0.67, 4.42)
-    box(cell, "poly", c - 0.67, 4.46, c - 0.305, 4.76)
-    cont(cell, c + 0.455, 4.27)
-    cont(cell, c - 0.455, 4.61)
-    box(cell, "m1", c - 0.94, 4.19, c + 0.585, 4.35)
-    box(cell, "m1", c - 0.585, 4.53, c + 0.94, 4.69)
+        box(cell, "poly", gx - 0.065, d + 3.37, gx + 0.065, d + 5.51)
+    box(cell, "poly", c + 0.305, d + 4.12, c + 0.67, d + 4.42)
+    box(cell, "poly", c - 0.67, d + 4.46, c - 0.305, d + 4.76)
+    cont(cell, c + 0.455, d + 4.27)
+    cont(cell, c - 0.455, d + 4.61)
+    box(cell, "m1", c - 0.94, d + 4.19, c + 0.585, d + 4.35)
+    box(cell, "m1", c - 0.585, d + 4.53, c + 0.94, d + 4.69)
     for sign in (-1, 1):
         x = c + sign * 0.86
-        box(cell, "m1", x - 0.08, 3.80, x + 0.08, 6.07)
+        box(cell, "m1", x - 0.08, d + 3.80, x + 0.08, d + 6.07)
 
     # Draw latch pull-ups (OUTN LP1 VDDP, VDDP LP2 OUTP)
-    strip(cell, c - 1.01, 4.83, 0.5, ["c", gate, "c"])
-    strip(cell, c + 0.20, 4.83, 0.5, ["c", gate, "c"])
+    strip(cell, c - 1.01, d + 4.83, 0.5, ["c", gate, "c"])
+    strip(cell, c + 0.20, d + 4.83, 0.5, ["c", gate, "c"])
     for sign in (-1, 1):
         x = c + sign * 0.35
-        box(cell, "m1", x - 0.08, 5.08, x + 0.08, 6.70)
-    box(cell, "m1", c - 0.43, 5.49, c + 0.43, 5.65)
+        box(cell, "m1", x - 0.08, d + 5.08, x + 0.08, d + 6.70)
+    box(cell, "m1", c - 0.43, d + 5.49, c + 0.43, d + 5.65)
 
-    # Take outputs to Metal4
+    # Take outputs to the outer Metal4 tracks, which the write bitlines use only higher up
     for sign, track in ((-1, SON_TRACK), (1, SOP_TRACK)):
         x = c + sign * 0.86
-        box(cell, "m1", x - 0.105, 5.455, x + 0.105, 5.745)
-        via(cell, 1, x, 5.6)
-        square(cell, "m2", x, 5.6, 0.38)
-        via(cell, 2, x, 5.6)
-        box(cell, "m3", min(x, c + track) - 0.145, 5.44, max(x, c + track) + 0.145, 5.76)
-        via(cell, 3, c + track, 5.6)
-        box(cell, "m4", c + track - 0.1, 0, c + track + 0.1, 5.745)
+        box(cell, "m1", x - 0.105, d + 5.455, x + 0.105, d + 5.745)
+        via(cell, 1, x, d + 5.6)
+        square(cell, "m2", x, d + 5.6, 0.38)
+        via(cell, 2, x, d + 5.6)
+        box(cell, "m3", min(x, c + track) - 0.1, d + 5.44, max(x, c + track) + 0.1, d + 5.76)
+        via(cell, 3, c + track, d + 5.6)
+        box(cell, "m4", c + track - 0.1, 0, c + track + 0.1, d + 5.745)
 
     # Draw resets on SAE
-    strip(cell, c - 1.01, 5.87, 0.4, ["c", gate, "c"])
-    strip(cell, c + 0.20, 5.87, 0.4, ["c", gate, "c"])
-    strip(cell, c - 1.01, 6.55, 0.3, ["c", gate, "c"])
-    strip(cell, c + 0.20, 6.55, 0.3, ["c", gate, "c"])
+    strip(cell, c - 1.01, d + 5.87, 0.4, ["c", gate, "c"])
+    strip(cell, c + 0.20, d + 5.87, 0.4, ["c", gate, "c"])
+    strip(cell, c - 1.01, d + 6.55, 0.3, ["c", gate, "c"])
+    strip(cell, c + 0.20, d + 6.55, 0.3, ["c", gate, "c"])
     for sign in (-1, 1):
         gx = c + sign * 0.605
-        box(cell, "poly", gx - 0.065, 5.69, gx + 0.065, 7.16)
-    box(cell, "poly", c - 0.67, 7.03, c + 0.67, 7.16)
-    box(cell, "poly", c - 0.15, 6.97, c + 0.15, 7.27)
-    cont(cell, c, 7.12)
-    square(cell, "m1", c, 7.12, 0.3)
-    via(cell, 1, c, 7.12)
-    box(cell, "m2", c - 0.36, 7.02, c + 0.36, 7.22)
-    via(cell, 2, c, 7.12)
-    box(cell, "m3", 0.105, 7.02, P - 0.105, 7.22)
+        box(cell, "poly", gx - 0.065, d + 5.69, gx + 0.065, d + 7.16)
+    box(cell, "poly", c - 0.67, d + 7.03, c + 0.67, d + 7.16)
+    box(cell, "poly", c - 0.15, d + 6.97, c + 0.15, d + 7.27)
+    cont(cell, c, d + 7.12)
+    square(cell, "m1", c, d + 7.12, 0.3)
+    via(cell, 1, c, d + 7.12)
+    box(cell, "m2", c - 0.36, d + 7.02, c + 0.36, d + 7.22)
+    via(cell, 2, c, d + 7.12)
+    box(cell, "m3", 0.105, d + 7.02, P - 0.105, d + 7.22)
 
     # Feed pull-ups from VDDP
     x = c - 0.35
-    box(cell, "m1", x - 0.105, 6.235, x + 0.105, 6.525)
-    via(cell, 1, x, 6.38)
-    box(cell, "m2", x - 0.1, 6.02, x + 0.1, 6.74)
-    via(cell, 2, x, 6.38)
-    box(cell, "m3", c + M4["VDDP"] - 0.145, 6.23, x + 0.145, 6.53)
-    via(cell, 3, c + M4["VDDP"], 6.38)
+    box(cell, "m1", x - 0.105, d + 6.235, x + 0.105, d + 6.525)
+    via(cell, 1, x, d + 6.38)
+    box(cell, "m2", x - 0.1, d + 6.02, x + 0.1, d + 6.74)
+    via(cell, 2, x, d + 6.38)
+    box(cell, "m3", c + M4["VDDP"] - 0.145, d + 6.23, x + 0.145, d + 6.53)
+    via(cell, 3, c + M4["VDDP"], d + 6.38)
 
     # Draw well and implant
-    box(cell, "nwell", 0, 4.52, P, HSA)
-    box(cell, "psd", c - 1.19, 4.53, c + 1.19, 7.15)
+    box(cell, "nwell", 0, d + 4.52, P, HSA)
+    box(cell, "psd", c - 1.19, d + 4.53, c + 1.19, d + 7.15)
     return cell
 
 
@@ -708,7 +731,7 @@ def column(block, periphery):
         box(cell, "m4", x - 0.1, bottom, x + 0.1, Y_BLOCK)
     for net in ("RBL", "RBLB"):
         x = c + M4[net]
-        box(cell, "m5", x - 0.1, 0.94, x + 0.1, Y_BLOCK + 4 * HB)
+        box(cell, "m5", x - 0.1, 1.15, x + 0.1, Y_BLOCK + 4 * HB)
 
     # Label ports
     for b in range(4):
