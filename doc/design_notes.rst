@@ -142,13 +142,15 @@ beside shares it. Metal1 is used inside the cells, Metal2 for the local bitlines
 cells' supplies, Metal3 for the horizontal lines and Metal4 for six vertical tracks (WBL,
 VDDP, WWL, VSS, VDD, WBLB). The read bitlines run on Metal5, above the gaps left for them
 in Metal4, because on Metal4 between their neighbours they carried 33 fF each, most of it
-to WBL and VDDP. The sense amplifier's input pair is a cross quad of two rows (x1 A tail B
-x2 over x2 B tail A x1) between dummy poly lines on field oxide, so each input device has
-one finger in each row and x1 and x2 get the same junctions. Its latch and resets are
-drawn in two mirrored halves on shared gates, with dummy poly lines outside and between
-the halves, and SOP and SON leave on the two outer Metal4 tracks. The dummies form no
-device, so LVS sees none. Extraction gives 2.36 and 2.41 fF of wiring on SOP and SON, and
-1.88 and 2.11 fF on x1 and x2, whose crossing link is on Metal2 for x1 and Metal3 for x2.
+to WBL and VDDP.
+
+The sense amplifier's input pair is a cross quad of two rows (x1 A tail B x2 over x2 B
+tail A x1) between dummy poly lines on field oxide, so each input device has one finger in
+each row and x1 and x2 get the same junctions. Its latch and resets are drawn in two
+mirrored halves on shared gates, with dummy poly lines outside and between the halves,
+and SOP and SON leave on the two outer Metal4 tracks. The dummies form no device, so LVS
+sees none. Extraction gives 2.36 and 2.41 fF of wiring on SOP and SON, and 1.88 and
+2.11 fF on x1 and x2, whose crossing link is on Metal2 for x1 and Metal3 for x2.
 
 Only WL and BLK run to the edges and join the neighbouring columns. WWL, RWLB, PCHB, WEN
 and SAE belong to one byte half, and adjacent columns hold different halves, so these
