@@ -155,8 +155,8 @@ sees none. Extraction gives 2.36 and 2.41 fF of wiring on SOP and SON, and 1.88 
 Only WL and BLK run to the edges and join the neighbouring columns. WWL, RWLB, PCHB, WEN
 and SAE belong to one byte half, and adjacent columns hold different halves, so these
 lines stop short of both edges. The array therefore needs a second track or an odd-column
-variant for them. D is a Metal3 pin inside the write driver, and SOP and SON reach the
-foot on Metal4.
+variant for them. D, SOP and SON are pins at the foot, on Metal4 tracks that the blocks
+use for WWL, WBL and WBLB.
 
 .. list-table::
    :header-rows: 1

@@ -14,6 +14,12 @@ HP = 6.0
 M4 = {"WBL": -1.575, "RBL": -1.125, "VDDP": -0.675, "WWL": -0.225,
       "VSS": 0.225, "VDD": 0.675, "RBLB": 1.125, "WBLB": 1.575}
 
+# Reuse tracks below the blocks for the foot pins and SAE
+SON_TRACK = M4["WBL"]
+SOP_TRACK = M4["WBLB"]
+SAE_TRACK = M4["VDD"]
+D_TRACK = M4["WWL"]
+
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0),
     "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
@@ -507,7 +513,8 @@ def write_driver():
     box(cell, "poly", c + 0.87, 6.35, c + 1.17, 6.65)
     cont(cell, c + 1.02, 6.5)
     stack(cell, c + 1.02, 6.5, 3)
-    square(cell, "m3", c + 1.02, 6.5, 0.38)
+    box(cell, "m3", c + D_TRACK - 0.145, 6.40, c + 1.165, 6.60)
+    via(cell, 3, c + D_TRACK, 6.5)
 
     # Draw well and implant
     box(cell, "nwell", 0, 1.86, P, 3.68)
@@ -520,9 +527,6 @@ def write_driver():
 
 SA_LIFT = 1.1
 HSA = 7.6 + SA_LIFT
-SON_TRACK = -1.575
-SOP_TRACK = 1.575
-SAE_TRACK = 0.675
 
 
 def sense_amp():
@@ -733,6 +737,9 @@ def column(block, periphery):
         x = c + M4[net]
         box(cell, "m5", x - 0.1, 1.15, x + 0.1, Y_BLOCK + 4 * HB)
 
+    # Bring D down to the foot on the WWL track, which starts only at the first block
+    box(cell, "m4", c + D_TRACK - 0.1, 0, c + D_TRACK + 0.1, HSA + HPC + 6.645)
+
     # Label ports
     for b in range(4):
         y0 = Y_BLOCK + b * HB
@@ -750,7 +757,7 @@ def column(block, periphery):
     label(cell, "m4", c + SOP_TRACK, 0.3, "SOP")
     label(cell, "m3", c - 1.2, HSA + 0.28, "PCHB")
     label(cell, "m3", c - 1.2, HSA + HPC + 5.95, "WEN")
-    label(cell, "m3", c + 1.02, HSA + HPC + 6.5, "D")
+    label(cell, "m4", c + D_TRACK, 0.3, "D")
 
     box(cell, "boundary", 0, 0, P, Y_BLOCK + 4 * HB)
     return cell
