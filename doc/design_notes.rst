@@ -130,11 +130,11 @@ capacitors, because the layout brings its own wires.
    * - Column pitch
      - 3.6
    * - Column height
-     - 79.42
+     - 79.92
    * - Bitcell
      - 3.6 x 2.32
    * - Block periphery, sense amplifier, precharge, write driver (height)
-     - 6.0, 8.7, 2.6, 7.0
+     - 6.0, 9.2, 2.6, 7.0
 
 Cells are mirrored about every row boundary, so two cells share one supply rail and well
 tie, and the wordline strap alternates between the two edges, where the mirrored column
@@ -149,8 +149,11 @@ tail A x1) between dummy poly lines on field oxide, so each input device has one
 each row and x1 and x2 get the same junctions. Its latch and resets are drawn in two
 mirrored halves on shared gates, with dummy poly lines outside and between the halves,
 and SOP and SON leave on the two outer Metal4 tracks. The dummies form no device, so LVS
-sees none. Extraction gives 2.36 and 2.41 fF of wiring on SOP and SON, and 1.88 and
-2.11 fF on x1 and x2, whose crossing link is on Metal2 for x1 and Metal3 for x2.
+sees none. The links that join x1 and x2 across the rows cross each other, so each runs
+half on Metal2 and half on Metal3, mirrored. Extraction gives 2.43 and 2.47 fF of wiring
+on SOP and SON, and 2.19 and 2.18 fF on x1 and x2. With the two Metal2-Metal3 vias of
+these links 0.22 um apart, Magic merged them into one cut and shorted x1 to x2 in LVS,
+although KLayout's DRC and connectivity saw them apart. They are now 0.41 um apart.
 
 Only WL and BLK run to the edges and join the neighbouring columns. WWL, RWLB, PCHB, WEN
 and SAE belong to one byte half, and adjacent columns hold different halves, so these
@@ -169,10 +172,10 @@ use for WWL, WBL and WBLB.
    * - LVS
      - match (165 transistors in the layout, split devices merged)
    * - Read delay, extracted, tt / ss / ff / sf / fs
-     - 0.103 / 0.258 / 0.048 / 0.173 / 0.130 ns (row limit 0.75 ns)
+     - 0.104 / 0.258 / 0.048 / 0.173 / 0.131 ns (row limit 0.75 ns)
 
 The read delay runs from RWLB falling at the column's pin to a 120 mV split of the read
-bitlines, for row 12 in the block farthest from the sense amplifier. The column is 79 um
+bitlines, for row 12 in the block farthest from the sense amplifier. The column is 80 um
 tall, against about 26 um behind the schematic's wire estimates. Extraction (capacitance
 only) gives 13 fF on each read bitline, 11.5 fF on each write bitline and 3.9 fF on each
 local bitline, against 4, 4 and 2.4 fF in the schematic, and the read delay at ss rises

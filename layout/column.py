@@ -525,7 +525,7 @@ def write_driver():
     return cell
 
 
-SA_LIFT = 1.1
+SA_LIFT = 1.6
 HSA = 7.6 + SA_LIFT
 
 
@@ -569,13 +569,14 @@ def sense_amp():
     # Draw input pair as a cross quad (x1 A tail B x2 over x2 B tail A x1)
     # Each half gets one end of each row, so x1 and x2 see the same junctions.
     pair = ["c", long_gate, "c", long_gate, "c"]
-    strip(cell, c - 0.73, 1.9, 0.5, pair)
-    strip(cell, c - 0.73, 3.0, 0.5, pair)
-    box(cell, "m1", c - 0.08, 0.75, c + 0.08, 3.25)
+    low, high = 2.15, 3.75
+    strip(cell, c - 0.73, low - 0.25, 0.5, pair)
+    strip(cell, c - 0.73, high - 0.25, 0.5, pair)
+    box(cell, "m1", c - 0.08, 0.75, c + 0.08, high)
 
     # Add dummy gates on field oxide. They form no device, so LVS has nothing to drop.
     for gx in (c - 0.90, c + 0.90):
-        box(cell, "poly", gx - 0.1, 1.86, gx + 0.1, 3.40)
+        box(cell, "poly", gx - 0.1, 1.86, gx + 0.1, high + 0.15)
 
     # Take the lower row's gates down and out to the read bitlines
     for sign, net in ((-1, "RBL"), (1, "RBLB")):
@@ -592,43 +593,46 @@ def sense_amp():
         read_tap(cell, xr, 1.51)
 
     # Take the upper row's gates up and out, crossing on two levels
+    y = high + 0.6
     for sign in (-1, 1):
         gx = c + sign * 0.29
         xp = c + sign * 0.6
-        box(cell, "poly", gx - 0.1, 2.82, gx + 0.1, 3.83)
-        box(cell, "poly", gx + sign * 0.1, 3.70, xp + sign * 0.15, 3.83)
-        box(cell, "poly", xp - 0.15, 3.70, xp + 0.15, 4.00)
-        cont(cell, xp, 3.85)
-        square(cell, "m1", xp, 3.85, 0.3)
-        via(cell, 1, xp, 3.85)
+        box(cell, "poly", gx - 0.1, high - 0.43, gx + 0.1, y - 0.02)
+        box(cell, "poly", gx + sign * 0.1, y - 0.15, xp + sign * 0.15, y - 0.02)
+        box(cell, "poly", xp - 0.15, y - 0.15, xp + 0.15, y + 0.15)
+        cont(cell, xp, y)
+        square(cell, "m1", xp, y, 0.3)
+        via(cell, 1, xp, y)
     xp = c - 0.6
-    square(cell, "m2", xp, 3.85, 0.38)
-    via(cell, 2, xp, 3.85)
-    box(cell, "m3", xp - 0.145, 3.75, c + M4["RBLB"] + 0.145, 3.95)
-    via(cell, 3, c + M4["RBLB"], 3.85)
-    read_tap(cell, c + M4["RBLB"], 3.85)
+    square(cell, "m2", xp, y, 0.38)
+    via(cell, 2, xp, y)
+    box(cell, "m3", xp - 0.145, y - 0.1, c + M4["RBLB"] + 0.145, y + 0.1)
+    via(cell, 3, c + M4["RBLB"], y)
+    read_tap(cell, c + M4["RBLB"], y)
     xp = c + 0.6
-    box(cell, "m2", xp - 0.1, 3.705, xp + 0.1, 4.555)
-    via(cell, 2, xp, 4.41)
-    box(cell, "m3", c + M4["RBL"] - 0.145, 4.31, xp + 0.145, 4.51)
-    via(cell, 3, c + M4["RBL"], 4.41)
-    read_tap(cell, c + M4["RBL"], 4.41)
+    box(cell, "m2", xp - 0.1, y - 0.145, xp + 0.1, y + 0.705)
+    via(cell, 2, xp, y + 0.56)
+    box(cell, "m3", c + M4["RBL"] - 0.145, y + 0.46, xp + 0.145, y + 0.66)
+    via(cell, 3, c + M4["RBL"], y + 0.56)
+    read_tap(cell, c + M4["RBL"], y + 0.56)
 
-    # Join x1 across the rows on Metal2 and x2 on Metal3
+    # Join x1 and x2 across the rows, each half on Metal2 and half on Metal3
+    # Keep the two Metal2-Metal3 vias well apart: Magic merges close via cuts into one.
     for sign in (-1, 1):
-        for y in (2.15, 3.25):
+        for y in (low, high):
             x = c + sign * 0.58
             square(cell, "m1", x, y, 0.3)
             via(cell, 1, x, y)
             square(cell, "m2", x, y, 0.38)
-    box(cell, "m2", c - 0.68, 2.15, c - 0.48, 2.80)
-    box(cell, "m2", c - 0.68, 2.60, c + 0.68, 2.80)
-    box(cell, "m2", c + 0.48, 2.60, c + 0.68, 3.25)
-    for x, y in ((c + 0.58, 2.15), (c - 0.58, 3.25)):
-        via(cell, 2, x, y)
-    box(cell, "m3", c + 0.48, 2.005, c + 0.68, 2.80)
-    box(cell, "m3", c - 0.68, 2.60, c + 0.68, 2.80)
-    box(cell, "m3", c - 0.68, 2.60, c - 0.48, 3.395)
+        x = c + sign * 0.58
+        y = 2.65 if sign < 0 else 3.25
+        xv = c - sign * 0.1
+        box(cell, "m2", x - 0.1, low, x + 0.1, y + 0.1)
+        box(cell, "m2", x, y - 0.1, xv - sign * 0.145, y + 0.1)
+        via(cell, 2, xv, y)
+        box(cell, "m3", xv + sign * 0.145, y - 0.1, c - sign * 0.68, y + 0.1)
+        box(cell, "m3", c - sign * 0.68, y - 0.145, c - sign * 0.48, high + 0.145)
+        via(cell, 2, c - sign * 0.58, high)
 
     # Draw latch pull-downs (OUTN LN1 x1, x2 LN2 OUTP)
     strip(cell, c - 1.01, d + 3.55, 0.5, ["c", gate, "c"])
