@@ -10,7 +10,7 @@ XC = P / 2
 H = 2.32
 HP = 6.0
 
-# Place Metal4 tracks about the column axis
+# Place vertical tracks about the column axis, RBL and RBLB on Metal5
 M4 = {"WBL": -1.575, "RBL": -1.125, "VDDP": -0.675, "WWL": -0.225,
       "VSS": 0.225, "VDD": 0.675, "RBLB": 1.125, "WBLB": 1.575}
 
