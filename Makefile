@@ -16,7 +16,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all rtl seqnet stim sim test unit signoff test-rtl demo clean
 
-all: rtl seqnet
+all: rtl seqnet layout
 
 # Icarus image of the sequencer, for its RTL tests
 rtl: $(RTL_IMAGE)
@@ -30,6 +30,14 @@ seqnet: $(SEQ_GATES)
 
 $(SEQ_GATES): rtl/sram_seq.sv tools/seq_netlist.py tools/seq_standby_current.py
 	$(PYTHON) tools/seq_netlist.py --out $@
+
+# Drawn column, from its klayout.db script. KLAYOUT_PYTHON must import klayout.
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+.PHONY: layout
+layout: build/gds/column.gds
+
+build/gds/column.gds: layout/column.py
+	$(KLAYOUT_PYTHON) layout/column.py build/gds
 
 # Stimulus and array presets of the benches (generated, committed)
 stim:
@@ -46,7 +54,7 @@ test: unit signoff
 unit: rtl
 	$(PYTHON) -m pytest -v tests
 
-signoff: rtl seqnet
+signoff: rtl seqnet layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \

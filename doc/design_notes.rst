@@ -178,6 +178,19 @@ which also runs the 85 C row) took 56,838 iterations and 1,643 CPU-seconds
 runs, and 57,829 iterations and 1,704 CPU-seconds at 85 C. The accepted time points
 split as follows.
 
+from the 20 ps result on one sample), and the standby bench, which needs about 50 CPU-minutes and still
+stops at its wake-up, is given 10 minutes in CI.
+
+Drawn column
+------------
+
+``layout/column.py`` draws one column with klayout.db, from the kit's layers: the sense
+amplifier at the foot, the precharge and the write driver above it, and the four local
+blocks. You build it with ``make layout`` (``build/gds/column.gds``) and check it with
+``signoff run signoff/column.toml``. LVS compares it with ``layout/column_leaves.sp``,
+which is the column of the design built from the leaf cells without the estimated wire
+capacitors, because the layout brings its own wires.
+
 .. list-table::
    :header-rows: 1
 
@@ -216,3 +229,65 @@ The post script counts the current as settled only when V(VDDP) has moved less t
 over the previous 1 us and the mean current over that 1 us agrees with the mean over the
 following 1 us within 2 % (10 nA at least). The first such window before SLEEP falls is
 taken. It fails when none is found.
+
+   * - Part
+     - Size (um)
+   * - Column pitch
+     - 3.6
+   * - Column height
+     - 79.92
+   * - Bitcell
+     - 3.6 x 2.32
+   * - Block periphery, sense amplifier, precharge, write driver (height)
+     - 6.0, 9.2, 2.6, 7.0
+
+Cells are mirrored about every row boundary, so two cells share one supply rail and well
+tie, and the wordline strap alternates between the two edges, where the mirrored column
+beside shares it. Metal1 is used inside the cells, Metal2 for the local bitlines and the
+cells' supplies, Metal3 for the horizontal lines and Metal4 for six vertical tracks (WBL,
+VDDP, WWL, VSS, VDD, WBLB). The read bitlines run on Metal5, above the gaps left for them
+in Metal4, because on Metal4 between their neighbours they carried 33 fF each, most of it
+to WBL and VDDP.
+
+The sense amplifier's input pair is a cross quad of two rows (x1 A tail B x2 over x2 B
+tail A x1) between dummy poly lines on field oxide, so each input device has one finger in
+each row and x1 and x2 get the same junctions. Its latch and resets are drawn in two
+mirrored halves on shared gates, with dummy poly lines outside and between the halves,
+and SOP and SON leave on the two outer Metal4 tracks. The dummies form no device, so LVS
+sees none. The links that join x1 and x2 across the rows cross each other, so each runs
+half on Metal2 and half on Metal3, mirrored. Extraction gives 2.43 and 2.47 fF of wiring
+on SOP and SON, and 2.19 and 2.18 fF on x1 and x2. With the two Metal2-Metal3 vias of
+these links 0.22 um apart, Magic merged them into one cut and shorted x1 to x2 in LVS,
+although KLayout's DRC and connectivity saw them apart. They are now 0.41 um apart.
+
+Only WL and BLK run to the edges and join the neighbouring columns. WWL, RWLB, PCHB, WEN
+and SAE belong to one byte half, and adjacent columns hold different halves, so these
+lines stop short of both edges. The array therefore needs a second track or an odd-column
+variant for them. D, SOP and SON are pins at the foot, on Metal4 tracks that the blocks
+use for WWL, WBL and WBLB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check (``signoff run signoff/column.toml``)
+     - Result
+   * - DRC, kit deck
+     - clean (a tile of three mirrored columns, checked with the kit's deck outside
+       signoff, is clean too)
+   * - LVS
+     - match (165 transistors in the layout, split devices merged)
+   * - Read delay, extracted, tt / ss / ff / sf / fs
+     - 0.104 / 0.258 / 0.048 / 0.173 / 0.131 ns (row limit 0.75 ns)
+
+The read delay runs from RWLB falling at the column's pin to a 120 mV split of the read
+bitlines, for row 12 in the block farthest from the sense amplifier. The column is 80 um
+tall, against about 26 um behind the schematic's wire estimates. Extraction (capacitance
+only) gives 13 fF on each read bitline, 11.5 fF on each write bitline and 3.9 fF on each
+local bitline, against 4, 4 and 2.4 fF in the schematic, and the read delay at ss rises
+from 0.10 ns on the schematic without wire loads to 0.26 ns.
+
+.. figure:: column_layout.png
+
+   The column on its side, foot at the left, written by
+   ``python layout/column.py build/gds --png doc/column_layout.png`` with the kit's
+   KLayout colours.
