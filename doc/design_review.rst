@@ -71,8 +71,10 @@ Findings of the first review
      - iso blocks the start pulse, clears the captured EN and the output latches, and
        forces every WL and WWL low; an access that was running ends through the timer's
        own path, which waits for the replica wordline to fall.
-     - ``standby`` wakes from the collapsed VDDP and reads all 32 bytes. The run from a
-       forced write state of the timer and the VDD power-up run are later.
+     - ``standby`` wakes from the collapsed VDDP and reads all 32 bytes. ``wakeup`` at ss
+       and ff starts isolated with the timer forced busy in a write of 0x00 to address 31
+       and reads all 32 address-unique bytes after the wake-up (row
+       ``wakeup_forced_state``). Runs now. The VDD power-up run with RSTN low is later.
    * - 7
      - The SLEEP contract contradicted itself.
      - serious
@@ -93,7 +95,10 @@ Findings of the first review
      - minor
      - WWL and the write-driver enables fall with BLK, only after the replica wordline has
        fallen (the timer's end-of-access gate waits for it).
-     - The directed write bench at ss and ff is later.
+     - ``write_release`` at ss and ff writes a 1 and a 0 into every cell of address 31
+       and prints the time from the first of WL and WWL falling to the write bitline's
+       return to 0 V (row ``write_release_margin``, at least 0 ps) and the written
+       node's level. Runs now.
 
 Cases of the second review
 --------------------------
@@ -110,9 +115,12 @@ Cases of the second review
    * - 1
      - No bench could tell rows apart, so a macro that ignores an address bit passes.
      - serious
-     - ``standby`` writes all 32 bytes with values unique to their addresses
-       (``{~A[2:0], A[4:0]}``) before it reads any, and counts the errors.
-     - ``standby.bit_errors`` at ff. Runs now.
+     - ``standby`` holds all 32 bytes with values unique to their addresses
+       (``{~A[2:0], A[4:0]}``) and reads every one back after the stop, so an ignored
+       address bit shows as errors. The values come from the array preset rather than
+       from 32 writes, which would double the bench's cost. ``wakeup`` reads the same
+       values.
+     - ``standby.bit_errors`` at ff and ``wakeup.bit_errors`` at ss and ff. Runs now.
    * - 2
      - Standby leakage is measured without the always-on sequencer, which runs as RTL.
      - serious
@@ -124,4 +132,53 @@ Cases of the second review
      - iso forces WL low but does not clear the timer; BLK rises only when the timer's
        end-of-access gate has seen the replica wordline low. WE is not cleared by iso, so
        a write in progress keeps WWL and its drivers until the same point.
-     - The transistor run that asserts RSTN during a read is later (pending).
+     - ``reset_read`` at tt and ss pulls RSTN low 1.5 ns into a read of address 30,
+       with its wordline up, wakes the macro again and reads both bytes of the row
+       (row ``reset_during_read``). Runs now.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The sequencer ran as RTL through d_cosim and drew no current, flattering standby,
+       the stretch row and both energies.
+     - serious
+     - Every transistor bench runs the synthesised gates (``make seqnet``) on VDD.
+     - ``standby`` at ff prints the whole macro's current with the gates in. Runs now.
+   * - 2
+     - The "timestep too small" stops at ss and fs might come from the co-simulation,
+       because Icarus cannot undo a rejected time point.
+     - serious
+     - The gate-level sequencer removes the path. The five stopped pattern runs and the
+       stopped standby run finish with it.
+     - The five pattern runs at ss and fs and ``standby`` at ff, with the gates. Runs now.
+       Looser solver settings still stop (``doc/design_notes.rst``).
+   * - 3
+     - CI took 104.5 of 120 minutes and the pattern runs are most of it.
+     - serious
+     - One reset cycle and eight wake-up edges on the fast clock start every bench, and
+       ``standby`` holds its bytes from the preset instead of writing them.
+     - The clean-clone CI time in the README. The access itself is not cheaper yet.
+   * - 4
+     - The access time at ss has 10 % margin on the schematic, and the drawn column's
+       wiring can eat it.
+     - serious
+     - The drawn column's extracted loads are known (read bitline 13 fF, write bitline
+       11.5 fF, local bitline 3.9 fF); the schematic still carries the smaller estimates.
+     - Later: access at ss on the extracted column (pending ``drawn_column``).
+   * - 5
+     - The smoke run shows only four reads to a first user.
+     - note
+     - None yet; a full-byte walking pattern on two rows and both halves is for the smoke
+       bench's next change.
+     - None.
+
