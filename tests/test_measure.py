@@ -145,7 +145,7 @@ def test_generated_files_are_marked(stim):
 def test_project_stimulus_is_current(stim):
     print("comparing benches/stim with a fresh generation")
     names = sorted(path.name for path in stim.iterdir())
-    assert len(names) == 21
+    assert len(names) == 30
     for name in names:
         assert (ROOT / "benches" / "stim" / name).read_text() == (stim / name).read_text(), name
 
@@ -176,9 +176,10 @@ def test_smoke_sequence(stim):
         ("write", "31", "0xca", "", "0", 50), ("write", "30", "0x36", "", "0", 50),
         ("read", "31", "", "0xca", "0", 50), ("read", "30", "", "0x36", "0", 50)]
 
-    # Start: two cycles in reset, ten idle, and FAST drops at an idle edge
-    assert [row["rstn"] for row in rows[:12]] == ["0", "0"] + ["1"] * 10
-    assert all(row["op"] == "idle" for row in rows[:12])
+    # Start: one cycle in reset, eight wake-up edges, and FAST drops at an idle edge
+    assert [row["rstn"] for row in rows[:9]] == ["0"] + ["1"] * 8
+    assert all(row["op"] == "idle" for row in rows[:9])
+    assert rows[9]["op"] == "write"
     change = next(index for index, row in enumerate(rows) if row["fast"] == "0")
     assert rows[change]["op"] == "idle"
 
@@ -191,7 +192,12 @@ def test_pattern_checkerboard_and_order(stim):
         rows = schedule_rows(stim, name)
         accesses = [row for row in rows if row["op"] != "idle"]
         assert len(accesses) == 32
-        assert all(row["period_ns"] == period and row["fast"] == fast for row in rows)
+        assert all(row["period_ns"] == period for row in accesses)
+        assert all(row["fast"] == fast for row in rows)
+
+        # The start-up runs on the fast clock in both modes
+        assert [row["period_ns"] for row in rows[:9]] == [8] * 9
+        assert rows[9] is accesses[0]
 
         order = [(row["op"], row["address"], row["data"] or row["expected"]) for row in accesses]
         expected = [("write", f"q*8+{a}", f"0x{pattern[a]:02x}") for a in range(8)]
@@ -213,15 +219,50 @@ def test_pattern_preset_is_inverse():
 
 
 def test_standby_bytes_unique(stim):
-    rows = schedule_rows(stim, "standby")
-    writes = [row for row in rows if row["op"] == "write"]
-    reads = [row for row in rows if row["op"] == "read"]
-    assert [int(row["address"]) for row in writes] == list(range(32))
-    assert [int(row["address"]) for row in reads] == list(range(32))
-    values = [int(row["data"], 16) for row in writes]
-    assert len(set(values)) == 32
-    assert values[0] == 0xE0 and values[5] == 0x45 and values[31] == 0x1F
-    assert [row["expected"] for row in reads] == [row["data"] for row in writes]
+    for name in ("standby", "wakeup"):
+        print(f"checking the address-unique bytes of {name}")
+        rows = schedule_rows(stim, name)
+        assert not [row for row in rows if row["op"] == "write"]
+        reads = [row for row in rows if row["op"] == "read"]
+        assert [int(row["address"]) for row in reads] == list(range(32))
+        values = [int(row["expected"], 16) for row in reads]
+        assert len(set(values)) == 32
+        assert values[0] == 0xE0 and values[5] == 0x45 and values[31] == 0x1F
+
+        # The values come from the preset: address 5 is row 2, odd half, 0x45 = 0b01000101
+        text = (stim / f"{name}_preset.sp").read_text()
+        assert ".ic v(xdut.xcore.xcol1.xb0.x2.q)={vdd} v(xdut.xcore.xcol1.xb0.x2.qb)=0" in text
+        assert ".ic v(xdut.xcore.xcol3.xb0.x2.q)=0 v(xdut.xcore.xcol3.xb0.x2.qb)={vdd}" in text
+        assert ".ic v(xdut.xcore.xcol13.xb0.x2.q)={vdd} v(xdut.xcore.xcol13.xb0.x2.qb)=0" in text
+
+
+def test_reset_in_mid_read(stim):
+    rows = schedule_rows(stim, "reset_read")
+    reads = [(index, row) for index, row in enumerate(rows) if row["op"] == "read"]
+    (cut, first), (_, second), (_, third) = reads
+    assert first["address"] == second["address"] == "30" and third["address"] == "31"
+
+    # The cut read is not counted; the row reads back its preset after the wake-up
+    assert first["expected"] == "x"
+    assert (second["expected"], third["expected"]) == ("0x3e", "0x1f")
+    assert all(row["op"] == "idle" for row in rows[cut + 1:cut + 10])
+    assert [row["rstn"] for row in rows[cut:cut + 3]] == ["1", "0", "1"]
+
+    # RSTN falls 1.5 ns after the cut read's edge and rises at the next falling clock edge
+    rstn = transitions(pwl_sources(stim / "reset_read.sp")["rstn"])
+    centres = [((start + stop) / 2, level) for start, stop, level in rstn]
+    assert centres[1] == (pytest.approx(first["t_rise_ns"] + 1.5), "0")
+    assert centres[2] == (pytest.approx(rows[cut + 1]["t_rise_ns"] + 4), "{vdd}")
+
+
+def test_write_release_windows(stim):
+    rows = schedule_rows(stim, "write_release")
+    windows = {row["window"]: row for row in rows if row["window"]}
+    assert (windows["write1"]["data"], windows["write2"]["data"]) == ("0xff", "0x00")
+    assert windows["write1"]["address"] == windows["write2"]["address"] == "31"
+    text = (stim / "write_release.sp").read_text()
+    start = windows["write1"]["t_rise_ns"]
+    assert f"window_write1_start={start:g}n window_write1_stop={start + 8:g}n" in text
 
 
 def test_standby_sequence(stim):
@@ -264,7 +305,8 @@ def test_access_energy_power(stim):
     assert all(row["period_ns"] == 8 for row in rows)
 
 
-@pytest.mark.parametrize("name", ["smoke", "pattern_fast", "pattern_le", "access", "standby", "energy", "power"])
+@pytest.mark.parametrize("name", ["smoke", "pattern_fast", "pattern_le", "access", "standby", "energy", "power",
+                                  "reset_read", "write_release", "wakeup"])
 def test_input_edges_at_falling_clock_edges(stim, name):
     rows = schedule_rows(stim, name)
     sources = pwl_sources(stim / f"{name}.sp")
@@ -282,6 +324,10 @@ def test_input_edges_at_falling_clock_edges(stim, name):
     restarts = [row["t_rise_ns"] - row["period_ns"] / 2 for previous, row in zip(rows, rows[1:])
                 if row["t_rise_ns"] - previous["t_rise_ns"] > previous["period_ns"] + 1e-6]
     allowed = falls + restarts
+
+    # The reset bench pulls RSTN low inside the read it cuts, on purpose
+    if name == "reset_read":
+        allowed += [row["t_rise_ns"] + 1.5 for row in rows if row["op"] == "read" and row["expected"] == "x"]
     moved = 0
     for pin, points in sources.items():
         if pin == "clk":
@@ -320,7 +366,7 @@ wrdata probe.txt v(clk_src) v(a3_src) v(a4_src) v(en_src)
                                 timeout=300)
         assert result.returncode == 0, result.stdout + result.stderr
         waves = measure.read_wrdata(tmp_path / "probe.txt", ["v(clk_src)", "v(a3_src)", "v(a4_src)", "v(en_src)"])
-        assert waves["time"][-1] == pytest.approx(368e-9)
+        assert waves["time"][-1] == pytest.approx(344e-9)
         assert waves["v(a3_src)"] == pytest.approx(a3) and waves["v(a4_src)"] == pytest.approx(a4)
 
         # Clock crosses half supply at each scheduled rise
