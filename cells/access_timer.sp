@@ -1,15 +1,9 @@
 * Access timer
 .subckt access_timer CLK ENL WEL A0L A0LB LE ISO BLKF0 BLKF1 BLKF2 BLKF3 RWLF RRBL
-+ G GB GA GAB GD GDB BUSYO WLEN RWLDB RGO0 RGO1 RGOR SAE0 SAE1 PCHB0 PCHB1 RPCHB WWLB0 WWLB1 WEN0 WEN1 ISOB CLR VDDP VSS
++ G GB GA GAB GD GDB BUSYO WLEN RWLDB RGO0 RGO1 RGOR SAE0 SAE1 PCHB0 PCHB1 RPCHB WWLB0 WWLB1 WEN0 WEN1 ISOB VDDP VSS
 * isolation complement
 XIS1 ISOB ISO VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 XIS2 ISOB ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-
-* capture clear, CLR = NOR(ISOB, BUSY), so iso clears the latches only once no access runs
-XCR1 cr1 ISOB VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u $ static in operation, fourteen latch clears
-XCR2 CLR busyi cr1 VDDP sg13_lv_pmos w=0.6u l=0.13u
-XCR3 CLR ISOB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XCR4 CLR busyi VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * clock edge delay, sets the start pulse width; quiet in idle cycles
 XC1P c1 CLK VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u

@@ -3,29 +3,27 @@
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 vddp_reg vddp_dec vddp_col vddp_out VDD VSS
 
 * input capture, EN cleared by isolation
-* The other latches clear on capclr, which is iso held back until the access timer is idle.
-* Clearing WE or an address under iso in mid-access would release the write drivers or
-* raise BLK before the wordline falls. Left uncleared, a latch powered up from 0 V with VDDP
-* sat near its trip point for about 2 ns at ss, -40 C, with the decoder in between.
+* WE is left alone: clearing it under iso in mid-write would drop WWL and the write
+* drivers before the wordline falls, and no access can start while iso is high.
 xcen EN g gb ISO en_l en_lb vddp_reg VSS in_capture
-xcwe WE g gb capclr we_l we_lb vddp_reg VSS in_capture
-xca0 A0 ga gab capclr a0_l a0_lb vddp_reg VSS in_capture
-xca1 A1 ga gab capclr a1_l a1_lb vddp_reg VSS in_capture
-xca2 A2 ga gab capclr a2_l a2_lb vddp_reg VSS in_capture
-xca3 A3 ga gab capclr a3_l a3_lb vddp_reg VSS in_capture
-xca4 A4 ga gab capclr a4_l a4_lb vddp_reg VSS in_capture
-xcd0 D0 gd gdb capclr d0_l d0_lb vddp_reg VSS in_capture
-xcd1 D1 gd gdb capclr d1_l d1_lb vddp_reg VSS in_capture
-xcd2 D2 gd gdb capclr d2_l d2_lb vddp_reg VSS in_capture
-xcd3 D3 gd gdb capclr d3_l d3_lb vddp_reg VSS in_capture
-xcd4 D4 gd gdb capclr d4_l d4_lb vddp_reg VSS in_capture
-xcd5 D5 gd gdb capclr d5_l d5_lb vddp_reg VSS in_capture
-xcd6 D6 gd gdb capclr d6_l d6_lb vddp_reg VSS in_capture
-xcd7 D7 gd gdb capclr d7_l d7_lb vddp_reg VSS in_capture
+xcwe WE g gb VSS we_l we_lb vddp_reg VSS in_capture
+xca0 A0 ga gab VSS a0_l a0_lb vddp_reg VSS in_capture
+xca1 A1 ga gab VSS a1_l a1_lb vddp_reg VSS in_capture
+xca2 A2 ga gab VSS a2_l a2_lb vddp_reg VSS in_capture
+xca3 A3 ga gab VSS a3_l a3_lb vddp_reg VSS in_capture
+xca4 A4 ga gab VSS a4_l a4_lb vddp_reg VSS in_capture
+xcd0 D0 gd gdb VSS d0_l d0_lb vddp_reg VSS in_capture
+xcd1 D1 gd gdb VSS d1_l d1_lb vddp_reg VSS in_capture
+xcd2 D2 gd gdb VSS d2_l d2_lb vddp_reg VSS in_capture
+xcd3 D3 gd gdb VSS d3_l d3_lb vddp_reg VSS in_capture
+xcd4 D4 gd gdb VSS d4_l d4_lb vddp_reg VSS in_capture
+xcd5 D5 gd gdb VSS d5_l d5_lb vddp_reg VSS in_capture
+xcd6 D6 gd gdb VSS d6_l d6_lb vddp_reg VSS in_capture
+xcd7 D7 gd gdb VSS d7_l d7_lb vddp_reg VSS in_capture
 
 * access timer
 xtim CLK en_l we_l a0_l a0_lb LE ISO blk0 blk1 blk2 blk3 rwl rrbl
-+ g gb ga gab gd gdb busy wlen rwldb rgo0 rgo1 rgor sae0 sae1 pchb0 pchb1 rpchb wwlb0 wwlb1 wen0 wen1 isob capclr vddp_reg VSS access_timer
++ g gb ga gab gd gdb busy wlen rwldb rgo0 rgo1 rgor sae0 sae1 pchb0 pchb1 rpchb wwlb0 wwlb1 wen0 wen1 isob vddp_reg VSS access_timer
 
 * row decoder and wordline drivers
 xdec a1_l a1_lb a2_l a2_lb a3_l a3_lb a4_l a4_lb wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 dec0 dec1 dec2 dec3 vddp_dec VSS row_decoder
