@@ -69,6 +69,64 @@ tolerance failed at the same read. Tightening reltol to 5e-4 let the run finish 
 against 3.60 ns at 1e-4) for about 15 % more iterations than 1e-3, so every bench runs
 with reltol = 5e-4.
 
+Pattern runs stopped under d_cosim
+----------------------------------
+
+The clean-clone CI run stopped five pattern runs with "timestep too small" while the
+sequencer still ran as RTL through d_cosim: pattern_fast at ss and fs for block rows 2 and 3,
+and pattern_le at fs for block row 3. ngspice can reject a time point after Icarus has
+already acted on it, and Icarus cannot take the event back, so these stops need not come
+from the circuit. With the sequencer as synthesised kit gates, all five runs finish at
+reltol = 5e-4 with no bit error (``signoff sim signoff/sram32x8.toml pattern_fast --corner ss
+--at quarter=2`` and likewise). The iterations and CPU seconds are ngspice's own count
+with two to three other pattern runs sharing the machine.
+
+============  =======  ==========  ===========  ==========  ===========
+Row           Corner   Block row   Bit errors   Iterations  CPU seconds
+============  =======  ==========  ===========  ==========  ===========
+pattern_fast  ss       2           0            27,295      713
+pattern_fast  ss       3           0            27,387      721
+pattern_fast  fs       2           0            26,613      693
+pattern_fast  fs       3           0            26,734      720
+pattern_le    fs       3           0            28,446      769
+============  =======  ==========  ===========  ==========  ===========
+
+Capture latches at power-up
+---------------------------
+
+The transient starts from the array preset with every other node at 0 V, so each capture
+latch powers up with both of its nodes rising together behind VDDP. At ss, 1.08 V, -40 C the
+minimum-size keeper hardly conducts near the latch's trip point, and the A[0] and A[3]
+latches still sat at 0.37 V against 0.65 to 0.75 V 3 ns into the run, with the row decoder's
+gates conducting from rail to rail meanwhile. No access reads these latches before they
+capture again, because iso clears EN. A clear of the WE, address and data latches while iso
+is high and the access timer is idle was tried. It did not cure the stops at reltol = 1e-3
+described below, and with it pattern_fast at ss for block row 3 stopped at 277 ns at
+reltol = 5e-4, a run that finishes without it. The clear was therefore withdrawn.
+
+Looser reltol still stops
+-------------------------
+
+With reltol = 1e-3 in a scratch copy of the configuration, pattern_fast stops with
+"timestep too small". At ss for block row 2 it stops 3.0 ns into the run, while the latches
+above are still resolving. At ss for block row 3 it stops in a write at 146.4 ns, about
+2 ns after the clock edge. With the capture clear in, the stops fell at the same point of
+other writes: at 130.2 ns at ss for block row 2 and at 137.8 ns at fs for block row 3, and a
+deck with the Sparse solver stopped at the same point of a later write. Two of these stops
+were rerun with every node saved (fs at 137.8 ns, and ss at 122.3 ns with iso itself
+clearing the latches). In both, the last time point falls as the access timer's replica
+go (RGOR) rises and the replica block's RWLB starts to fall. RGOR couples the replica RWLB
+up to 70 mV above VDDP while neither of its drivers holds it, the floating replica read
+bitline sits up to 120 mV above VDDP, and stack nodes are coupled down to -0.37 V, but no
+two drivers fight. Every one of these stops names node ``xbclk.net1``, the first unknown of
+the matrix after the two supplies. That node sits still inside the testbench's clock
+buffer, so the whole solution failed to converge at once rather than one node. No node or
+device has been found that causes it, so the benches keep reltol = 5e-4.
+
+Because a small change to the circuit moved a stop into a run that finished before, the
+pattern runs sit close to the limit of what the solver accepts. Read every CI log of the
+pattern rows for this stop after any change to the cells or benches.
+
 Write margin of the first cell
 ------------------------------
 
