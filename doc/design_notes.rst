@@ -107,12 +107,22 @@ reltol = 5e-4, a run that finishes without it. The clear was therefore withdrawn
 Looser reltol still stops
 -------------------------
 
-With reltol = 1e-3 in a scratch copy of the configuration, pattern_fast stops with
-"timestep too small". At ss for block row 2 it stops 3.0 ns into the run, while the latches
-above are still resolving. At ss for block row 3 it stops in a write at 146.4 ns, about
-2 ns after the clock edge. With the capture clear in, the stops fell at the same point of
-other writes: at 130.2 ns at ss for block row 2 and at 137.8 ns at fs for block row 3, and a
-deck with the Sparse solver stopped at the same point of a later write. Two of these stops
+The five runs were repeated with reltol = 1e-3 in a scratch copy of the configuration.
+Three of them stop with "timestep too small":
+
+============  =======  ==========  ==================================================
+Row           Corner   Block row   Result at reltol = 1e-3
+============  =======  ==========  ==================================================
+pattern_fast  ss       2           stops at 3.0 ns, while the latches above resolve
+pattern_fast  ss       3           stops in a write at 146.4 ns, 2.4 ns after the edge
+pattern_fast  fs       2           0 bit errors, 22,417 iterations (26,613 at 5e-4)
+pattern_fast  fs       3           stops in a write at 273.8 ns, 1.8 ns after the edge
+pattern_le    fs       3           0 bit errors, 24,574 iterations (28,446 at 5e-4)
+============  =======  ==========  ==================================================
+
+With the capture clear in, the stops fell at the same point of other writes, at 130.2 ns
+at ss for block row 2 and at 137.8 ns at fs for block row 3, and a deck with the Sparse
+solver stopped at the same point of a later write. Two of these stops
 were rerun with every node saved (fs at 137.8 ns, and ss at 122.3 ns with iso itself
 clearing the latches). In both, the last time point falls as the access timer's replica
 go (RGOR) rises and the replica block's RWLB starts to fall. RGOR couples the replica RWLB
@@ -121,7 +131,8 @@ bitline sits up to 120 mV above VDDP, and stack nodes are coupled down to -0.37 
 two drivers fight. Every one of these stops names node ``xbclk.net1``, the first unknown of
 the matrix after the two supplies. That node sits still inside the testbench's clock
 buffer, so the whole solution failed to converge at once rather than one node. No node or
-device has been found that causes it, so the benches keep reltol = 5e-4.
+device has been found that causes it, so the benches keep reltol = 5e-4, and a move to
+1e-3 to save CI time is not safe.
 
 Because a small change to the circuit moved a stop into a run that finished before, the
 pattern runs sit close to the limit of what the solver accepts. Read every CI log of the
