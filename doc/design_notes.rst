@@ -207,8 +207,8 @@ internal node of the first buffer of the harness, and moving another buffer ahea
 in the netlist moved the name to that buffer at the same time point. Each stop began
 with a step of normal size (50 ps in a read, 1.5 ns in an idle stretch) whose iteration
 failed, and every smaller step then failed too. The cause is still open. The benches keep
-gear integration with reltol = 5e-4, which finished every run tried with the sequencer as
-gates, and the start-up shrank to one reset cycle and eight wake-up edges on the fast
+gear integration with reltol = 5e-4, which finished every run of the committed circuit
+tried with the sequencer as gates, and the start-up shrank to one reset cycle and eight wake-up edges on the fast
 clock (pattern_fast 344 ns instead of 368 ns, pattern_le 1,730 ns instead of 2,250 ns).
 
 Standby run stopped after the wake-up
@@ -240,15 +240,23 @@ Cost of the standby run
 -----------------------
 
 VDDP and the leakage-charged internal nodes settle smoothly once the clock stops, so the
-stop costs little. At the 50 ns step limit it takes about 27 accepted time points a
-microsecond. The whole run (``signoff sim signoff/sram32x8.toml standby --corner ff``,
-which also runs the 85 C row) took 56,838 iterations and 1,643 CPU-seconds
-(13,004 time points, 3,130 of them rejected) on a machine shared with about eight other
-runs, and 57,829 iterations and 1,704 CPU-seconds at 85 C. The accepted time points
-split as follows.
+stop costs little: at the 50 ns step limit it takes about 27 accepted time points a
+microsecond. With 32 writes before the stop and 32 reads after it, the run at ff took
+56,838 iterations and 1,643 CPU-seconds (13,004 time points, 3,130 of them rejected) on a
+machine shared with about eight other runs, and the 64 accesses were 82 % of its accepted
+time points (writes 40 %, reads 42 %, about 125 points and 760 iterations each). The bench
+now holds its 32 address-unique bytes from the array preset and only reads them after the
+stop. The run then took 31,912 iterations and 854 CPU-seconds at 105 C and 32,528 and
+910 at 85 C (``signoff sim signoff/sram32x8.toml standby --corner ff``, which runs both).
 
-from the 20 ps result on one sample), and the standby bench, which needs about 50 CPU-minutes and still
-stops at its wake-up, is given 10 minutes in CI.
+The clock stops for 14 us because V(VDDP) and the current are steady about 5.7 us after
+the header turns off at 105 C and 10.2 us after it at 85 C, where the leakage is half as
+large, and the current is then averaged over one more microsecond.
+
+The post script counts the current as settled only when V(VDDP) has moved less than 1 mV
+over the previous 1 us and the mean current over that 1 us agrees with the mean over the
+following 1 us within 2 % (10 nA at least). The first such window before SLEEP falls is
+taken. It fails when none is found.
 
 Drawn column
 ------------
@@ -262,42 +270,6 @@ capacitors, because the layout brings its own wires.
 
 .. list-table::
    :header-rows: 1
-
-   * - Phase
-     - Cycles
-     - Time points
-     - Share
-   * - Reset and wake-up before the writes
-     - 12
-     - 705
-     - 7 %
-   * - Writes
-     - 32
-     - 3,967
-     - 40 %
-   * - Standby entry and the clock stop of 14 us
-     - 2
-     - 445
-     - 5 %
-   * - Wake-up after the stop
-     - 10
-     - 582
-     - 6 %
-   * - Reads and the closing edge
-     - 33
-     - 4,174
-     - 42 %
-
-The 64 accesses (about 125 time points and 760 iterations each) are 82 % of the run, so
-the bench costs about twice a pattern run and only a cheaper access can shorten it. The
-clock stops for 14 us because V(VDDP) and the current are steady about 5.7 us after the
-header turns off at 105 C and 10.2 us after it at 85 C, where the leakage is half as
-large, and the current is then averaged over one more microsecond.
-
-The post script counts the current as settled only when V(VDDP) has moved less than 1 mV
-over the previous 1 us and the mean current over that 1 us agrees with the mean over the
-following 1 us within 2 % (10 nA at least). The first such window before SLEEP falls is
-taken. It fails when none is found.
 
    * - Part
      - Size (um)
