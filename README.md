@@ -2,7 +2,7 @@
 
 sram32x8 is a 256-bit static RAM macro (32 bytes) on IHP SG13G2 for the always-on management domain of an optical-link transceiver. It uses the differential local-bitline (8T) scheme: four cells of a column share a local bitline pair that rests at 0 V, and a head switch with a cross-coupled pMOS pair pulls the side that the cell raises to full VDDP, so the read buffers see a full-swing gate without a boosted wordline. Every edge inside an access is timed by replicas. A FAST pin selects fast mode (125 MHz, all 16 columns sensed, byte selected after the latch) or low-energy mode (20 MHz, only the addressed byte's columns sensed). In standby the clock stops and the periphery sits behind a header switch with the array held.
 
-The circuits are hand-written SPICE on sg13_lv devices (`cells/`), the access sequencer is SystemVerilog (`rtl/sram_seq.sv`), and every bench is a plain ngspice deck (`benches/`).
+The circuits are hand-written SPICE on sg13_lv devices (`cells/`), the access sequencer is SystemVerilog (`rtl/sram_seq.sv`), which the transistor benches run as its synthesised gates on the kit's standard cells, and every bench is a plain ngspice deck (`benches/`). One column of four blocks with its sense amplifier is drawn by `layout/column.py` and signed off on its own in `signoff/column.toml`.
 
 ## Block diagram
 
@@ -47,55 +47,60 @@ Inputs are captured by latches that are open while CLK is low and no access runs
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and names the run that made it. "signoff sim" runs are single benches at one corner made while the design was built; their logs stay under `build/`.
+Every figure below names the run that made it. "CI run" is the clean-clone run of `.ci/run` on 2026-12-22 (started 17:12), whose table is `build/signoff/sram32x8/spec/table.md`; every figure of the macro comes from the schematic, and only the column's read delay comes from the extracted layout.
 
 | Figure | Limit | Value | Corner | Run |
 |---|---|---|---|---|
-| smoke.bit_errors | 0 | 0 | tt | `signoff sim signoff/sram32x8.toml smoke --corner tt` |
-| pattern_fast.bit_errors | 0 | 0 in 36 of 40 runs (all of tt, ff and sf); no figure at ss and fs for block rows 2 and 3 | every corner, block rows 0 to 3 | clean-clone CI run (`signoff run signoff/sram32x8.toml`) |
-| pattern_le.bit_errors | 0 | 0 in 39 of 40 runs; no figure at fs for block row 3 | every corner, block rows 0 to 3 | clean-clone CI run |
-| access.t_access_ns | at most 4.0 | 3.62 | ss, 1.08 V, -40 C | `signoff sim ... access --corner ss` |
-| access.t_wl_to_rwlb_ns | | 0.95 | ss | same run |
-| cell_snm.hs_snm_mv | at least 50, mean - 3 sigma | 157 | worst of sf/fs, 1.08/1.32 V, -40/105 C | `signoff sim ... cell_snm --corner sf,fs`, 50 samples each, 10 bisection steps |
-| cell_wm.wm_mv | at least 100, mean - 3 sigma | 193 | worst of sf/fs, 1.08/1.32 V, -40/105 C | `signoff sim ... cell_wm --corner sf,fs`, 50 samples each, 11 bisection steps |
-| standby.i_standby_ua | at most 5 | 1.72, V(VDDP) 80 mV | ff, 1.32 V, 105 C | `signoff sim ... standby --corner ff` |
-| standby.bit_errors | 0 | 0 | ff, 1.32 V, 105 C | same run |
-| standby.i_standby_ua (stretch) | at most 2 | 0.90, V(VDDP) 79 mV | ff, 1.32 V, 85 C | same run |
-| energy.le_to_fast_ratio | at most 0.80 | 0.759 (1.43 against 1.88 pJ a read) | tt | `signoff sim ... energy --corner tt` |
-| energy F and H, fast mode | | F 1.39 pJ, H 0.49 pJ | tt | same run |
-| power.p_fast_mw | at most 1.2 | 0.202 | tt | `signoff sim ... power --corner tt` |
-| seq_reset.unknown_outputs | 0 | 0 | RTL | `signoff sim ... seq_reset` |
-| seq_flow setup / hold slack (ns) | at least 0 | 4.68 / 0.097 | slow and fast, 5 % derate | `signoff sim ... seq_flow` |
-| seq_flow.route_violations | 0 | 0 | | same run |
+| smoke.bit_errors | 0 | 0 | tt | CI run |
+| pattern_fast.bit_errors | 0 | 0 in 19 of 20 runs; no figure at ss for block row 1 (see `signoff/pending`) | every corner, block rows 0 to 3 | CI run |
+| pattern_le.bit_errors | 0 | 0 in all 20 runs | every corner, block rows 0 to 3 | CI run |
+| access.t_access_ns | at most 4.0 | 3.67 | ss, 1.08 V, -40 C | CI run |
+| access.t_wl_to_rwlb_ns | | 0.95 | ss | CI run |
+| cell_snm.hs_snm_mv | at least 50, mean - 3 sigma | 153 | worst of sf/fs, 1.08/1.32 V, -40/105 C (fs, 105 C, 1.08 V) | CI run, 50 samples each |
+| cell_wm.wm_mv | at least 100, mean - 3 sigma | 191 | worst of sf/fs, 1.08/1.32 V, -40/105 C (sf, -40 C, 1.08 V) | CI run, 50 samples each |
+| standby.i_standby_ua | at most 5 | 1.72, V(VDDP) 78 mV, sequencer gates included | ff, 1.32 V, 105 C | CI run |
+| standby.bit_errors | 0 | 0 (32 address-unique bytes) | ff | CI run |
+| standby.i_standby_ua, stretch | at most 2 | 0.90 | ff, 85 C | CI run |
+| energy.le_to_fast_ratio | at most 0.80 | 0.774 (1.56 against 2.01 pJ a read) | tt | CI run |
+| energy F and H, fast mode | | F 1.52 pJ, H 0.49 pJ | tt | CI run |
+| power.p_fast_mw | at most 1.2 | 0.218 | tt | CI run |
+| seq_reset.unknown_outputs | 0 | 0 | RTL | CI run |
+| seq_flow setup / hold slack (ns) | at least 0 | 4.68 / 0.097 | slow and fast, 5 % derate | CI run |
+| seq_flow.route_violations | 0 | 0 | | CI run |
+| reset_read.bit_errors (project row) | 0 | 0 | tt, ss | CI run |
+| write_release.release_margin_ps (project row) | at least 0 | 490 (ff), 1,078 (ss) | ss, ff | CI run |
+| wakeup.bit_errors (project row) | 0 | 0 (32 address-unique bytes) | ss, ff | CI run |
+| column_read.t_read_ns, extracted column | at most 0.75 | 0.258 at ss (0.048 to 0.258) | every corner | CI run, `signoff run signoff/column.toml` |
+| Column DRC and LVS | clean, match | clean, match (165 transistors) | | CI run, same configuration |
 
-The energy groups of a fast read are registers and timer 0.87 pJ, decoder with WL and BLK 0.24 pJ, column periphery 0.49 pJ and output latches 0.05 pJ; the rest of the 1.88 pJ is the array, the Q drivers and the sequencer's pin buffers on VDD. The synthesised sequencer, which runs as RTL in the benches, draws 0.58 uA in standby at ff, 1.32 V, 105 C (`tools/seq_standby_current.py`, run outside CI).
+The energy groups of a fast read are registers and timer 0.87 pJ, decoder with WL and BLK 0.24 pJ, column periphery 0.49 pJ and output latches 0.05 pJ; the rest of the 2.01 pJ is the array, the Q drivers and the sequencer's gates on VDD. The planted faults are caught: WWL decoded without A[0] fails smoke_tt (CI run), and a bitcell drawn without its way up to LBLB fails the column's LVS (`signoff run signoff/column.toml` after the CI run; the fault was added after the CI run's commit).
 
 The whole sign-off run (`signoff run signoff/sram32x8.toml`, every row at every corner) writes its table to `build/signoff/sram32x8/spec/table.md`. Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
-The macro has 3,518 transistors: 3,471 in the core (`python3 tools/count_devices.py core`), 5 in the header and 42 in the sequencer's kit-cell pin buffers. The sequencer's own logic runs as RTL through d_cosim in the transistor benches.
+The macro has 3,904 transistors: 3,471 in the core (`python3 tools/count_devices.py core`), 5 in the header and 428 in the sequencer (408 in its 38 synthesised kit cells, 20 in the kit buffers on its outputs).
 
 ## Simulation cost
 
-ngspice runs one thread a simulation with KLU, gear integration and reltol = 5e-4 (`[spice]` in `signoff/sram32x8.toml`). A looser reltol of 1e-3 stopped with "timestep too small" at ss (see `doc/design_notes.rst`).
+ngspice runs one thread a simulation with KLU, gear integration and reltol = 5e-4 (`[spice]` in `signoff/sram32x8.toml`). Looser settings are cheaper but stop with "timestep too small" (see `doc/design_notes.rst`). The figures below are from the CI run, with eight runs sharing the machine; CPU seconds are ngspice's transient analysis time.
 
-| Bench | Corner | Iterations | CPU seconds | Run |
-|---|---|---|---|---|
-| smoke (8 accesses, 22 cycles) | tt | 11,106 | 363 | `signoff sim ... smoke --corner tt` |
-| access (4 accesses, 17 cycles) | ss | 6,553 | 223 | `signoff sim ... access --corner ss` |
-| pattern_fast (32 accesses, 45 cycles) | tt | 29,406 | 1,036 | `signoff sim ... pattern_fast --corner tt --at quarter=3` |
-| pattern_fast | ff / sf | 28,007 / 29,892 | 1,077 / 1,163 | `signoff sim ... pattern_fast pattern_le --corner ss,ff,sf,fs --at quarter=3` |
-| pattern_le (32 accesses, 45 cycles) | tt | 31,409 | 1,104 | `signoff sim ... pattern_le --corner tt --at quarter=0` |
-| pattern_le | ss / ff / sf | 31,670 / 29,815 / 32,157 | 1,203 / 1,163 / 1,242 | the same run of four corners |
-| energy (24 accesses, 38 cycles; the bench now reads from the preset and has 16 accesses in 30 cycles) | tt | 24,594 | 969 | `signoff sim ... energy --corner tt` |
-| power (16 accesses, 29 cycles) | tt | 17,078 | 706 | `signoff sim ... power --corner tt` |
-| standby (64 accesses, 89 cycles, 14 us clock stop) | ff, 105 C / 85 C | 56,838 / 57,829 | 1,643 / 1,704 | `signoff sim ... standby --corner ff` |
-| cell_snm, cell_wm (one sample) | sf, fs | | about 5 | 400 samples each took 73 CPU-minutes in all |
+| Bench | Runs | Iterations a run | CPU seconds a run |
+|---|---|---|---|
+| smoke (8 accesses, 19 cycles) | tt | 10,272 | 282 |
+| access (4 accesses, 14 cycles) | ss | 6,252 | 151 |
+| pattern_fast (32 accesses, 42 cycles) | 20 | 26,500 to 28,900 (median 26,721) | median 734 |
+| pattern_le (32 accesses, 42 cycles) | 20 | 27,600 to 31,500 (median 30,389) | median 757 |
+| standby (32 reads, 54 cycles, 14 us clock stop) | ff at 105 C and 85 C | 31,912 / 32,528 | 755 median |
+| energy (16 reads, 27 cycles) | tt | 17,083 | 404 |
+| power (16 accesses, 26 cycles) | tt | 16,111 | 379 |
+| wakeup (32 reads, 42 cycles) | ss, ff | 27,690 | 640 |
+| reset_read (3 reads, 22 cycles) | tt, ss | 8,035 to 8,257 | 189 |
+| cell_snm, cell_wm (one sample) | 800 in all | | about 5 |
 
-An access costs about 830 iterations and 29 CPU-seconds at tt, and about 900 iterations and 34 CPU-seconds at ss, each taken from a pattern run less its 13 idle cycles at about 220 iterations each. These runs shared the machine with seven to nine other ngspice runs, which slows each iteration from about 28 ms (smoke, nearly alone) to 35 to 40 ms, because the PSP models' instance data do not fit the shared cache. The pattern runs dominate CI.
+An access costs about 820 iterations and 22 CPU-seconds at tt and about 760 iterations and 21 CPU-seconds at ss, taken from the pattern_fast runs of block row 0 at those corners (28,426 and 26,485 iterations, 780 and 730 CPU-seconds) less their ten idle cycles at about 220 iterations each, the figure measured for an idle cycle before. An idle cycle costs about 55 accepted time points and an access cycle about 125, of which the clock and input edges take about 45 (`doc/design_notes.rst`).
 
 ## Use
 
-You need ngspice 45 with d_cosim (ivlng), Icarus Verilog, Python 3 with numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the `signoff` command, which is this project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need ngspice 45, Icarus Verilog (the sequencer's own tests), Yosys (the sequencer's gates), a Python with the klayout module (the drawn column), Python 3 with numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the `signoff` command, which is this project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the macro's main simulation at the typical corner (two bytes written and read back in each mode) and print what it read back:
 
@@ -113,17 +118,18 @@ make test
 
 ## CI time
 
-The clean-clone run of `.ci/run` on this 8-core machine (2026-12-22) ended in `SIGNOFF OPEN` after 125 minutes: 119 minutes for the specification rows, of which the forty pattern runs took about 97, and 6 minutes for the planted fault. That is over CI's limit of 120 minutes. The three commits after that run make the energy bench read from its preset instead of writing first, shorten the cell bisections, and give the standby bench (which does not finish yet) 10 minutes instead of 20; they take an estimated 10 minutes off the tail, which leaves CI at about 115 minutes, still close to its limit. The next step is to cut the cost of a pattern run.
+The clean-clone run of `.ci/run` on this 8-core machine (2026-12-22, started 17:12, commit c9b2c01) took 84 minutes: the column's configuration took under a minute, the specification rows of the macro 80 minutes (4,820 s), of which the forty pattern runs were most, and the planted fault 4 minutes. It ended in `SIGNOFF FAIL` for one reason: the stopped pattern_fast run at ss, block row 1, had no pending row yet. That row is now in `signoff/pending`, so the same run ends in `SIGNOFF OPEN`. The earlier landing took 104.5 minutes; the gate-level sequencer, the shorter start-up and the standby bench's preset account for the difference.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | Leaf circuits, one subcircuit a file; `cells/levels/` holds lblock, column, replica column and core |
-| `benches/` | ngspice decks, the harness and sequencer co-simulation in `benches/lib/`, generated stimulus in `benches/stim/` |
+| `benches/` | ngspice decks, the harness and the sequencer's gate-level subcircuit in `benches/lib/`, generated stimulus in `benches/stim/` |
 | `rtl/` | Access sequencer |
+| `layout/` | The drawn column (`column.py`), its leaf-level schematic for LVS and its read bench |
 | `flow/` | OpenROAD flow of the sequencer on the kit's stock platform |
-| `tools/` | Stimulus generator, device count, sequencer checks |
+| `tools/` | Stimulus generator, device count, sequencer gate netlist and checks |
 | `tests/` | pytest tests, Icarus testbenches, planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits, the pending list |
 | `doc/` | Design review, design notes, sequencer guide |
