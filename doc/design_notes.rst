@@ -332,3 +332,30 @@ from 0.10 ns on the schematic without wire loads to 0.26 ns.
    The column on its side, foot at the left, written by
    ``python layout/column.py build/gds --png doc/column_layout.png`` with the kit's
    KLayout colours.
+
+Pattern run at ss, block row 1
+------------------------------
+
+In the clean-clone CI run of 2026-12-22 (17:12), pattern_fast at ss for block row 1
+stopped with "timestep too small" at 221.331 ns, 1.3 ns after the falling clock edge of
+the write to address 14, as the next write's address arrives. The other 39 pattern runs
+read back with 0 bit errors. The same deck rerun alone stopped at the same time point to
+the last digit, so the stop is repeatable. Variants of that deck, each run once outside
+CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Result
+   * - reltol = 3e-4
+     - finished, 0 bit errors, 33,001 iterations (24 % more than the run's neighbours)
+   * - largest step 1 ns instead of 10 ns
+     - stopped later, at 306.3 ns
+   * - a pull-down on each block's head-switch node ``cs`` (a node that floats between
+       0.3 and 0.7 V in unselected blocks)
+     - stopped at 3.0 ns, in the first settling from the discharged start
+
+The stop moves with the step sequence rather than with a node of the circuit, as the
+stops listed above did. The row stays on the pending list with this run until its cause
+is found.
