@@ -14,7 +14,7 @@ DEMO_DIR := build/seq_demo
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl seqnet stim sim test unit signoff test-rtl demo clean
+.PHONY: all rtl seqnet layout stim sim test unit signoff test-rtl demo clean
 
 all: rtl seqnet layout
 
@@ -33,7 +33,6 @@ $(SEQ_GATES): rtl/sram_seq.sv tools/seq_netlist.py tools/seq_standby_current.py
 
 # Drawn column, from its klayout.db script. KLAYOUT_PYTHON must import klayout.
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
-.PHONY: layout
 layout: build/gds/column.gds
 
 build/gds/column.gds: layout/column.py

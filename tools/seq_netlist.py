@@ -7,7 +7,6 @@ benches include the result from build/rtl, so it is made at build time
 """
 
 import argparse
-import os
 import shutil
 import subprocess
 import sys
@@ -17,9 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 from seq_standby_current import (  # noqa: E402
-    STDCELL_SPICE, TOP, StandbyError, read_subcircuits, to_spice)
+    KIT, STDCELL_SPICE, TOP, StandbyError, read_subcircuits, to_spice)
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 LIBERTY = KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 RTL = ROOT / "rtl" / "sram_seq.sv"
 
