@@ -357,5 +357,55 @@ CI:
      - stopped at 3.0 ns, in the first settling from the discharged start
 
 The stop moves with the step sequence rather than with a node of the circuit, as the
-stops listed above did. The row stays on the pending list with this run until its cause
-is found.
+stops listed above did.
+
+Cause of the stops
+------------------
+
+The stops were traced with a debugging wrapper around the kit's compiled PSP model,
+loaded into ngspice ahead of the model (outside the project, not committed). It reports,
+for every Newton iteration, the largest terminal voltage that any transistor is evaluated
+at and whether any residual is not finite. Two stopped runs were traced.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Last good point and the step that failed
+     - First iterate out of range
+   * - pattern_fast, ss, block row 1, reltol = 5e-4 (the CI stop)
+     - 221.331 ns, a step of 0.35 ns over the end of the write to address 14 as the next
+       address arrives
+     - iteration 6 of that step: the internal node of the pMOS stack of the WWL driver of
+       the other half at 11.4 V, then the write drivers' stack nodes, the block heads'
+       ``cs`` nodes and the cells' access devices
+   * - pattern_fast, ss, block row 2, reltol = 1e-3
+     - 2.999 ns, a step of 0.41 ns while the A[3] capture latch still resolves from its
+       power-up state
+     - iteration 3 of that step: the keeper stack node of the A[3] capture latch at
+       4.5 V, then the row decoder and the block drivers at hundreds of volts
+
+In both runs the Newton iteration of one large step diverges. The PSP model as compiled
+for ngspice applies no voltage limiting, so a stack node with a fraction of a femtofarad
+takes an update of volts in one iteration when the device beside it turns on within the
+step, and the iterates run away to 1e12 V within ten iterations, where the model returns
+NaN. ngspice then retries the time point from that NaN iterate instead of the last
+accepted solution, so every smaller step fails as well (101 iterations each, because
+ngspice raises the iteration limit to 100 whatever itl4 says) and the run ends with
+"timestep too small". The node that it names is the first unknown of the matrix because
+every unknown is NaN by then. This is why the stops move with the step sequence, why
+neither a tighter iteration limit nor node shunts changed them, and why a tighter reltol,
+which keeps the steps smaller near self-timed events, avoids them.
+
+A smaller largest step does not cure it, because the divergence needs only a step that
+starts just before a self-timed event. With the step bounded at 0.2 ns, pattern_fast at ss
+stopped at 298.3 ns for block row 1 (reltol = 5e-4) and at 106.2 ns for block row 2
+(reltol = 1e-3, where the first iterate out of range was the replica block's head node
+as the replica RWLB fell), and pattern_fast at fs for block row 3 (reltol = 1e-3) still
+stopped at 249.8 ns. A tighter reltol (3e-4) finished the CI stop, but it costs every run
+about a quarter more iterations, and it only makes the divergence rarer.
+
+The benches therefore stay at reltol = 5e-4, under which 39 of the 40 pattern runs and
+every other bench finish. The runs above were made on 2026-12-22 with ``signoff sim`` and
+copies of the configuration and of ``benches/pattern_fast.sp`` that differed only in the
+setting named.
