@@ -14,7 +14,7 @@ DEMO_DIR := build/seq_demo
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl seqnet layout stim sim test unit signoff test-rtl demo clean
+.PHONY: all rtl seqnet layout stim sim test unit signoff test-rtl demo crossings clean
 
 all: rtl seqnet layout
 
@@ -84,6 +84,32 @@ demo: $(SEQ_GATES)
 	cd $(DEMO_DIR) && PDK=ihp-sg13g2 $(NGSPICE) -b seq_demo_tt.sp > seq_demo_tt.log 2>&1; \
 		status=$$?; cat seq_demo_tt.log; test $$status -eq 0 || exit $$status; \
 		! grep -q '= *failed' seq_demo_tt.log || { echo 'a measure failed'; exit 1; }
+
+# Corner crossings outside CI, each block's shortest bench (make -j2 crossings)
+# Every run writes its log whatever its outcome, so one failure hides none of the others,
+# and the table step fails on it afterwards.
+CROSSING_DIR := build/crossings
+SKEW_CROSSINGS := $(foreach corner,fs sf,$(foreach vdd,1.08 1.32,$(foreach temp,-40 105,$(corner)_$(vdd)_$(temp))))
+END_CROSSINGS := ss_1.32_105 ff_1.08_-40
+CROSSING_RUNS := $(foreach point,$(END_CROSSINGS) $(SKEW_CROSSINGS),access/$(point) column_read/$(point)) \
+	$(foreach point,$(END_CROSSINGS),cell_snm/$(point) cell_wm/$(point))
+CROSSING_LOGS := $(addprefix $(CROSSING_DIR)/,$(addsuffix .log,$(CROSSING_RUNS)))
+crossing_bench = $(patsubst %/,%,$(dir $*))
+crossing_point = $(subst _, ,$(notdir $*))
+
+crossings: $(CROSSING_LOGS)
+	$(PYTHON) tools/crossings_table.py $(CROSSING_DIR) $(CROSSING_RUNS)
+
+$(CROSSING_DIR)/%.log: rtl seqnet layout FORCE
+	@mkdir -p $(@D)
+	/usr/bin/time -o $@.time -f "cpu_seconds %U %S" \
+		signoff sim $(if $(filter column_read,$(crossing_bench)),signoff/column.toml,signoff/sram32x8.toml) \
+		$(crossing_bench) --corner $(word 1,$(crossing_point)) \
+		--at vdd=$(word 2,$(crossing_point)) --at temp=$(word 3,$(crossing_point)) \
+		--samples 0 -j 1 --out $(CROSSING_DIR)/$* > $@ 2>&1; \
+		echo "signoff sim exit status $$?" >> $@; cat $@.time >> $@; rm -f $@.time; tail -n 4 $@
+
+FORCE:
 
 clean:
 	rm -rf build

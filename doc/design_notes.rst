@@ -359,3 +359,236 @@ CI:
 The stop moves with the step sequence rather than with a node of the circuit, as the
 stops listed above did. The row stays on the pending list with this run until its cause
 is found.
+
+Power-up with RSTN low
+----------------------
+
+``benches/power_up.sp`` ramps VDD from 0 V with RSTN low, releases RSTN once VDD has
+settled, runs the start-up and then writes and reads back both halves of rows 0 and 15
+(addresses 0, 1, 30 and 31, address-unique bytes). The supply source ramps linearly over
+20 ns and reaches the macro and the pin drivers through a kit silicide resistor each
+(about 10 Ohm) onto MIM decoupling. The drivers sit on the same ramped supply as the
+macro, because in the always-on domain the logic that drives RSTN powers up with it, and
+a driver on a rail of its own would hold every pin at a defined level that the macro
+never sees at a real power-up. The clock is held low until 150 ns, and RSTN rises at
+162 ns. ``benches/read_check.py`` counts the wrong Q bits, and
+``benches/power_up_check.py`` prints the highest voltage of any WL, the replica WL or
+WWL from the start of the run to the release of RSTN (``wl_peak_mv``).
+
+The limit of ``wl_peak_mv`` is 300 mV. A bitcell with both local bitlines held at 0 V
+(stronger than the MASK path that holds them in an unselected block) flips when a slow
+WL ramp reaches 615 mV at ff, 1.08 V, 105 C, 694 mV at ff, 1.32 V, 105 C and 828 mV at
+ss, 1.08 V, -40 C. At 300 mV its 1 node still sits within 15 mV of VDD. These levels come
+from a scratch deck of one bitcell with a 2 us WL ramp, run once in ngspice and not kept
+in the project.
+
+The first runs stopped with "timestep too small", each one after a different group of
+nodes left a balanced state at once. Every attempt was run at ss with
+``signoff sim signoff/sram32x8.toml power_up --corner ss -j 1 --out build/runs/pu_ss``,
+and the scratch copies ran its deck with every node saved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - 100 ns ramp, project step limit (10 ns) and reltol (5e-4)
+     - stopped at 43.9 ns (VDD 0.47 V) after 10 ns steps through the ramp, as the pin
+       drivers started to switch
+   * - same with a 1 ns step limit (scratch copy)
+     - stopped at 92.1 ns (VDD 0.99 V). The address and data capture latches had powered
+       up with both nodes near mid-supply and resolved in one step, all eight data
+       latches together, while the row decoder conducted from rail to rail on them
+   * - same with a clear of the WE, address and data latches while iso is high and the
+       timer idle (scratch copy)
+     - stopped at 79.2 ns. The access timer's busy latch had powered up near
+       mid-supply too, and held the clear at mid-level
+   * - 20 ns ramp, 1 ns step limit
+     - stopped at 12.1 ns (ss) and 10.6 ns (ff), as the header turned on and VDDP rose
+       from about 60 mV to VDD in 2 ns
+   * - 20 ns ramp, 1 ns step limit, reltol = 1e-4
+     - ff passed. ss stopped at 22.2 ns, just after the ramp, when all 256 cells left
+       their balanced state (both nodes at 0.53 V) within the same 0.5 ns
+   * - same with a 5 mV imbalance on one node of every cell
+     - ss and ff passed (below)
+
+Every cell of the netlist is exactly balanced, so a run from 0 V keeps it balanced until
+the rounding of the solver tips all of them together. On silicon, mismatch and noise (a
+few mV of kT/C on a cell node) decide each cell early in the ramp. The bench therefore
+starts one node of every cell at 5 mV, the side drawn at random with a fixed seed by
+``tools/stimulus.py`` (``benches/stim/power_up_preset.sp``), and keeps the 1 ns step
+limit and reltol = 1e-4 of its own. The capture latches and the busy latch are left to
+power up as they do. iso holds every WL and WWL low while they resolve, and the first
+access captures its inputs again.
+
+Corner crossings
+----------------
+
+The CI rows hold the macro at the five corners of its limits. ``make crossings`` runs the
+shortest bench of each block once more, outside CI, at the crossings of supply and
+temperature that those corners leave out: ss at 1.32 V and 105 C, ff at 1.08 V and
+-40 C, and fs and sf at both ends of supply and temperature. The whole macro runs
+``access`` (decode, timer, sense and output), the drawn column runs ``column_read`` on its
+extracted netlist (``signoff/column.toml``), and the cell runs ``cell_snm`` and ``cell_wm``
+without mismatch at the ss and ff crossings only, because their CI rows already sweep sf
+and fs at both ends with mismatch. Each run is a ``signoff sim ... --corner X --at vdd=V
+--at temp=T --samples 0 -j 1`` into ``build/crossings/BENCH/CORNER_VDD_TEMP``, and
+``tools/crossings_table.py`` collects the figures into ``build/crossings/table.rst``. Use
+``make -j2 crossings`` to keep two simulations at a time. It takes about 30 minutes on one
+core.
+
+The run of 2026-12-22 (``make -j1 crossings``, 21:08 to 21:36, ``build/crossings``) gave
+every figure of its 24 runs, and every one meets the limit of its row. The access time is
+at most 2.88 ns (fs, 1.08 V, -40 C) against the specification's 4.0 ns, the column's
+read delay at most 0.173 ns (sf, 1.08 V, -40 C) against 0.75 ns, and the cell margins
+without mismatch stay far above the mean-minus-3-sigma limits. CPU seconds are those of
+the whole ``signoff sim`` command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - Temp (C)
+     - t_access_ns
+     - t_wl_to_rwlb_ns
+     - t_read_ns (column)
+     - CPU s (access, column)
+   * - ss
+     - 1.32
+     - 105
+     - 2.258
+     - 0.586
+     - 0.102
+     - 159, 5
+   * - ff
+     - 1.08
+     - -40
+     - 2.229
+     - 0.574
+     - 0.108
+     - 162, 5
+   * - fs
+     - 1.08
+     - -40
+     - 2.881
+     - 0.751
+     - 0.158
+     - 163, 5
+   * - fs
+     - 1.08
+     - 105
+     - 2.798
+     - 0.720
+     - 0.131
+     - 146, 5
+   * - fs
+     - 1.32
+     - -40
+     - 1.758
+     - 0.460
+     - 0.069
+     - 174, 5
+   * - fs
+     - 1.32
+     - 105
+     - 1.891
+     - 0.496
+     - 0.064
+     - 160, 6
+   * - sf
+     - 1.08
+     - -40
+     - 2.846
+     - 0.733
+     - 0.173
+     - 171, 6
+   * - sf
+     - 1.08
+     - 105
+     - 2.749
+     - 0.705
+     - 0.150
+     - 150, 6
+   * - sf
+     - 1.32
+     - -40
+     - 1.717
+     - 0.450
+     - 0.079
+     - 177, 5
+   * - sf
+     - 1.32
+     - 105
+     - 1.838
+     - 0.478
+     - 0.075
+     - 169, 5
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - Temp (C)
+     - hs_snm_mv (limit 50)
+     - wm_mv (limit 100)
+     - CPU s (each)
+   * - ss
+     - 1.32
+     - 105
+     - 246.9
+     - 459.1
+     - 3
+   * - ff
+     - 1.08
+     - -40
+     - 223.4
+     - 340.0
+     - 3
+
+The crossing of passives against transistors was not run. The corner keys ``res`` and
+``cap`` of a configuration select only the kit's resistor and MIM models
+(``cornerRES.lib``, ``cornerCAP.lib``), and no block of the macro uses them. Its
+passives are the estimated wire capacitors of the schematics and the extracted
+capacitance of the drawn column, which are plain capacitors that no corner moves. A
+corner with res and cap opposite to the transistors would therefore simulate the same
+netlist as the corner it copies, and a [[corner]] in a configuration in ``signoff/`` would
+add runs to CI. The crossing stays open until the wire loads take a corner factor of
+their own.
+
+The two rows of the bench then pass (``signoff sim signoff/sram32x8.toml power_up --corner
+ss -j 1 --out build/runs/pu_ss`` and likewise at ff, 2026-12-22, both runs together on the
+shared machine). The highest line is a wordline in the ramp, before the sequencer's reset
+has set iso, and every WL and WWL stays below 1 mV from the end of the ramp to the release
+of RSTN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bit errors
+     - wl_peak_mv (limit 300)
+     - Where
+     - Iterations
+     - CPU seconds
+   * - ss, 1.08 V, -40 C
+     - 0
+     - 114.2
+     - WL0 at 14.6 ns, VDD about 0.79 V
+     - 18,684
+     - 472
+   * - ff, 1.32 V, 105 C
+     - 0
+     - 83.1
+     - WL0 at 8.2 ns, VDD about 0.54 V
+     - 16,573
+     - 434
+
+A real supply ramps over microseconds. The 20 ns ramp keeps the run short, and a slower
+ramp with the imbalance has not been run (the 100 ns ramp above stopped on the capture
+latches before the imbalance was added). The bench costs about 8 CPU-minutes a corner, most of it in the 1 ns step limit and the
+tighter reltol. The capture latches and the busy latch still power up at mid-supply in
+this run, which the architecture's claim that iso clears every state element on VDDP does
+not cover. A power-up preference for them (a skewed keeper or a clear from iso that
+spares a running access) is open.

@@ -74,7 +74,10 @@ Findings of the first review
      - ``standby`` wakes from the collapsed VDDP and reads all 32 bytes. ``wakeup`` at ss
        and ff starts isolated with the timer forced busy in a write of 0x00 to address 31
        and reads all 32 address-unique bytes after the wake-up (row
-       ``wakeup_forced_state``). Runs now. The VDD power-up run with RSTN low is later.
+       ``wakeup_forced_state``). Runs now. ``power_up`` at ss and ff ramps VDD from 0 V
+       with RSTN low, holds every WL and WWL below 300 mV until RSTN rises and reads back
+       four bytes after the start-up (rows ``power_up_read_back`` and
+       ``power_up_wordline_peak``).
    * - 7
      - The SLEEP contract contradicted itself.
      - serious

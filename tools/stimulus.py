@@ -5,6 +5,7 @@ import argparse
 import csv
 import io
 import os
+import random
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,6 +13,9 @@ FAST_PERIOD_NS = 8.0
 LOW_ENERGY_PERIOD_NS = 50.0
 EDGE_NS = 0.1
 STANDBY_STOP_NS = 14000.0
+POWER_UP_HOLD_NS = 150.0
+POWER_UP_IMBALANCE_V = 0.005
+POWER_UP_SEED = 8
 
 CSV_COLUMNS = ["index", "t_rise_ns", "period_ns", "op", "address", "data", "expected",
                "fast", "sleep", "rstn", "window"]
@@ -41,6 +45,8 @@ class Schedule:
     cycles: list
     quarter: bool = False
     preset: dict = field(default_factory=dict)
+    hold_ns: float = 0.0  # clock held low and inputs at their first levels this long before the first cycle
+    discharged: bool = False  # the run starts from 0 V, with only the power-up imbalance of the cells
 
 
 def format_ns(value):
@@ -193,9 +199,22 @@ def wakeup():
     return Schedule("wakeup", cycles, preset={a: standby_byte(a) for a in range(32)})
 
 
+def power_up():
+    period = FAST_PERIOD_NS
+
+    # Hold RSTN low and the clock stopped while VDD ramps, then start up
+    # Both halves of the first and the last row get address-unique bytes, and every
+    # read moves some Q bits.
+    addresses = [0x00, 0x01, 0x1E, 0x1F]
+    cycles = start_up(1)
+    cycles += [write(a, standby_byte(a), period, 1) for a in addresses]
+    cycles += [read(a, period, 1) for a in addresses]
+    return Schedule("power_up", cycles, hold_ns=POWER_UP_HOLD_NS, discharged=True)
+
+
 def all_schedules():
     return [smoke(), pattern("pattern_fast", 1), pattern("pattern_le", 0), access(),
-            standby(), energy(), power(), reset_read(), write_release(), wakeup()]
+            standby(), energy(), power(), reset_read(), write_release(), wakeup(), power_up()]
 
 
 # Timing
@@ -206,9 +225,9 @@ def close(schedule):
     return schedule.cycles + [idle(last.period_ns, last.fast, sleep=last.sleep)]
 
 
-def rise_times(cycles):
+def rise_times(cycles, hold_ns=0.0):
     rises = []
-    time = cycles[0].period_ns
+    time = hold_ns + cycles[0].period_ns
     for index, cycle in enumerate(cycles):
         if index:
             previous = cycles[index - 1]
@@ -339,7 +358,7 @@ def preset_lines(schedule):
 
 def spice_text(schedule):
     cycles = close(schedule)
-    rises = rise_times(cycles)
+    rises = rise_times(cycles, schedule.hold_ns)
     changes = input_change_times(cycles, rises)
     levels = pin_levels(cycles, schedule.quarter)
     stop = rises[-1] + cycles[-1].period_ns
@@ -347,6 +366,8 @@ def spice_text(schedule):
     out = [banner("*", schedule.name).rstrip("\n")]
     out.append(f"* {len(cycles)} cycles, {format_ns(stop)} ns")
     out.append(f".param stim_stop={format_ns(stop)}n")
+    if schedule.hold_ns:
+        out.append(f".param stim_hold={format_ns(schedule.hold_ns)}n")
     for name, (start, end) in windows(cycles, rises).items():
         out.append(f".param window_{name}_start={format_ns(start)}n window_{name}_stop={format_ns(end)}n")
     out.append("")
@@ -372,8 +393,23 @@ def spice_text(schedule):
     return "\n".join(out) + "\n"
 
 
+def imbalance_lines():
+    """A few mV on one node of every cell, the side drawn at random with a fixed seed."""
+    # Cells that ramp up exactly balanced all resolve at one time point and stop the
+    # solver, where mismatch and noise on silicon decide each cell early in the ramp.
+    draw = random.Random(POWER_UP_SEED)
+    lines = ["* power-up imbalance of the array"]
+    for address in range(32):
+        for bit in range(8):
+            node = cell_node(address, bit)
+            side = "q" if draw.random() < 0.5 else "qb"
+            lines.append(f".ic v({node}.{side})={POWER_UP_IMBALANCE_V:g}")
+    return lines
+
+
 def preset_text(schedule):
-    return "\n".join([banner("*", schedule.name).rstrip("\n")] + preset_lines(schedule)) + "\n"
+    lines = imbalance_lines() if schedule.discharged else preset_lines(schedule)
+    return "\n".join([banner("*", schedule.name).rstrip("\n")] + lines) + "\n"
 
 
 def address_text(address, quarter):
@@ -384,7 +420,7 @@ def address_text(address, quarter):
 
 def csv_text(schedule):
     cycles = close(schedule)
-    rises = rise_times(cycles)
+    rises = rise_times(cycles, schedule.hold_ns)
     expected = expected_reads(schedule, cycles)
 
     buffer = io.StringIO()
