@@ -14,7 +14,7 @@ DEMO_DIR := build/seq_demo
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl seqnet layout stim sim test unit signoff test-rtl demo clean
+.PHONY: all rtl seqnet layout stim colnet sim test unit signoff test-rtl demo clean
 
 all: rtl seqnet layout
 
@@ -41,6 +41,10 @@ build/gds/column.gds: layout/column.py
 # Stimulus and array presets of the benches (generated, committed)
 stim:
 	$(PYTHON) tools/stimulus.py
+
+# Flat schematic of the drawn column (generated, committed)
+colnet:
+	$(PYTHON) tools/column_netlist.py
 
 # Main simulation: the smoke bench at the typical corner, with what it read back
 sim: seqnet

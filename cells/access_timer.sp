@@ -90,8 +90,8 @@ XD7 d2 BLKF2 d3 VSS sg13_lv_nmos w=0.8u l=0.13u
 XD8 d3 BLKF3 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
 * replica read bitline detector, trips near half supply
-XT1 sgo RRBL VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u $ 2:1 puts the trip point near VDDP/2
-XT2 sgo RRBL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XT1 sgo RRBL VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u $ 2:1 puts the trip point near VDDP/2; drives both SAE gates and the WL-off gate
+XT2 sgo RRBL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * wordline off request, wloffb = NOR(sgo, ISO)
 XW1 w1 sgo VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u
@@ -200,27 +200,20 @@ XGRN2 gr1 busyi VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XGRP3 RGOR rgorn VDDP VDDP sg13_lv_pmos w=2u l=0.13u
 XGRN3 RGOR rgorn VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* sense enable, SAEh = AND(sgo, BUSY, rd, halfh), eight sense amplifiers each
+* sense enable, SAEh = AND(sgo, PCHBh), eight sense amplifiers each
+* PCHBh is AND(BUSY, rd, halfh) and settles long before sgo, so a NAND2 replaces the NAND4.
 XGS0P1 GS0n sgo VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
-XGS0P2 GS0n busyi VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
-XGS0P3 GS0n rd VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
-XGS0P4 GS0n half0 VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
-XGS0N1 GS0n sgo GS0a VSS sg13_lv_nmos w=1u l=0.13u
-XGS0N2 GS0a busyi GS0b VSS sg13_lv_nmos w=1u l=0.13u
-XGS0N3 GS0b rd GS0c VSS sg13_lv_nmos w=1u l=0.13u
-XGS0N4 GS0c half0 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XGS0P5 SAE0 GS0n VDDP VDDP sg13_lv_pmos w=4u l=0.13u
-XGS0N5 SAE0 GS0n VSS VSS sg13_lv_nmos w=2u l=0.13u
+XGS0P2 GS0n PCHB0 VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
+XGS0N1 GS0n sgo GS0a VSS sg13_lv_nmos w=1.5u l=0.13u $ sgo at the output end, so the stack below is already discharged
+XGS0N2 GS0a PCHB0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XGS0P5 SAE0 GS0n VDDP VDDP sg13_lv_pmos w=6u l=0.13u $ eight tails and 37 fF of extracted SAE wire
+XGS0N5 SAE0 GS0n VSS VSS sg13_lv_nmos w=3u l=0.13u
 XGS1P1 GS1n sgo VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
-XGS1P2 GS1n busyi VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
-XGS1P3 GS1n rd VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
-XGS1P4 GS1n half1 VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
-XGS1N1 GS1n sgo GS1a VSS sg13_lv_nmos w=1u l=0.13u
-XGS1N2 GS1a busyi GS1b VSS sg13_lv_nmos w=1u l=0.13u
-XGS1N3 GS1b rd GS1c VSS sg13_lv_nmos w=1u l=0.13u
-XGS1N4 GS1c half1 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XGS1P5 SAE1 GS1n VDDP VDDP sg13_lv_pmos w=4u l=0.13u
-XGS1N5 SAE1 GS1n VSS VSS sg13_lv_nmos w=2u l=0.13u
+XGS1P2 GS1n PCHB1 VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
+XGS1N1 GS1n sgo GS1a VSS sg13_lv_nmos w=1.5u l=0.13u $ sgo at the output end, so the stack below is already discharged
+XGS1N2 GS1a PCHB1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XGS1P5 SAE1 GS1n VDDP VDDP sg13_lv_pmos w=6u l=0.13u $ eight tails and 37 fF of extracted SAE wire
+XGS1N5 SAE1 GS1n VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * precharge off while the half is read, PCHBh = AND(BUSY, rd, halfh)
 XGP0P1 GP0n busyi VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u

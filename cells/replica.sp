@@ -23,7 +23,7 @@ XRD1 RRBL lbl RWLB VSS sg13_lv_nmos w=0.3u l=0.13u
 XRD2 RRBL lbl RWLB VSS sg13_lv_nmos w=0.3u l=0.13u
 XRD3 RRBL lbl RWLB VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* wire, as a real block
-clbl lbl VSS 2.4f $ as lbl_wire_cap of a real block
-clblb lblb VSS 2.4f
+* wire, as the extracted local bitline of a real block
+clbl lbl VSS 3.9f
+clblb lblb VSS 3.9f
 .ends

@@ -359,3 +359,194 @@ CI:
 The stop moves with the step sequence rather than with a node of the circuit, as the
 stops listed above did. The row stays on the pending list with this run until its cause
 is found.
+
+Drawn column in the macro
+-------------------------
+
+Every macro bench simulates the drawn column. ``signoff/sram32x8.toml`` lists ``column``
+as a leaf cell with its layout, so signoff extracts ``build/gds/column.gds`` (capacitance
+only) and runs that netlist in place of a schematic. With ``--schematic`` it runs
+``cells/column.sp``, the flat form of ``layout/column_leaves.sp`` that
+``tools/column_netlist.py`` writes (``make colnet``). The schematic is flat because the
+extraction names a net inside a block by its path joined with underscores (``xb3_x3_q``),
+and the array preset and the probes of ``write_release`` must find the cell nodes in
+either view. The harness no longer includes the local block and column levels.
+``cells/levels/lblock.sp`` is kept for the cell margin benches, which now load each local
+bitline with the extracted 3.9 fF.
+
+Once the column brings its own wires, the estimates that it replaces are removed, and the
+replica column, which is not drawn, takes the extracted values so that it keeps tracking
+a real column. The per-half lines (WWL, RWLB) keep their estimates in the core, because
+the links between the columns of one half are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before (estimate)
+     - Now
+   * - Read bitline, each of RBL and RBLB
+     - 4 fF
+     - 13.2 and 12.9 fF, extracted
+   * - Write bitline, each of WBL and WBLB
+     - 4 fF
+     - 11.5 and 11.3 fF, extracted
+   * - Local bitline, each of LBL and LBLB
+     - 2.4 fF
+     - 3.9 fF, extracted (cell margin benches: 3.9 fF)
+   * - WL, one row
+     - 8 fF for 17 columns
+     - 1.42 fF in each drawn column, extracted, and 1.4 fF for the replica column
+   * - BLK, one block row
+     - 8 fF
+     - 1.05 fF in each drawn column, extracted, and 1 fF for the replica column
+   * - SAE, one half
+     - none
+     - 4.6 fF in each of its eight columns, extracted
+   * - WWL, one half
+     - 8 fF
+     - 28 fF in each of its eight columns, extracted, and the 8 fF estimate for the links
+   * - Replica read bitline (RRBL)
+     - 4 fF
+     - 13 fF
+   * - Replica local bitline
+     - 2.4 fF
+     - 3.9 fF
+   * - Replica wordline
+     - 8 fF
+     - 24 fF, as a real row across 16 drawn columns and the replica column
+
+The first run on the extracted column missed the access row by 31 ps: 4.031 ns at ss,
+1.08 V, -40 C, against 3.672 ns on the schematic of the previous commit (``signoff sim
+signoff/sram32x8.toml access --corner ss``, 2026-12-22). The stages below come from a
+scratch copy of the access bench with a measure on each stage of the first read
+(address 31, block row 3, odd half), run at ss on this change and on a copy of the
+previous commit. Its ``t_access_ns`` equals the access bench's. Times are from the rising clock edge at
+half supply; the read bitline split is taken in column 1 as SAE rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage (ns)
+     - Schematic before
+     - Extracted, first run
+     - Attempt 1
+     - Attempt 2
+     - Final
+   * - Clock to BLK fall
+     - 0.595
+     - 0.631
+     - 0.618
+     - 0.616
+     - 0.618
+   * - Clock to WL rise
+     - 1.411
+     - 1.555
+     - 1.507
+     - 1.500
+     - 1.502
+   * - Clock to replica wordline rise
+     - 1.370
+     - 1.451
+     - 1.485
+     - 1.472
+     - 1.475
+   * - Replica wordline to RWLB fall (``t_wl_to_rwlb_ns``)
+     - 0.951
+     - 0.980
+     - 1.015
+     - 1.012
+     - 1.015
+   * - RWLB fall to RRBL at half supply
+     - 0.164
+     - 0.226
+     - 0.195
+     - 0.279
+     - 0.196
+   * - RRBL at half supply to SAE rise
+     - 0.421
+     - 0.505
+     - 0.364
+     - 0.344
+     - 0.345
+   * - SAE rise to SON fall
+     - 0.174
+     - 0.255
+     - 0.243
+     - 0.225
+     - 0.221
+   * - SON fall to the last Q edge
+     - 0.594
+     - 0.613
+     - 0.617
+     - 0.617
+     - 0.622
+   * - Access (``t_access_ns``)
+     - 3.672
+     - 4.031
+     - 3.919
+     - 3.950
+     - 3.875
+   * - Read bitline split at SAE (mV)
+     - 1,093
+     - 780
+     - 564
+     - 657
+     - 531
+
+The wordline, the SAE line and the sense amplifiers' outputs grew most, as their extracted
+wires are several times the old estimates. The core also still carried its 8 fF wordline
+and BLK estimates for 17 columns on top of the extracted wires. The read bitline itself
+was not the limit: the real pair had split by 780 mV when SAE rose, because the detector
+on RRBL and the SAE gates took 0.5 ns after RRBL reached half supply.
+
+Attempt 1 cut the core's WL and BLK estimates to the replica column's share and raised the
+replica wordline's wire to a real row's (24 fF), so the real wordline now rises 22 ps after
+the replica wordline instead of 104 ps. In the access timer, the RRBL detector was doubled
+(1.2/0.6 um) and SAE is now a NAND2 of the detector output and PCHB of that half, which is
+AND(BUSY, rd, half) and settles long before RRBL trips, in place of a NAND4 of the same
+terms. That gave 3.919 ns.
+
+Attempt 2 added the SAE driver at 6/3 um (was 4/2 um) and eight read buffers in the
+replica block instead of four. The eight buffers made RRBL slower, not faster, because the
+replica's local bitline, which must swing through its head switch before the buffers
+conduct, now carries twice the gate load. The access rose to 3.950 ns, and the replica
+went back to four buffers with the larger SAE driver kept.
+
+The final circuit (attempt 1 with the 6/3 um SAE driver) reads in 3.875 ns on the extracted
+column and 3.725 ns on the schematic, whose column has no wire capacitance at all. The
+local bitline pair of the read block had split by 461 mV when RWLB fell, and the read
+bitline pair by 531 mV when SAE rose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (``signoff sim signoff/sram32x8.toml``, 2026-12-22)
+     - Result
+     - Iterations
+     - CPU seconds
+   * - ``access --corner ss``, extracted (``build/runs/acc_ss_x``)
+     - 3.875 ns, ``t_wl_to_rwlb_ns`` 1.015
+     - 6,294
+     - 189
+   * - ``access --corner ss --schematic`` (``build/runs/acc_ss_s``)
+     - 3.725 ns, ``t_wl_to_rwlb_ns`` 0.995
+     - 6,390
+     - 151
+   * - ``smoke --corner tt``, extracted (``build/runs/smoke_tt_x``)
+     - 0 bit errors
+     - 10,613
+     - 277
+   * - ``pattern_fast --corner ss --at quarter=3``, extracted (``build/runs/pf_ss_q3_x``)
+     - 0 bit errors
+     - 26,355
+     - 695
+
+Each was one run on one thread, with one or two other runs of this change and the runs of
+other work sharing the machine. Against the schematic before the change (smoke at tt
+10,272 iterations and 282 s in the CI run, pattern_fast at ss for block row 3 27,387
+iterations and 721 s, access at ss 6,252 iterations), the extracted column with its 930
+capacitors costs no more iterations and no more time within the spread of a shared
+machine. Two schematic runs of access at ss stopped with "timestep too small": the one
+before attempt 1 at 91.2 ns, in the first read, and the one of attempt 2 early in the
+run. The schematic runs of attempt 1 and of the final circuit finished.

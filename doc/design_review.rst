@@ -172,9 +172,11 @@ Review of the first landing
      - The access time at ss has 10 % margin on the schematic, and the drawn column's
        wiring can eat it.
      - serious
-     - The drawn column's extracted loads are known (read bitline 13 fF, write bitline
-       11.5 fF, local bitline 3.9 fF); the schematic still carries the smaller estimates.
-     - Later: access at ss on the extracted column (pending ``drawn_column``).
+     - Every macro bench simulates the extracted column. The estimates it replaces are
+       removed, the replica column carries the extracted read and local bitline loads and
+       a real row's wordline wire, and the RRBL detector and SAE gates are faster.
+     - ``access`` at ss on the extracted column: 3.875 ns (2026-12-22,
+       ``build/runs/acc_ss_x``). Runs now.
    * - 5
      - The smoke run shows only four reads to a first user.
      - note

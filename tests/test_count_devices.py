@@ -48,6 +48,6 @@ def test_macro_core_is_counted():
     subcircuits = count_devices.read_subcircuits(files)
     memo = {}
     total = count_devices.count("core", subcircuits, memo)
-    assert memo["bitcell"] == 6
-    assert memo["lblock"] == 4 * 6 + 9
-    assert total > 256 * 6 + 64 * 9
+    # 16 cells of 6 and four block peripheries of 9, precharge, write driver, sense amplifier
+    assert memo["column"] == 4 * (4 * 6 + 9) + 3 + 12 + 11
+    assert total > 16 * memo["column"]

@@ -157,13 +157,13 @@ def test_pattern_preset(stim):
     assert len(lines) == 256
 
     # Address 1 (row 0, odd half) holds 0xFF in the pattern, so its preset is 0x00
-    assert ".ic v(xdut.xcore.xcol1.xb0.x0.q)=0 v(xdut.xcore.xcol1.xb0.x0.qb)={vdd}" in lines
+    assert ".ic v(xdut.xcore.xcol1.xb0_x0_q)=0 v(xdut.xcore.xcol1.xb0_x0_qb)={vdd}" in lines
 
     # Address 30 (row 15, even half): A1 xor A0 = 1, pattern 0xFF, preset 0x00
-    assert ".ic v(xdut.xcore.xcol14.xb3.x3.q)=0 v(xdut.xcore.xcol14.xb3.x3.qb)={vdd}" in lines
+    assert ".ic v(xdut.xcore.xcol14.xb3_x3_q)=0 v(xdut.xcore.xcol14.xb3_x3_qb)={vdd}" in lines
 
     # Address 28 (row 14, even half): A1 xor A0 = 0, pattern 0x00, preset 0xFF
-    assert ".ic v(xdut.xcore.xcol14.xb3.x2.q)={vdd} v(xdut.xcore.xcol14.xb3.x2.qb)=0" in lines
+    assert ".ic v(xdut.xcore.xcol14.xb3_x2_q)={vdd} v(xdut.xcore.xcol14.xb3_x2_qb)=0" in lines
 
 
 def test_smoke_sequence(stim):
@@ -231,9 +231,9 @@ def test_standby_bytes_unique(stim):
 
         # The values come from the preset: address 5 is row 2, odd half, 0x45 = 0b01000101
         text = (stim / f"{name}_preset.sp").read_text()
-        assert ".ic v(xdut.xcore.xcol1.xb0.x2.q)={vdd} v(xdut.xcore.xcol1.xb0.x2.qb)=0" in text
-        assert ".ic v(xdut.xcore.xcol3.xb0.x2.q)=0 v(xdut.xcore.xcol3.xb0.x2.qb)={vdd}" in text
-        assert ".ic v(xdut.xcore.xcol13.xb0.x2.q)={vdd} v(xdut.xcore.xcol13.xb0.x2.qb)=0" in text
+        assert ".ic v(xdut.xcore.xcol1.xb0_x2_q)={vdd} v(xdut.xcore.xcol1.xb0_x2_qb)=0" in text
+        assert ".ic v(xdut.xcore.xcol3.xb0_x2_q)=0 v(xdut.xcore.xcol3.xb0_x2_qb)={vdd}" in text
+        assert ".ic v(xdut.xcore.xcol13.xb0_x2_q)={vdd} v(xdut.xcore.xcol13.xb0_x2_qb)=0" in text
 
 
 def test_reset_in_mid_read(stim):

@@ -321,7 +321,7 @@ def banner(comment, name):
 
 def cell_node(address, bit):
     row, half = address >> 1, address & 1
-    return f"xdut.xcore.xcol{2 * bit + half}.xb{row >> 2}.x{row & 3}"
+    return f"xdut.xcore.xcol{2 * bit + half}.xb{row >> 2}_x{row & 3}"
 
 
 def preset_lines(schedule):
@@ -333,7 +333,7 @@ def preset_lines(schedule):
         for bit in range(8):
             one = (value >> bit) & 1
             node = cell_node(address, bit)
-            lines.append(f".ic v({node}.q)={level_token(one)} v({node}.qb)={level_token(1 - one)}")
+            lines.append(f".ic v({node}_q)={level_token(one)} v({node}_qb)={level_token(1 - one)}")
     return lines
 
 

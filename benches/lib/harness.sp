@@ -1,6 +1,4 @@
 * Whole-macro test harness
-.include cells/levels/lblock.sp
-.include cells/levels/column.sp
 .include cells/levels/replica_column.sp
 .include cells/levels/core.sp
 .include benches/lib/sequencer.sp

@@ -53,42 +53,43 @@ xrwlload2 VSS rwl VSS VSS sg13_lv_nmos w=1.7u l=0.13u
 xrwlload3 VSS rwl VSS VSS sg13_lv_nmos w=1.7u l=0.13u
 xrwlload4 VSS rwl VSS VSS sg13_lv_nmos w=1.7u l=0.13u
 
-* wordline wire, 17 columns of about 2.4 um
-cwl0 wl0 VSS 8f
-cwl1 wl1 VSS 8f
-cwl2 wl2 VSS 8f
-cwl3 wl3 VSS 8f
-cwl4 wl4 VSS 8f
-cwl5 wl5 VSS 8f
-cwl6 wl6 VSS 8f
-cwl7 wl7 VSS 8f
-cwl8 wl8 VSS 8f
-cwl9 wl9 VSS 8f
-cwl10 wl10 VSS 8f
-cwl11 wl11 VSS 8f
-cwl12 wl12 VSS 8f
-cwl13 wl13 VSS 8f
-cwl14 wl14 VSS 8f
-cwl15 wl15 VSS 8f
-crwl rwl VSS 8f
+* wordline wire of the replica column; the drawn columns bring their own 1.42 fF each
+cwl0 wl0 VSS 1.4f
+cwl1 wl1 VSS 1.4f
+cwl2 wl2 VSS 1.4f
+cwl3 wl3 VSS 1.4f
+cwl4 wl4 VSS 1.4f
+cwl5 wl5 VSS 1.4f
+cwl6 wl6 VSS 1.4f
+cwl7 wl7 VSS 1.4f
+cwl8 wl8 VSS 1.4f
+cwl9 wl9 VSS 1.4f
+cwl10 wl10 VSS 1.4f
+cwl11 wl11 VSS 1.4f
+cwl12 wl12 VSS 1.4f
+cwl13 wl13 VSS 1.4f
+cwl14 wl14 VSS 1.4f
+cwl15 wl15 VSS 1.4f
+* replica wordline wire, as a real wordline across 16 drawn columns and the replica column
+crwl rwl VSS 24f
 cwwl0 wwl0 VSS 8f
 cwwl1 wwl1 VSS 8f
 
-* block drivers
+* block drivers; BLK wire of the replica column alone, as on WL
 xbd0 busy dec0 rgo0 rgo1 rgor blk0 rwlb0_0 rwlb0_1 rwlbr0 vddp_dec VSS block_driver
-cblk0 blk0 VSS 8f
+cblk0 blk0 VSS 1f
 crwlb0_0 rwlb0_0 VSS 4f
 crwlb0_1 rwlb0_1 VSS 4f
 xbd1 busy dec1 rgo0 rgo1 rgor blk1 rwlb1_0 rwlb1_1 rwlbr1 vddp_dec VSS block_driver
-cblk1 blk1 VSS 8f
+cblk1 blk1 VSS 1f
 crwlb1_0 rwlb1_0 VSS 4f
 crwlb1_1 rwlb1_1 VSS 4f
 xbd2 busy dec2 rgo0 rgo1 rgor blk2 rwlb2_0 rwlb2_1 rwlbr2 vddp_dec VSS block_driver
-cblk2 blk2 VSS 8f
+cblk2 blk2 VSS 1f
 crwlb2_0 rwlb2_0 VSS 4f
 crwlb2_1 rwlb2_1 VSS 4f
 xbd3 busy dec3 rgo0 rgo1 rgor blk3 rwlb3_0 rwlb3_1 rwlbr3 vddp_dec VSS block_driver
-cblk3 blk3 VSS 8f
+cblk3 blk3 VSS 1f
 crwlb3_0 rwlb3_0 VSS 4f
 crwlb3_1 rwlb3_1 VSS 4f
 

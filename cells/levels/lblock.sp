@@ -1,8 +1,8 @@
 * Local block of four cells
 
-* Local bitline wire: four cells of 2.0 um height and about 4 um of periphery give 12 um of
-* Metal2, about 2.4 fF at 0.2 fF/um. The cell margin benches take the same value.
-.param lbl_wire_cap = 2.4f
+* Local bitline wire as the drawn column's extraction gives it (3.94 fF on LBL, 3.88 fF on LBLB).
+* Only the cell margin benches use this block; the macro simulates the drawn column.
+.param lbl_wire_cap = 3.9f
 
 .subckt lblock WL0 WL1 WL2 WL3 WBL WBLB RBL RBLB BLK WWL RWLB VDD VDDP VSS
 x0 WL0 lbl lblb VDD VSS bitcell

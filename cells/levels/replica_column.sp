@@ -7,6 +7,6 @@ xr2 WL8 WL9 WL10 WL11 RRBL BLK2 RWLBR2 VDD VDDP VSS replica
 xr3 WL12 WL13 WL14 WL15 RRBL BLK3 RWLBR3 VDD VDDP VSS replica
 xpc RRBL RRBL RPCHB VDDP precharge
 
-* wire, as a real read bitline
-crrbl RRBL VSS 4f
+* wire, as the extracted read bitline of the drawn column
+crrbl RRBL VSS 13f
 .ends
