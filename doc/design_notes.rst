@@ -541,6 +541,11 @@ bitline pair by 531 mV when SAE rose.
      - 0 bit errors
      - 26,355
      - 695
+   * - ``write_release --corner ss`` and ``--corner ff``, extracted (``build/runs/wr_ss_x``,
+       ``build/runs/wr_ff_x``)
+     - release margin 1,149 and 515 ps, written node at the rail
+     - not printed
+     - 140 and 132
 
 Each was one run on one thread, with one or two other runs of this change and the runs of
 other work sharing the machine. Against the schematic before the change (smoke at tt
