@@ -1,7 +1,5 @@
 VDD power-up with RSTN low, then a few bytes written and read back
 .include benches/lib/macro.sp
-.include cells/levels/lblock.sp
-.include cells/levels/column.sp
 .include cells/levels/replica_column.sp
 .include cells/levels/core.sp
 .include benches/lib/sequencer.sp
