@@ -164,13 +164,18 @@ Review of the first landing
      - The gate-level sequencer removes the path. The five stopped pattern runs and the
        stopped standby run finish with it.
      - The five pattern runs at ss and fs and ``standby`` at ff, with the gates. Runs now.
-       Looser solver settings still stop (``doc/design_notes.rst``).
+       The stops that remain were traced to a Newton iteration that diverges over one
+       large step into a self-timed event, with no voltage limiting in the compiled PSP
+       model, and to ngspice retrying from the diverged iterate (``doc/design_notes.rst``,
+       "Cause of the stops"). One pattern run at ss still stops (pending).
    * - 3
      - CI took 104.5 of 120 minutes and the pattern runs are most of it.
      - serious
      - One reset cycle and eight wake-up edges on the fast clock start every bench, and
        ``standby`` holds its bytes from the preset instead of writing them.
-     - The clean-clone CI time in the README. The access itself is not cheaper yet.
+     - The clean-clone CI time in the README. The access itself is not cheaper: an access
+       costs about 125 accepted time points at four to five Newton iterations each, and
+       every looser solver setting tried stops, so CI stays above 75 minutes (README).
    * - 4
      - The access time at ss has 10 % margin on the schematic, and the drawn column's
        wiring can eat it.
