@@ -359,3 +359,75 @@ CI:
 The stop moves with the step sequence rather than with a node of the circuit, as the
 stops listed above did. The row stays on the pending list with this run until its cause
 is found.
+
+Sense path with mismatch
+------------------------
+
+Three project rows check the read path of the far block with mismatch. The sense and
+local-bitline margins run a column-level deck (``benches/lib/read_column.sp``): the access
+timer started by one clock edge, the four block drivers, the wordline drivers of row 12 and
+of the replica wordline, the replica column, and a column whose block 3 holds the read cell
+and the inverse data in its other three cells. The idle blocks keep their periphery and
+wire, which load the read bitlines. The other seven columns of the half are lumped onto
+RWLB as head gates and read buffers, and the other sense amplifiers and precharges onto SAE
+and PCHB as gates. SAE is therefore timed by the real replica path at each corner. The
+timer's replica of the decoder drives both wordline drivers, so WL12 and the replica
+wordline rise together as the replica is built to. The read cell's data is a parameter and
+both values are read in each sample.
+
+The sense margin is the read bitline split as SAE crosses half supply less the sense
+amplifier's offset at that input state. A test copy of the sense amplifier, with the
+devices of the real one, has a source in series with the gate of its positive input. The
+largest source against a 1 that still lands the 1 in the output latch by 5 ns is found by
+bisection. The offset is the split of that read less this source, and the read of a 0 is
+credited with its own split plus the offset. The worse of the two is printed.
+
+The local-bitline margin is the read buffer's threshold (100 nA W/L, taken on a device of
+the read buffer's size with its own mismatch draw, gate ramped through the run) less the
+highest level of the local bitline that must stay low, over the whole read of either data
+value. The read noise margin reuses the half-select bench with RWLB falling 0.9 ns after
+WL rises and a 1.8 ns wordline pulse, the slow corner's timing from the column deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figure (nominal, no mismatch)
+   * - sense_margin
+     - ss
+     - split 1,141 mV for both data values at SAE (3.18 ns after the run starts), margin 469 mV
+   * - lbl_margin
+     - ss
+     - threshold 523 mV, low local bitline at most 9 mV, margin 514 mV
+   * - lbl_margin
+     - sf
+     - threshold 488 mV, low local bitline at most 10 mV, margin 477 mV
+   * - lbl_margin
+     - fs
+     - threshold 298 mV, low local bitline at most 21 mV, margin 278 mV
+   * - read_snm
+     - sf
+     - 262.5 mV
+   * - read_snm
+     - fs
+     - 184.4 mV
+
+These are ``signoff sim signoff/sram32x8.toml BENCH --corner X --samples 0`` runs of
+2026-12-22 (run folders ``build/runs/sense_margin_ss_nom``, ``lbl_margin_ss_nom``,
+``lbl_margin_sf_nom``, ``lbl_margin_fs_nom``, ``read_snm_sf_nom`` and ``read_snm_fs_nom``). The 50-sample runs with seed 1 have not
+been run yet, so no mean minus 3 sigma is recorded here.
+
+Note that the read bitline is fully discharged when SAE fires. At ss, RBLB crosses half
+supply 0.32 ns after RWLB falls and SAE rises 0.57 ns after it, because the SAE gate and
+its driver take about 0.4 ns after the replica read bitline trips. The source in series
+with the input therefore meets an input pair near cut-off, and the margin it measures is
+set by how late the latch resolves rather than by the input pair's mismatch. You should
+read the offset printed by the bench (672 mV at ss) in that sense, not as the offset at
+the precharge level.
+
+A local-bitline sample (two reads and their operating points on this deck of about 500
+transistors) took 7.9 CPU-seconds at sf, and a read noise margin sample 3.3 at fs. A sense
+margin sample runs nine such transients (two reads and seven bisection steps), about four
+times the budget of 10 CPU-seconds a sample, so its bisection must be cut before the row
+runs 50 samples in CI.
