@@ -9,6 +9,10 @@ Local bitline margin of the far block's read, with mismatch
 
 xsa rbl rblb sae0 sop son vddp 0 sense_amp
 
+* Byte select and output latch of the column's byte, starting with the inverse of the data
+xol sop son vddp vddp static_low static_high isob ql qlb vddp 0 out_latch
+.ic v(ql)={(1-data)*vdd} v(qlb)={data*vdd}
+
 * Threshold device: a read buffer's size, drain at VDDP, gate ramped slowly through the run.
 * It draws its own mismatch, like the column's read buffers.
 vthdrain thdrain 0 {vdd}

@@ -1,42 +1,66 @@
 Sense margin of the far block's read, with mismatch
 
-.include benches/lib/read_column.sp
-
 .param vdd = 1.2
-.param vos = 0
-.param t_stop = 5n
-.csparam check_time = {t_stop-50p}
+.param circuit = 0
+.param sense_high = 1.2
+.param against = 0
+.param t_fire = 0.3n
+.param t_check = {t_fire + 1n}
+.csparam check_time = {t_check}
 .csparam sae_level = {vdd/2}
 
-* Test sense amplifier: the devices of sense_amp with a source in series with the gate of
-* XIN1, which lowers INP by vos. Its devices must stay equal to sense_amp's.
-.subckt offset_sense_amp INP INN SAE OUTP OUTN VDDP VSS
-VOS INP gp dc {vos}
-XTAIL tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u
-XIN1 x1 gp tail VSS sg13_lv_nmos w=1u l=0.2u
-XIN2 x2 INN tail VSS sg13_lv_nmos w=1u l=0.2u
-XLN1 OUTN OUTP x1 VSS sg13_lv_nmos w=0.5u l=0.13u
-XLN2 OUTP OUTN x2 VSS sg13_lv_nmos w=0.5u l=0.13u
-XLP1 OUTN OUTP VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
-XLP2 OUTP OUTN VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
-XR1 OUTN SAE VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
-XR2 OUTP SAE VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
-XR3 x1 SAE VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
-XR4 x2 SAE VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
-.ends
+* Sense amplifier and output latch under test, shared by both circuits. They stay outside the
+* .if so that they keep the same mismatch draw when the deck switches circuit.
+xsa rbl rblb sae0 sop son vddp 0 sense_amp
+xol sop son vddp vddp static_low static_high isob ql qlb vddp 0 out_latch
 
-xsa rbl rblb sae0 sop son vddp 0 offset_sense_amp
+.if (circuit == 0)
 
-.save v(rbl) v(rblb) v(sae0) v(ql) v(qlb)
-.tran 0.1n {t_stop}
+* Column read
+.include benches/lib/read_column.sp
+.ic v(ql)={(1-data)*vdd} v(qlb)={data*vdd}
+.save v(rbl) v(rblb) v(sae0)
+.tran 0.1n 3.5n
+
+.else
+
+* Sense amplifier alone, inputs held at the high read bitline's level and that level less
+* the differential against a 1
+vvddp vddp 0 {vdd}
+vdrive vdrive 0 {vdd}
+vhigh high 0 {vdd}
+vinp inp_level 0 {sense_high - max(against, 0)}
+vinn inn_level 0 {sense_high - max(-against, 0)}
+xinp rbl high inp_level 0 sg13g2_buf_2
+xinn rblb high inn_level 0 sg13g2_buf_2
+crbl rbl 0 4f
+crblb rblb 0 4f
+
+* SAE from a kit buffer loaded with the half's other gates. Its edge (10 to 90 %) is within
+* 10 % of the timer's SAE in the column read at ss and fs.
+vfire fire_in 0 pwl(0 0 {t_fire} 0 {t_fire + 50p} {vdd})
+xfire sae0 fire_in vdrive 0 sg13g2_buf_2
+xsaeload0n 0 sae0 0 0 sg13_lv_nmos w=7u l=0.13u
+xsaeload0p vddp sae0 vddp vddp sg13_lv_pmos w=9.8u l=0.13u
+
+* Output latch controls
+xstatic_high static_high high vdrive 0 sg13g2_buf_2
+xstatic_low static_low 0 vdrive 0 sg13g2_buf_2
+xisob isob high vdrive 0 sg13g2_buf_2
+.ic v(ql)=0 v(qlb)={vdd}
+
+.save v(sop) v(son) v(sae0)
+.tran 0.05n {t_check + 0.1n}
+
+.endif
 
 .control
 set num_threads=1
 set sae_half = "$&sae_level"
 
-* Read a 1 with no offset source, taking the split as SAE crosses half supply
+* Read a 1 and take the split as SAE crosses half supply
+alterparam circuit = 0
 alterparam data = 1
-alterparam vos = 0
 reset
 run
 let split = v(rbl) - v(rblb)
@@ -48,13 +72,16 @@ if t_sae >= 1e99
 end
 let split_measured = 1e99
 meas tran split_measured find split at=$&t_sae
-if split_measured >= 1e99
-  echo "Error: read bitline split of the read of a 1 was not measured"
+let high_measured = 1e99
+meas tran high_measured find v(rbl) at=$&t_sae
+if split_measured >= 1e99 | high_measured >= 1e99
+  echo "Error: read bitlines of the read of a 1 were not measured"
   quit 1
 end
 set split_one = "$&split_measured"
+set high_one = "$&high_measured"
 let sae_ns = 1e9 * t_sae
-echo "read of a 1: SAE at $&sae_ns ns, split $split_one V"
+echo "read of a 1: SAE at $&sae_ns ns, split $split_one V, RBL $high_one V"
 destroy all
 
 * Read a 0 the same way
@@ -70,39 +97,49 @@ if t_sae >= 1e99
 end
 let split_measured = 1e99
 meas tran split_measured find split at=$&t_sae
-if split_measured >= 1e99
-  echo "Error: read bitline split of the read of a 0 was not measured"
+let high_measured = 1e99
+meas tran high_measured find v(rblb) at=$&t_sae
+if split_measured >= 1e99 | high_measured >= 1e99
+  echo "Error: read bitlines of the read of a 0 were not measured"
   quit 1
 end
 set split_zero = "$&split_measured"
+set high_zero = "$&high_measured"
 let sae_ns = 1e9 * t_sae
-echo "read of a 0: SAE at $&sae_ns ns, split $split_zero V"
+echo "read of a 0: SAE at $&sae_ns ns, split $split_zero V, RBLB $high_zero V"
 destroy all
 
-* Find the largest source against a 1 that the read survives
-alterparam data = 1
-set bisect_param = vos
-set bisect_low = -0.3
-let bisect_edge = $split_one + 0.2
-set bisect_high = "$&bisect_edge"
-set bisect_steps = 7
-set bisect_trial = "v(ql) - v(qlb)"
+* Hold the sense amplifier's inputs at the lower of the two high bitlines
+let high_level = $high_one
+if $high_zero < high_level
+  let high_level = $high_zero
+end
+alterparam circuit = 1
+alterparam sense_high = $&high_level
+
+* Find the largest differential against a 1 that still reads a 1, within the smaller split
+let split_min = $split_one
+if $split_zero < split_min
+  let split_min = $split_zero
+end
+set bisect_param = against
+let bisect_edge = -split_min
+set bisect_low = "$&bisect_edge"
+set bisect_high = "$&split_min"
+set bisect_steps = 8
+set bisect_trial = "v(sop) - v(son)"
 set bisect_at = "$&check_time"
 .endc
 .include benches/bisect.ctl
 .control
 
-* Refer the sense amplifier's offset to its input and take the worse data value
-let margin_one = $bisect_result
-let sa_offset = $split_one - margin_one
-let margin_zero = $split_zero + sa_offset
-let sense_margin_mv = 1000 * margin_one
-if margin_zero < margin_one
-  let sense_margin_mv = 1000 * margin_zero
-end
+* Offset at the flip point, margin against the smaller split
+let sa_offset = -$bisect_result
+let split_min = $bisect_high
 let split_one_mv = 1000 * $split_one
 let split_zero_mv = 1000 * $split_zero
 let sa_offset_mv = 1000 * sa_offset
+let sense_margin_mv = 1000 * (split_min - abs(sa_offset))
 print split_one_mv split_zero_mv sa_offset_mv sense_margin_mv
 rusage totiter
 .endc

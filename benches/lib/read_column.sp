@@ -114,7 +114,3 @@ xpchload1 vddp pchb1 vddp vddp sg13_lv_pmos w=12u l=0.13u
 .ic v(xb3.x1.q)={(1-data)*vdd} v(xb3.x1.qb)={data*vdd}
 .ic v(xb3.x2.q)={(1-data)*vdd} v(xb3.x2.qb)={data*vdd}
 .ic v(xb3.x3.q)={(1-data)*vdd} v(xb3.x3.qb)={data*vdd}
-
-* Byte select and output latch of the column's byte, starting with the inverse of the data
-xol sop son vddp vddp static_low static_high isob ql qlb vddp 0 out_latch
-.ic v(ql)={(1-data)*vdd} v(qlb)={data*vdd}
