@@ -373,14 +373,30 @@ RWLB as head gates and read buffers, and the other sense amplifiers and precharg
 and PCHB as gates. SAE is therefore timed by the real replica path at each corner. The
 timer's replica of the decoder drives both wordline drivers, so WL12 and the replica
 wordline rise together as the replica is built to. The read cell's data is a parameter and
-both values are read in each sample.
+both values are read in each sample. Each bench adds the column's sense amplifier and
+output latch itself.
 
-The sense margin is the read bitline split as SAE crosses half supply less the sense
-amplifier's offset at that input state. A test copy of the sense amplifier, with the
-devices of the real one, has a source in series with the gate of its positive input. The
-largest source against a 1 that still lands the 1 in the output latch by 5 ns is found by
-bisection. The offset is the split of that read less this source, and the read of a 0 is
-credited with its own split plus the offset. The worse of the two is printed.
+Note that the deck keeps the schematic's estimated wire loads (4 fF on each read bitline,
+2.4 fF on each local bitline), while the extracted column has about 13 fF and 3.9 fF.
+
+The sense margin is the read bitline split as SAE crosses half supply, less the magnitude
+of the sense amplifier's input offset, for the smaller split of the two data values. The
+deck holds two circuits and switches between them with a parameter in an ``.if`` block
+(``alterparam`` and ``reset``). The first is the column read, run once for each data value.
+The second holds the sense amplifier and output latch alone. Their inputs come from kit
+buffers supplied at the level of the read bitline that stays high (the lower of the two
+reads) and at that level less a differential, and SAE comes from a kit buffer loaded with
+the half's other SAE gates. Its 10 to 90 % edge is 143 ps, against 153 to 157 ps for the
+timer's SAE in the column read at ss and fs. The differential at which the output flips
+is found by eight bisection steps over plus and minus the smaller split (8.9 mV
+resolution), and is printed as the offset. The sense amplifier and output latch are placed
+outside the ``.if`` block, so both circuits use the same instances with the same mismatch
+draw. This was checked once by printing DELVTO and FACTUO of all eleven sense amplifier
+devices in both circuits of an fs sample.
+
+Note that the read bitline that stays high is about 60 mV above VDDP when SAE fires (1.14 V
+at ss with a 1.08 V supply), and the sense amplifier's inputs are held there. The cause of
+this rise was not traced.
 
 The local-bitline margin is the read buffer's threshold (100 nA W/L, taken on a device of
 the read buffer's size with its own mismatch draw, gate ramped through the run) less the
@@ -388,46 +404,101 @@ highest level of the local bitline that must stay low, over the whole read of ei
 value. The read noise margin reuses the half-select bench with RWLB falling 0.9 ns after
 WL rises and a 1.8 ns wordline pulse, the slow corner's timing from the column deck.
 
+The figures below come from ``signoff sim signoff/sram32x8.toml BENCH --corner X
+--samples 50 --seed 1 -j 2`` runs of 2026-12-22, one at a time, with run folders
+``build/runs/BENCH_X_mc50``. The processor time of a sample is the run's wall time times
+two cores over 50 samples. Other jobs shared the machine during these runs, so it reads
+high.
+
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Row
      - Corner
-     - Figure (nominal, no mismatch)
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+     - Limit (mV)
+     - CPU-s a sample
    * - sense_margin
      - ss
-     - split 1,141 mV for both data values at SAE (3.18 ns after the run starts), margin 469 mV
+     - 1,091.8
+     - 35.9
+     - 984.1
+     - at least 0
+     - 11.8
+   * - sense_margin
+     - fs
+     - 1,053.7
+     - 38.8
+     - 937.3
+     - at least 0
+     - 10.9
    * - lbl_margin
      - ss
-     - threshold 523 mV, low local bitline at most 9 mV, margin 514 mV
+     - 516.6
+     - 19.1
+     - 459.4
+     - at least 0
+     - 6.8
    * - lbl_margin
      - sf
-     - threshold 488 mV, low local bitline at most 10 mV, margin 477 mV
+     - 479.5
+     - 19.1
+     - 422.2
+     - at least 0
+     - 6.8
    * - lbl_margin
      - fs
-     - threshold 298 mV, low local bitline at most 21 mV, margin 278 mV
+     - 280.6
+     - 20.2
+     - 220.0
+     - at least 0
+     - 7.2
    * - read_snm
      - sf
-     - 262.5 mV
+     - 263.0
+     - 12.8
+     - 224.7
+     - at least 50
+     - 3.4
    * - read_snm
      - fs
-     - 184.4 mV
+     - 187.5
+     - 8.4
+     - 162.4
+     - at least 50
+     - 2.5
 
-These are ``signoff sim signoff/sram32x8.toml BENCH --corner X --samples 0`` runs of
-2026-12-22 (run folders ``build/runs/sense_margin_ss_nom``, ``lbl_margin_ss_nom``,
-``lbl_margin_sf_nom``, ``lbl_margin_fs_nom``, ``read_snm_sf_nom`` and ``read_snm_fs_nom``). The 50-sample runs with seed 1 have not
-been run yet, so no mean minus 3 sigma is recorded here.
+Every row is met at every corner. The read noise margin is bisected in steps of 7.8 mV, so
+its sigma at fs is close to that resolution. The parts of the sense margin are listed here.
 
-Note that the read bitline is fully discharged when SAE fires. At ss, RBLB crosses half
-supply 0.32 ns after RWLB falls and SAE rises 0.57 ns after it, because the SAE gate and
-its driver take about 0.4 ns after the replica read bitline trips. The source in series
-with the input therefore meets an input pair near cut-off, and the margin it measures is
-set by how late the latch resolves rather than by the input pair's mismatch. You should
-read the offset printed by the bench (672 mV at ss) in that sense, not as the offset at
-the precharge level.
+.. list-table::
+   :header-rows: 1
 
-A local-bitline sample (two reads and their operating points on this deck of about 500
-transistors) took 7.9 CPU-seconds at sf, and a read noise margin sample 3.3 at fs. A sense
-margin sample runs nine such transients (two reads and seven bisection steps), about four
-times the budget of 10 CPU-seconds a sample, so its bisection must be cut before the row
-runs 50 samples in CI.
+   * - Corner
+     - Split, read of a 1 (mV)
+     - Split, read of a 0 (mV)
+     - Offset, mean and sigma (mV)
+     - Offset, least and greatest (mV)
+   * - ss
+     - 1,141.0 (sigma 1.4)
+     - 1,140.8 (sigma 1.7)
+     - 0.2 and 60.7
+     - -141.9 and 106.9
+   * - fs
+     - 1,106.0 (sigma 5.5)
+     - 1,105.6 (sigma 7.0)
+     - 0.6 and 63.6
+     - -146.9 and 121.1
+
+The margin is wide because the low read bitline is fully discharged when SAE fires. In the
+nominal run at ss (``build/runs/sense_margin_ss_nom``), RBLB crosses half supply 0.32 ns
+after RWLB falls, and SAE rises 0.57 ns after it because the SAE gate and its driver take
+about 0.4 ns after the replica read bitline trips. The offset, however, is large for an
+input pair of 1 um by 0.2 um, whose threshold mismatch is about 9 mV per device by the
+kit's mismatch coefficients. The likely cause is that the input pair, with both gates
+above the supply, is driven into triode as soon as SAE rises, so the mismatch of the latch
+devices above it reaches the input with little gain. No run has checked this yet. The
+3 sigma offset at this common mode is about 190 mV, so if SAE is ever moved earlier to gain
+access time, the split at SAE must stay above that.
