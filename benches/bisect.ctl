@@ -3,6 +3,9 @@
 * in a control block ahead of this file. A trial passes when the vector expression bisect_trial,
 * taken at the time bisect_at of the deck's transient, is above zero. The largest passing value
 * of the parameter is left in the variable bisect_result.
+* With bisect_source also set, each trial sets that source's DC value with alter and reruns
+* without a reset, which keeps the netlist parse out of the loop. bisect_param then only names
+* the value in the log.
 .control
 
 * Check the settings
@@ -39,8 +42,12 @@ repeat $bisect_steps
   * Run one trial at the middle of the range
   let bisect_mid = ($bisect_lo + $bisect_hi) / 2
   set bisect_value = "$&bisect_mid"
-  alterparam $bisect_param = $bisect_value
-  reset
+  if $?bisect_source
+    alter $bisect_source dc = $bisect_value
+  else
+    alterparam $bisect_param = $bisect_value
+    reset
+  end
   run
 
   * A failed measure keeps the old value, so start from one that no trial gives.

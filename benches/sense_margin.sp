@@ -3,7 +3,6 @@ Sense margin of the far block's read, with mismatch
 .param vdd = 1.2
 .param circuit = 0
 .param sense_high = 1.2
-.param against = 0
 .param t_fire = 0.3n
 .param t_check = {t_fire + 1n}
 .csparam check_time = {t_check}
@@ -24,13 +23,13 @@ xol sop son vddp vddp static_low static_high isob ql qlb vddp 0 out_latch
 
 .else
 
-* Sense amplifier alone, inputs held at the high read bitline's level and that level less
-* the differential against a 1
+* Sense amplifier alone, inputs held at the high read bitline's level until the bisection
+* lowers one of them
 vvddp vddp 0 {vdd}
 vdrive vdrive 0 {vdd}
 vhigh high 0 {vdd}
-vinp inp_level 0 {sense_high - max(against, 0)}
-vinn inn_level 0 {sense_high - max(-against, 0)}
+vinp inp_level 0 {sense_high}
+vinn inn_level 0 {sense_high}
 xinp rbl high inp_level 0 sg13g2_buf_2
 xinn rblb high inn_level 0 sg13g2_buf_2
 crbl rbl 0 4f
@@ -114,32 +113,62 @@ let high_level = $high_one
 if $high_zero < high_level
   let high_level = $high_zero
 end
+set sense_level = "$&high_level"
 alterparam circuit = 1
-alterparam sense_high = $&high_level
+alterparam sense_high = $sense_level
+reset
 
-* Find the largest differential against a 1 that still reads a 1, within the smaller split
+* Read with no differential to find the side that the offset favours
+set check_at = "$&check_time"
+run
+let output_split = v(sop) - v(son)
+let balanced = 1e99
+meas tran balanced find output_split at=$check_at
+if balanced >= 1e99
+  echo "Error: the sense amplifier's output with equal inputs was not measured"
+  quit 1
+end
+set favours_one = 0
+if balanced > 0
+  set favours_one = 1
+end
+destroy all
+
+* Lower the favoured input until the output flips. The range reaches a little above the high
+* level, so that some trials keep the favoured value even for a small offset.
 let split_min = $split_one
 if $split_zero < split_min
   let split_min = $split_zero
 end
-set bisect_param = against
-let bisect_edge = -split_min
+set split_less = "$&split_min"
+let bisect_edge = $sense_level - split_min
 set bisect_low = "$&bisect_edge"
-set bisect_high = "$&split_min"
-set bisect_steps = 8
-set bisect_trial = "v(sop) - v(son)"
-set bisect_at = "$&check_time"
+let bisect_edge = $sense_level + 0.05
+set bisect_high = "$&bisect_edge"
+set bisect_steps = 10
+set bisect_at = "$check_at"
+if $favours_one = 1
+  set bisect_param = inp_level
+  set bisect_source = vinp
+  set bisect_trial = "v(son) - v(sop)"
+else
+  set bisect_param = inn_level
+  set bisect_source = vinn
+  set bisect_trial = "v(sop) - v(son)"
+end
 .endc
 .include benches/bisect.ctl
 .control
 
-* Offset at the flip point, margin against the smaller split
-let sa_offset = -$bisect_result
-let split_min = $bisect_high
+* Offset as INP less INN at the flip, margin against the smaller split
+let sa_offset = $sense_level - $bisect_result
+if $favours_one = 1
+  let sa_offset = $bisect_result - $sense_level
+end
 let split_one_mv = 1000 * $split_one
 let split_zero_mv = 1000 * $split_zero
 let sa_offset_mv = 1000 * sa_offset
-let sense_margin_mv = 1000 * (split_min - abs(sa_offset))
+let sense_margin_mv = 1000 * ($split_less - abs(sa_offset))
 print split_one_mv split_zero_mv sa_offset_mv sense_margin_mv
 rusage totiter
 .endc

@@ -101,6 +101,21 @@ def test_negative_threshold(tmp_path):
     assert -0.1234 - 0.8 / 2 ** 12 <= result <= -0.1234
 
 
+@pytest.mark.parametrize("reference", [0.3137, -0.1234])
+def test_source_threshold(tmp_path, reference):
+    circuit = LEVEL_CIRCUIT.replace("vref ref 0 0.3137", f"vref ref 0 {reference}")
+    settings = SETTINGS | {"bisect_param": "level_source", "bisect_source": "vlevel"}
+    code, output, result = run_bisection(tmp_path, circuit, settings)
+    assert code == 0, output[-2000:]
+    assert reference - 0.8 / 2 ** 12 <= result <= reference
+    assert "Reset re-loads" not in output
+
+
+def test_missing_source_fails(tmp_path):
+    settings = SETTINGS | {"bisect_source": "vnowhere"}
+    assert_fails(*run_bisection(tmp_path, LEVEL_CIRCUIT, settings))
+
+
 def test_swapped_sign_fails(tmp_path):
     assert_fails(*run_bisection(tmp_path, LEVEL_CIRCUIT, SETTINGS | {"bisect_trial": '"v(a) - v(ref)"'}))
 
