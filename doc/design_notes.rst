@@ -383,16 +383,18 @@ The sense margin is the read bitline split as SAE crosses half supply, less the 
 of the sense amplifier's input offset, for the smaller split of the two data values. The
 deck holds two circuits and switches between them with a parameter in an ``.if`` block
 (``alterparam`` and ``reset``). The first is the column read, run once for each data value.
-The second holds the sense amplifier and output latch alone. Their inputs come from kit
-buffers supplied at the level of the read bitline that stays high (the lower of the two
-reads) and at that level less a differential, and SAE comes from a kit buffer loaded with
-the half's other SAE gates. Its 10 to 90 % edge is 143 ps, against 153 to 157 ps for the
-timer's SAE in the column read at ss and fs. The differential at which the output flips
-is found by eight bisection steps over plus and minus the smaller split (8.9 mV
-resolution), and is printed as the offset. The sense amplifier and output latch are placed
-outside the ``.if`` block, so both circuits use the same instances with the same mismatch
-draw. This was checked once by printing DELVTO and FACTUO of all eleven sense amplifier
-devices in both circuits of an fs sample.
+The second holds the sense amplifier and output latch alone. Each input comes from a kit
+buffer supplied at the level of the read bitline that stays high (the lower of the two
+reads), and SAE comes from a kit buffer loaded with the half's other SAE gates. Its 10 to
+90 % edge is 143 ps, against 153 to 157 ps for the timer's SAE in the column read at ss
+and fs. One read with equal inputs shows which value the sense amplifier favours, and the
+supply of the favoured input's buffer is then lowered by ten bisection steps until the
+output flips (1.2 mV resolution). The steps change that source with ``alter`` and skip the
+netlist parse, so they cost about 0.1 s each. INP less INN at the flip is printed as the
+offset. The sense amplifier and output latch are placed outside the ``.if`` block, so both
+circuits use the same instances with the same mismatch draw. This was checked once by
+printing DELVTO and FACTUO of all eleven sense amplifier devices in both circuits of an fs
+sample.
 
 Note that the read bitline that stays high is about 60 mV above VDDP when SAE fires (1.14 V
 at ss with a 1.08 V supply), and the sense amplifier's inputs are held there. The cause of
@@ -405,10 +407,10 @@ value. The read noise margin reuses the half-select bench with RWLB falling 0.9 
 WL rises and a 1.8 ns wordline pulse, the slow corner's timing from the column deck.
 
 The figures below come from ``signoff sim signoff/sram32x8.toml BENCH --corner X
---samples 50 --seed 1 -j 2`` runs of 2026-12-22, one at a time, with run folders
-``build/runs/BENCH_X_mc50``. The processor time of a sample is the run's wall time times
-two cores over 50 samples. Other jobs shared the machine during these runs, so it reads
-high.
+--samples 50 --seed 1 -j 2`` runs of 2026-12-22, one at a time, in the run folders named in
+the table. The processor time of a sample is the user and system time of the sense margin
+runs over 50 samples, and the wall time times two cores over 50 samples for the others.
+Other jobs shared the machine during these runs, so the times read a little high.
 
 .. list-table::
    :header-rows: 1
@@ -420,20 +422,23 @@ high.
      - Mean - 3 sigma (mV)
      - Limit (mV)
      - CPU-s a sample
+     - Run folder
    * - sense_margin
      - ss
-     - 1,091.8
-     - 35.9
-     - 984.1
+     - 1,090.9
+     - 35.6
+     - 984.0
      - at least 0
-     - 11.8
+     - 9.2
+     - ``build/runs/sense_margin_ss_mc50b``
    * - sense_margin
      - fs
-     - 1,053.7
-     - 38.8
-     - 937.3
+     - 1,053.9
+     - 39.4
+     - 935.6
      - at least 0
-     - 10.9
+     - 8.3
+     - ``build/runs/sense_margin_fs_mc50b``
    * - lbl_margin
      - ss
      - 516.6
@@ -441,6 +446,7 @@ high.
      - 459.4
      - at least 0
      - 6.8
+     - ``build/runs/lbl_margin_ss_mc50``
    * - lbl_margin
      - sf
      - 479.5
@@ -448,6 +454,7 @@ high.
      - 422.2
      - at least 0
      - 6.8
+     - ``build/runs/lbl_margin_sf_mc50``
    * - lbl_margin
      - fs
      - 280.6
@@ -455,6 +462,7 @@ high.
      - 220.0
      - at least 0
      - 7.2
+     - ``build/runs/lbl_margin_fs_mc50``
    * - read_snm
      - sf
      - 263.0
@@ -462,6 +470,7 @@ high.
      - 224.7
      - at least 50
      - 3.4
+     - ``build/runs/read_snm_sf_mc50``
    * - read_snm
      - fs
      - 187.5
@@ -469,6 +478,7 @@ high.
      - 162.4
      - at least 50
      - 2.5
+     - ``build/runs/read_snm_fs_mc50``
 
 Every row is met at every corner. The read noise margin is bisected in steps of 7.8 mV, so
 its sigma at fs is close to that resolution. The parts of the sense margin are listed here.
@@ -484,13 +494,13 @@ its sigma at fs is close to that resolution. The parts of the sense margin are l
    * - ss
      - 1,141.0 (sigma 1.4)
      - 1,140.8 (sigma 1.7)
-     - 0.2 and 60.7
-     - -141.9 and 106.9
+     - -4.6 and 61.0
+     - -144.4 and 105.7
    * - fs
      - 1,106.0 (sigma 5.5)
      - 1,105.6 (sigma 7.0)
-     - 0.6 and 63.6
-     - -146.9 and 121.1
+     - -3.9 and 63.7
+     - -152.0 and 117.2
 
 The margin is wide because the low read bitline is fully discharged when SAE fires. In the
 nominal run at ss (``build/runs/sense_margin_ss_nom``), RBLB crosses half supply 0.32 ns
