@@ -90,3 +90,29 @@ def test_row_load_matches_the_access_device(bench):
     assert (words[5], (sizes["w"], sizes["l"])) == (access[1], access[2])
     # 16 other columns, two access gates each
     assert sizes["m"] == "32"
+
+
+SENSE_BENCH = ROOT / "benches" / "sense_margin.sp"
+
+
+def shared_instances(text):
+    """Instance names placed before the deck's first .if. A deck without .if is an error."""
+    head, found, _ = text.partition("\n.if ")
+    if not found:
+        raise ValueError("the deck has no .if block")
+    return {line.split()[0].lower(): line.split()[-1] for line in head.split("\n") if line[:1].lower() == "x"}
+
+
+def test_shared_instances_need_an_if_block():
+    with pytest.raises(ValueError):
+        shared_instances("title\nxsa a b c d e f g sense_amp\n")
+
+
+def test_sense_margin_shares_the_sense_amplifier_between_its_circuits():
+    text = SENSE_BENCH.read_text()
+    shared = shared_instances(text)
+    print(f"shared instances: {shared}")
+    # Both circuits must use the cell itself, outside the .if, to keep one mismatch draw.
+    assert shared == {"xsa": "sense_amp", "xol": "out_latch"}
+    assert not re.search(r"(?im)^\.subckt", text)
+    assert len(re.findall(r"(?im)^xsa\s", text)) == 1
