@@ -838,3 +838,156 @@ capacitors costs no more iterations and no more time within the spread of a shar
 machine. Two schematic runs of access at ss stopped with "timestep too small": the one
 before attempt 1 at 91.2 ns, in the first read, and the one of attempt 2 early in the
 run. The schematic runs of attempt 1 and of the final circuit finished.
+
+Sense path with mismatch
+------------------------
+
+Three project rows check the read path of the far block with mismatch. The sense and
+local-bitline margins run a column-level deck (``benches/lib/read_column.sp``): the access
+timer started by one clock edge, the four block drivers, the wordline drivers of row 12 and
+of the replica wordline, the replica column, and a column whose block 3 holds the read cell
+and the inverse data in its other three cells. The idle blocks keep their periphery and
+wire, which load the read bitlines. The other seven columns of the half are lumped onto
+RWLB as head gates and read buffers, and the other sense amplifiers and precharges onto SAE
+and PCHB as gates. SAE is therefore timed by the real replica path at each corner. The
+timer's replica of the decoder drives both wordline drivers, so WL12 and the replica
+wordline rise together as the replica is built to. The read cell's data is a parameter and
+both values are read in each sample. Each bench adds the column's sense amplifier and
+output latch itself.
+
+Note that the deck keeps the schematic's estimated wire loads (4 fF on each read bitline,
+2.4 fF on each local bitline), while the extracted column has about 13 fF and 3.9 fF.
+
+The sense margin is the read bitline split as SAE crosses half supply, less the magnitude
+of the sense amplifier's input offset, for the smaller split of the two data values. The
+deck holds two circuits and switches between them with a parameter in an ``.if`` block
+(``alterparam`` and ``reset``). The first is the column read, run once for each data value.
+The second holds the sense amplifier and output latch alone. Each input comes from a kit
+buffer supplied at the level of the read bitline that stays high (the lower of the two
+reads), and SAE comes from a kit buffer loaded with the half's other SAE gates. Its 10 to
+90 % edge is 143 ps, against 153 to 157 ps for the timer's SAE in the column read at ss
+and fs. One read with equal inputs shows which value the sense amplifier favours, and the
+supply of the favoured input's buffer is then lowered by ten bisection steps until the
+output flips (1.2 mV resolution). The steps change that source with ``alter`` and skip the
+netlist parse, so they cost about 0.1 s each. INP less INN at the flip is printed as the
+offset. The sense amplifier and output latch are placed outside the ``.if`` block, so both
+circuits use the same instances with the same mismatch draw. This was checked once by
+printing DELVTO and FACTUO of all eleven sense amplifier devices in both circuits of an fs
+sample.
+
+Note that the read bitline that stays high is about 60 mV above VDDP when SAE fires (1.14 V
+at ss with a 1.08 V supply), and the sense amplifier's inputs are held there. The cause of
+this rise was not traced.
+
+The local-bitline margin is the read buffer's threshold (100 nA W/L, taken on a device of
+the read buffer's size with its own mismatch draw, gate ramped through the run) less the
+highest level of the local bitline that must stay low, over the whole read of either data
+value. The read noise margin reuses the half-select bench with RWLB falling 0.9 ns after
+WL rises and a 1.8 ns wordline pulse, the slow corner's timing from the column deck.
+
+The figures below come from ``signoff sim signoff/sram32x8.toml BENCH --corner X
+--samples 50 --seed 1 -j 2`` runs of 2026-12-22, one at a time, in the run folders named in
+the table. The processor time of a sample is the user and system time of the sense margin
+runs over 50 samples, and the wall time times two cores over 50 samples for the others.
+Other jobs shared the machine during these runs, so the times read a little high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+     - Limit (mV)
+     - CPU-s a sample
+     - Run folder
+   * - sense_margin
+     - ss
+     - 1,090.9
+     - 35.6
+     - 984.0
+     - at least 0
+     - 9.2
+     - ``build/runs/sense_margin_ss_mc50b``
+   * - sense_margin
+     - fs
+     - 1,053.9
+     - 39.4
+     - 935.6
+     - at least 0
+     - 8.3
+     - ``build/runs/sense_margin_fs_mc50b``
+   * - lbl_margin
+     - ss
+     - 516.6
+     - 19.1
+     - 459.4
+     - at least 0
+     - 6.8
+     - ``build/runs/lbl_margin_ss_mc50``
+   * - lbl_margin
+     - sf
+     - 479.5
+     - 19.1
+     - 422.2
+     - at least 0
+     - 6.8
+     - ``build/runs/lbl_margin_sf_mc50``
+   * - lbl_margin
+     - fs
+     - 280.6
+     - 20.2
+     - 220.0
+     - at least 0
+     - 7.2
+     - ``build/runs/lbl_margin_fs_mc50``
+   * - read_snm
+     - sf
+     - 263.0
+     - 12.8
+     - 224.7
+     - at least 50
+     - 3.4
+     - ``build/runs/read_snm_sf_mc50``
+   * - read_snm
+     - fs
+     - 187.5
+     - 8.4
+     - 162.4
+     - at least 50
+     - 2.5
+     - ``build/runs/read_snm_fs_mc50``
+
+Every row is met at every corner. The read noise margin is bisected in steps of 7.8 mV, so
+its sigma at fs is close to that resolution. The parts of the sense margin are listed here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Split, read of a 1 (mV)
+     - Split, read of a 0 (mV)
+     - Offset, mean and sigma (mV)
+     - Offset, least and greatest (mV)
+   * - ss
+     - 1,141.0 (sigma 1.4)
+     - 1,140.8 (sigma 1.7)
+     - -4.6 and 61.0
+     - -144.4 and 105.7
+   * - fs
+     - 1,106.0 (sigma 5.5)
+     - 1,105.6 (sigma 7.0)
+     - -3.9 and 63.7
+     - -152.0 and 117.2
+
+The margin is wide because the low read bitline is fully discharged when SAE fires. In the
+nominal run at ss (``build/runs/sense_margin_ss_nom``), RBLB crosses half supply 0.32 ns
+after RWLB falls, and SAE rises 0.57 ns after it because the SAE gate and its driver take
+about 0.4 ns after the replica read bitline trips. The offset, however, is large for an
+input pair of 1 um by 0.2 um, whose threshold mismatch is about 9 mV per device by the
+kit's mismatch coefficients. The likely cause is that the input pair, with both gates
+above the supply, is driven into triode as soon as SAE rises, so the mismatch of the latch
+devices above it reaches the input with little gain. No run has checked this yet. The
+3 sigma offset at this common mode is about 190 mV, so if SAE is ever moved earlier to gain
+access time, the split at SAE must stay above that.
