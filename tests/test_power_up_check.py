@@ -137,8 +137,9 @@ def test_power_up_imbalance_touches_every_cell_once(tmp_path):
     stimulus.generate(tmp_path)
     lines = [line for line in (tmp_path / "power_up_preset.sp").read_text().splitlines()
              if line.startswith(".ic")]
-    cells = [re.match(r"\.ic v\((.*)\.(q|qb)\)=0\.005$", line).group(1) for line in lines]
+    matches = [re.match(r"\.ic v\((.*)_(q|qb)\)=0\.005$", line) for line in lines]
+    cells = [match.group(1) for match in matches]
     assert len(cells) == 256 and len(set(cells)) == 256
-    sides = [line.split(".")[-2].split(")")[0] for line in lines]
+    sides = [match.group(2) for match in matches]
     assert 64 < sides.count("q") < 192
     assert lines == stimulus.imbalance_lines()[1:]

@@ -403,7 +403,7 @@ def imbalance_lines():
         for bit in range(8):
             node = cell_node(address, bit)
             side = "q" if draw.random() < 0.5 else "qb"
-            lines.append(f".ic v({node}.{side})={POWER_UP_IMBALANCE_V:g}")
+            lines.append(f".ic v({node}_{side})={POWER_UP_IMBALANCE_V:g}")
     return lines
 
 

@@ -46,10 +46,12 @@ clblb2 lblb2 0 {lbl_wire_cap}
 xb3 wl12 0 0 0 wbl wblb rbl rblb blk3 static_low rwlb3_0 vdd vddp 0 lblock
 xpc rbl rblb pchb0 vddp precharge
 xwd static_low wen0 wbl wblb vddp 0 write_driver
-cwbl wbl 0 4f
-cwblb wblb 0 4f
-crbl rbl 0 4f
-crblb rblb 0 4f
+
+* Bitline wire of the drawn column, as extracted
+cwbl wbl 0 11.5f
+cwblb wblb 0 11.5f
+crbl rbl 0 13f
+crblb rblb 0 13f
 
 * Replica column
 xrep 0 0 0 0 0 0 0 0 0 0 0 0 wl12 0 0 0 blk0 blk1 blk2 blk3 rwlbr0 rwlbr1 rwlbr2 rwlbr3 rrbl rpchb vdd vddp 0 replica_column
