@@ -153,8 +153,13 @@ def test_project_stimulus_is_current(stim):
 def test_pattern_preset(stim):
     print("checking the pattern preset against the inverse checkerboard")
     text = (stim / "pattern_fast_preset.sp").read_text()
-    lines = [line for line in text.splitlines() if line.startswith(".ic")]
+    lines = [line for line in text.splitlines() if line.startswith(".ic v(xdut.xcore.xcol")]
     assert len(lines) == 256
+
+    # Every capture latch leans a few mV to its cleared state, QB high
+    leans = [line for line in text.splitlines() if line.startswith(".ic") and "_lb)" in line]
+    assert len(leans) == 15 and ".ic v(xdut.xcore.a3_lb)=0.005" in leans
+    assert len(text.splitlines()) == 2 + 1 + 256 + 1 + 15
 
     # Address 1 (row 0, odd half) holds 0xFF in the pattern, so its preset is 0x00
     assert ".ic v(xdut.xcore.xcol1.xb0_x0_q)=0 v(xdut.xcore.xcol1.xb0_x0_qb)={vdd}" in lines

@@ -16,6 +16,7 @@ STANDBY_STOP_NS = 14000.0
 POWER_UP_HOLD_NS = 150.0
 POWER_UP_IMBALANCE_V = 0.005
 POWER_UP_SEED = 8
+CAPTURE_LATCHES = ["en", "we"] + [f"a{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(8)]
 
 CSV_COLUMNS = ["index", "t_rise_ns", "period_ns", "op", "address", "data", "expected",
                "fast", "sleep", "rstn", "window"]
@@ -353,6 +354,17 @@ def preset_lines(schedule):
             one = (value >> bit) & 1
             node = cell_node(address, bit)
             lines.append(f".ic v({node}_q)={level_token(one)} v({node}_qb)={level_token(1 - one)}")
+    return lines + capture_lean_lines()
+
+
+def capture_lean_lines():
+    """Capture latches leaning a few mV to their cleared state at the start."""
+    # From the discharged start every capture latch rises exactly balanced, and they all
+    # resolve together about 3 ns in, where one large step made the Newton iteration
+    # diverge at ss. On silicon mismatch decides each latch early in the ramp.
+    lines = ["* capture latches leaning to their cleared state"]
+    for latch in CAPTURE_LATCHES:
+        lines.append(f".ic v(xdut.xcore.{latch}_lb)={POWER_UP_IMBALANCE_V:g}")
     return lines
 
 
