@@ -855,8 +855,14 @@ wordline rise together as the replica is built to. The read cell's data is a par
 both values are read in each sample. Each bench adds the column's sense amplifier and
 output latch itself.
 
-Note that the deck keeps the schematic's estimated wire loads (4 fF on each read bitline,
-2.4 fF on each local bitline), while the extracted column has about 13 fF and 3.9 fF.
+The deck carries the drawn column's extracted wire (13 fF on each read bitline, 11.5 fF on
+each write bitline, 3.9 fF on each local bitline) and the access timer's faster SAE path
+(section "Drawn column in the macro"). The 50-sample figures in the tables below were
+taken before both changes, with 4 fF on the bitlines and 2.4 fF on the local bitlines. A
+nominal run with the extracted loads at ss (``signoff sim ... sense_margin --corner ss
+--samples 0``, 2026-12-22, ``build/runs/n_sense_margin_ss``) gives a split of 802 mV at SAE,
+a 3 mV offset and a 799 mV margin, and the local-bitline margin at ss is 516 mV
+(``build/runs/n_lbl_margin_ss``). The CI run's figures with mismatch are in the README.
 
 The sense margin is the read bitline split as SAE crosses half supply, less the magnitude
 of the sense amplifier's input offset, for the smaller split of the two data values. The
