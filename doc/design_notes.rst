@@ -405,8 +405,18 @@ as the replica RWLB fell), and pattern_fast at fs for block row 3 (reltol = 1e-3
 stopped at 249.8 ns. A tighter reltol (3e-4) finished the CI stop, but it costs every run
 about a quarter more iterations, and it only makes the divergence rarer.
 
-The benches therefore stay at reltol = 5e-4, under which 39 of the 40 pattern runs and
-every other bench finish. The runs above were made on 2026-12-22 with ``signoff sim`` and
+After the drawn column and the faster SAE path came in, reset_read at ss stopped 3.08 ns
+into the run in the same way (``build/runs/m_reset_read_ss``). The first iterate out of
+range was the keeper stack node of the D[1] capture latch, over a 0.5 ns step while the
+capture latches resolve from their power-up state, as in the stop of block row 2 above.
+From the discharged start every capture latch rises exactly balanced and all of them tip
+together, which never happens on silicon, where mismatch decides each latch early in the
+ramp. Every bench preset therefore leans the capture latches 5 mV toward their cleared
+state (QB high) at the start (``tools/stimulus.py``), as the power-up bench does for the
+cells. With it, reset_read at ss finishes with 7,988 iterations.
+
+The benches stay at reltol = 5e-4, under which 39 of the 40 pattern runs of the CI run of
+2026-12-22 (17:12) and every other bench finished. The runs above were made on 2026-12-22 with ``signoff sim`` and
 copies of the configuration and of ``benches/pattern_fast.sp`` that differed only in the
 setting named.
 
