@@ -413,7 +413,17 @@ From the discharged start every capture latch rises exactly balanced and all of 
 together, which never happens on silicon, where mismatch decides each latch early in the
 ramp. Every bench preset therefore leans the capture latches 5 mV toward their cleared
 state (QB high) at the start (``tools/stimulus.py``), as the power-up bench does for the
-cells. With it, reset_read at ss finishes with 7,988 iterations.
+cells. With it, reset_read at ss finishes with 7,988 iterations, but pattern_fast at ss
+for block row 1 then stopped at 2.89 ns, over a 0.46 ns step through the row decoder's
+predecode and the D[6] capture latch. The harness (``benches/lib/harness.sp``) therefore
+also holds a source whose corners lie every 0.1 ns over the first 6 ns. ngspice must land
+on each corner, so no step over the settling of the discharged periphery exceeds 0.1 ns.
+The source drives nothing. With the lean and the bounded start, reset_read at ss and all
+four pattern_fast runs at ss finish with 0 bit errors (``signoff sim`` of 2026-12-22,
+``build/runs/c_pf_ss0`` to ``c_pf_ss3`` and ``c_rr_ss``), block row 1 among them, whose run
+stopped at 221.3 ns in the CI run. The four pattern runs took 26,715 to 27,598 iterations.
+Because a divergence needs only one unlucky step, any other run can still stop this way,
+and every CI log of the transistor rows must be read for it.
 
 The benches stay at reltol = 5e-4, under which 39 of the 40 pattern runs of the CI run of
 2026-12-22 (17:12) and every other bench finished. The runs above were made on 2026-12-22 with ``signoff sim`` and

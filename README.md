@@ -2,7 +2,7 @@
 
 sram32x8 is a 256-bit static RAM macro (32 bytes) on IHP SG13G2 for the always-on management domain of an optical-link transceiver. It uses the differential local-bitline (8T) scheme: four cells of a column share a local bitline pair that rests at 0 V, and a head switch with a cross-coupled pMOS pair pulls the side that the cell raises to full VDDP, so the read buffers see a full-swing gate without a boosted wordline. Every edge inside an access is timed by replicas. A FAST pin selects fast mode (125 MHz, all 16 columns sensed, byte selected after the latch) or low-energy mode (20 MHz, only the addressed byte's columns sensed). In standby the clock stops and the periphery sits behind a header switch with the array held.
 
-The circuits are hand-written SPICE on sg13_lv devices (`cells/`), the access sequencer is SystemVerilog (`rtl/sram_seq.sv`), which the transistor benches run as its synthesised gates on the kit's standard cells, and every bench is a plain ngspice deck (`benches/`). One column of four blocks with its sense amplifier is drawn by `layout/column.py` and signed off on its own in `signoff/column.toml`.
+The circuits are hand-written SPICE on sg13_lv devices (`cells/`), the access sequencer is SystemVerilog (`rtl/sram_seq.sv`), which the transistor benches run as its synthesised gates on the kit's standard cells, and every bench is a plain ngspice deck (`benches/`). One column of four blocks with its sense amplifier is drawn by `layout/column.py`, signed off on its own in `signoff/column.toml`, and simulated extracted, with its wire capacitance, in every bench of the macro.
 
 ## Block diagram
 
