@@ -26,8 +26,11 @@ Findings of the first review
      - fatal
      - RWLB falls a replica delay (an inverter chain loaded by access devices) after a
        far-end detector has seen the replica wordline high.
-     - ``access`` prints ``t_wl_to_rwlb_ns`` at every corner it runs (ss in CI). Runs now.
-       The local-bitline margin row with mismatch is later.
+     - ``access`` prints ``t_wl_to_rwlb_ns`` at every corner it runs (ss in CI). The
+       ``lbl_margin`` row reads the far block with mismatch at ss, sf and fs (50 samples)
+       and holds the low local bitline below the read buffer's threshold; ``sense_margin``
+       holds the read bitline split at SAE above the sense amplifier's offset at ss and fs.
+       Runs now.
    * - 2
      - The whole-macro pattern runs do not finish inside CI's time.
      - fatal
@@ -167,7 +170,9 @@ Review of the first landing
        The stops that remain were traced to a Newton iteration that diverges over one
        large step into a self-timed event, with no voltage limiting in the compiled PSP
        model, and to ngspice retrying from the diverged iterate (``doc/design_notes.rst``,
-       "Cause of the stops"). One pattern run at ss still stops (pending).
+       "Cause of the stops"). The capture latches lean to their cleared state at the start
+       and the steps are bounded while the discharged periphery settles, after which the
+       stopped run at ss finishes.
    * - 3
      - CI took 104.5 of 120 minutes and the pattern runs are most of it.
      - serious
