@@ -491,6 +491,12 @@ limit and reltol = 1e-4 of its own. The capture latches and the busy latch are l
 power up as they do. iso holds every WL and WWL low while they resolve, and the first
 access captures its inputs again.
 
+With the drawn column extracted in the macro and the faster SAE path, the bench still
+reads back every byte, but the wordline peak during the ramp rose from 114 to 291 mV at ss
+and from 83 to 203 mV at ff (``signoff sim`` of 2026-12-22, ``build/runs/pu_ss_m`` and
+``pu_ff_m``). At ss that leaves 9 mV to the row's 300 mV, against the 615 mV at which a
+cell flips. The cause of the rise is not traced yet.
+
 Corner crossings
 ----------------
 
