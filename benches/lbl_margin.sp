@@ -59,15 +59,11 @@ if low_side_max >= 1e99
 end
 set lbl_max = "$&low_side_max"
 
+.endc
+
 * Keep the higher of the two and print the margin
-let low_max = $lblb_max
-if $lbl_max > low_max
-  let low_max = $lbl_max
-end
-let read_threshold_mv = 1000 * $read_threshold
-let low_lbl_max_mv = 1000 * low_max
-let lbl_margin_mv = read_threshold_mv - low_lbl_max_mv
-print read_threshold_mv low_lbl_max_mv lbl_margin_mv
+.include benches/lbl_figures.ctl
+.control
 rusage totiter
 .endc
 .end

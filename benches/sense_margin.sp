@@ -108,12 +108,11 @@ let sae_ns = 1e9 * t_sae
 echo "read of a 0: SAE at $&sae_ns ns, split $split_zero V, RBLB $high_zero V"
 destroy all
 
+.endc
+
 * Hold the sense amplifier's inputs at the lower of the two high bitlines
-let high_level = $high_one
-if $high_zero < high_level
-  let high_level = $high_zero
-end
-set sense_level = "$&high_level"
+.include benches/sense_levels.ctl
+.control
 alterparam circuit = 1
 alterparam sense_high = $sense_level
 reset
@@ -136,12 +135,7 @@ destroy all
 
 * Lower the favoured input until the output flips. The range reaches a little above the high
 * level, so that some trials keep the favoured value even for a small offset.
-let split_min = $split_one
-if $split_zero < split_min
-  let split_min = $split_zero
-end
-set split_less = "$&split_min"
-let bisect_edge = $sense_level - split_min
+let bisect_edge = $sense_level - $split_less
 set bisect_low = "$&bisect_edge"
 let bisect_edge = $sense_level + 0.05
 set bisect_high = "$&bisect_edge"
@@ -158,18 +152,8 @@ else
 end
 .endc
 .include benches/bisect.ctl
+.include benches/sense_figures.ctl
 .control
-
-* Offset as INP less INN at the flip, margin against the smaller split
-let sa_offset = $sense_level - $bisect_result
-if $favours_one = 1
-  let sa_offset = $bisect_result - $sense_level
-end
-let split_one_mv = 1000 * $split_one
-let split_zero_mv = 1000 * $split_zero
-let sa_offset_mv = 1000 * sa_offset
-let sense_margin_mv = 1000 * ($split_less - abs(sa_offset))
-print split_one_mv split_zero_mv sa_offset_mv sense_margin_mv
 rusage totiter
 .endc
 .end
