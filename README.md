@@ -47,33 +47,37 @@ Inputs are captured by latches that are open while CLK is low and no access runs
 
 ## Results
 
-Every figure below names the run that made it. "CI run" is the clean-clone run of `.ci/run` on 2026-12-22 (started 17:12), whose table is `build/signoff/sram32x8/spec/table.md`; every figure of the macro comes from the schematic, and only the column's read delay comes from the extracted layout.
+Every figure below names the run that made it. "CI run" is the clean-clone run of `.ci/run` on 2026-12-22 (started 22:45, commit 655bf64), whose table is `build/signoff/sram32x8/spec/table.md`. Every figure of the macro comes from transistors with the drawn column extracted (its wire capacitance included) and the other blocks from their schematics with estimated wire loads; signoff's own line says "met on the schematic" because those other blocks have no layout. The cell and read-noise rows run schematic cells with the extracted local bitline load.
 
 | Figure | Limit | Value | Corner | Run |
 |---|---|---|---|---|
 | smoke.bit_errors | 0 | 0 | tt | CI run |
-| pattern_fast.bit_errors | 0 | 0 in 19 of 20 runs; no figure at ss for block row 1 (see `signoff/pending`) | every corner, block rows 0 to 3 | CI run |
-| pattern_le.bit_errors | 0 | 0 in all 20 runs | every corner, block rows 0 to 3 | CI run |
-| access.t_access_ns | at most 4.0 | 3.67 | ss, 1.08 V, -40 C | CI run |
-| access.t_wl_to_rwlb_ns | | 0.95 | ss | CI run |
-| cell_snm.hs_snm_mv | at least 50, mean - 3 sigma | 153 | worst of sf/fs, 1.08/1.32 V, -40/105 C (fs, 105 C, 1.08 V) | CI run, 50 samples each |
-| cell_wm.wm_mv | at least 100, mean - 3 sigma | 191 | worst of sf/fs, 1.08/1.32 V, -40/105 C (sf, -40 C, 1.08 V) | CI run, 50 samples each |
-| standby.i_standby_ua | at most 5 | 1.72, V(VDDP) 78 mV, sequencer gates included | ff, 1.32 V, 105 C | CI run |
+| pattern_fast.bit_errors | 0 | 0 in 19 of 20 runs; the run at sf for block row 1 stopped (see `signoff/pending`) | every corner, block rows 0 to 3 | CI run |
+| pattern_le.bit_errors | 0 | 0 in 18 of 20 runs; the runs at ss for block row 3 and fs for block row 0 stopped (see `signoff/pending`) | every corner, block rows 0 to 3 | CI run |
+| access.t_access_ns | at most 4.0 | 3.875 | ss, 1.08 V, -40 C | CI run |
+| cell_snm.hs_snm_mv | at least 50, mean - 3 sigma | 123 | worst of sf/fs, 1.08/1.32 V, -40/105 C (fs, 105 C, 1.08 V) | CI run, 50 samples each |
+| cell_wm.wm_mv | at least 100, mean - 3 sigma | 192 | worst of sf/fs, 1.08/1.32 V, -40/105 C (sf, -40 C, 1.08 V) | CI run, 50 samples each |
+| standby.i_standby_ua | at most 5 | 1.72, V(VDDP) 76 mV, sequencer gates included | ff, 1.32 V, 105 C | CI run |
 | standby.bit_errors | 0 | 0 (32 address-unique bytes) | ff | CI run |
 | standby.i_standby_ua, stretch | at most 2 | 0.90 | ff, 85 C | CI run |
-| energy.le_to_fast_ratio | at most 0.80 | 0.774 (1.56 against 2.01 pJ a read) | tt | CI run |
-| energy F and H, fast mode | | F 1.52 pJ, H 0.49 pJ | tt | CI run |
-| power.p_fast_mw | at most 1.2 | 0.218 | tt | CI run |
+| energy.le_to_fast_ratio | at most 0.80 | 0.731 (1.89 against 2.58 pJ a read) | tt | CI run |
+| energy F and H, fast mode | | F 1.78 pJ, H 0.80 pJ | tt | CI run |
+| power.p_fast_mw | at most 1.2 | 0.287 | tt | CI run |
 | seq_reset.unknown_outputs | 0 | 0 | RTL | CI run |
 | seq_flow setup / hold slack (ns) | at least 0 | 4.68 / 0.097 | slow and fast, 5 % derate | CI run |
 | seq_flow.route_violations | 0 | 0 | | CI run |
 | reset_read.bit_errors (project row) | 0 | 0 | tt, ss | CI run |
-| write_release.release_margin_ps (project row) | at least 0 | 490 (ff), 1,078 (ss) | ss, ff | CI run |
-| wakeup.bit_errors (project row) | 0 | 0 (32 address-unique bytes) | ss, ff | CI run |
-| column_read.t_read_ns, extracted column | at most 0.75 | 0.258 at ss (0.048 to 0.258) | every corner | CI run, `signoff run signoff/column.toml` |
+| write_release.release_margin_ps (project row) | at least 0 | 515 (ff), 1,149 (ss) | ss, ff | CI run |
+| wakeup.bit_errors (project row) | 0 | 0 at ff (32 address-unique bytes); the run at ss stopped (see `signoff/pending`) | ss, ff | CI run |
+| power_up.bit_errors (project row) | 0 | 0 | ss, ff | CI run |
+| power_up.wl_peak_mv (project row) | at most 300 | 291 (ss), 203 (ff) | ss, ff | CI run |
+| sense_margin.sense_margin_mv (project row) | at least 0, mean - 3 sigma | 520 (ss), 446 (fs); offset sigma 56 and 63 mV | ss, fs | CI run, 50 samples each |
+| lbl_margin.lbl_margin_mv (project row) | at least 0, mean - 3 sigma | 450 (ss), 413 (sf), 216 (fs) | ss, sf, fs | CI run, 50 samples each |
+| read_snm.read_snm_mv (project row) | at least 50, mean - 3 sigma | 171 (sf), 126 (fs) | sf, fs | CI run, 50 samples each |
+| column_read.t_read_ns, extracted column | at most 0.75 | 0.258 at ss | every corner | CI run, `signoff run signoff/column.toml` |
 | Column DRC and LVS | clean, match | clean, match (165 transistors) | | CI run, same configuration |
 
-The energy groups of a fast read are registers and timer 0.87 pJ, decoder with WL and BLK 0.24 pJ, column periphery 0.49 pJ and output latches 0.05 pJ; the rest of the 2.01 pJ is the array, the Q drivers and the sequencer's gates on VDD. The planted faults are caught: WWL decoded without A[0] fails smoke_tt (CI run), and a bitcell drawn without its way up to LBLB fails the column's LVS (`signoff run signoff/column.toml` after the CI run; the fault was added after the CI run's commit).
+The planted faults are caught: WWL decoded without A[0] fails smoke_tt (CI run), and a bitcell drawn without its way up to LBLB fails the column's LVS (CI run, `signoff/column.toml`). With the drawn column in, a fast read costs 2.58 pJ, of which F (the part that every mode pays) is 1.78 pJ.
 
 The whole sign-off run (`signoff run signoff/sram32x8.toml`, every row at every corner) writes its table to `build/signoff/sram32x8/spec/table.md`. Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -81,22 +85,24 @@ The macro has 3,896 transistors on the schematic: 3,463 in the core (`python3 to
 
 ## Simulation cost
 
-ngspice runs one thread a simulation with KLU, gear integration and reltol = 5e-4 (`[spice]` in `signoff/sram32x8.toml`). Looser settings are cheaper but stop with "timestep too small" (see `doc/design_notes.rst`). The figures below are from the CI run, with eight runs sharing the machine; CPU seconds are ngspice's transient analysis time.
+ngspice runs one thread a simulation with KLU, gear integration and reltol = 5e-4 (`[spice]` in `signoff/sram32x8.toml`). Looser settings are cheaper but stop with "timestep too small": a Newton iteration over one large step into a self-timed event diverges, because the kit's compiled PSP model applies no voltage limiting, and ngspice cannot recover from the diverged iterate (`doc/design_notes.rst`, "Cause of the stops"). Even at 5e-4 such a stop hits a few runs in sixty. The figures below are from the CI run, with eight runs sharing the machine; CPU seconds are ngspice's transient analysis time, and the stopped runs are left out of the medians.
 
 | Bench | Runs | Iterations a run | CPU seconds a run |
 |---|---|---|---|
-| smoke (8 accesses, 19 cycles) | tt | 10,272 | 282 |
-| access (4 accesses, 14 cycles) | ss | 6,252 | 151 |
-| pattern_fast (32 accesses, 42 cycles) | 20 | 26,500 to 28,900 (median 26,721) | median 734 |
-| pattern_le (32 accesses, 42 cycles) | 20 | 27,600 to 31,500 (median 30,389) | median 757 |
-| standby (32 reads, 54 cycles, 14 us clock stop) | ff at 105 C and 85 C | 31,912 / 32,528 | 755 median |
-| energy (16 reads, 27 cycles) | tt | 17,083 | 404 |
-| power (16 accesses, 26 cycles) | tt | 16,111 | 379 |
-| wakeup (32 reads, 42 cycles) | ss, ff | 27,690 | 640 |
-| reset_read (3 reads, 22 cycles) | tt, ss | 8,035 to 8,257 | 189 |
-| cell_snm, cell_wm (one sample) | 800 in all | | about 5 |
+| smoke (8 accesses, 19 cycles) | tt | 11,123 | 304 |
+| access (4 accesses, 14 cycles) | ss | 6,645 | 184 |
+| pattern_fast (32 accesses, 42 cycles) | 20 | median 27,538 | median 713 |
+| pattern_le (32 accesses, 42 cycles) | 20 | median 32,092 | median 869 |
+| standby (32 reads, 54 cycles, 14 us clock stop) | ff at 105 C and 85 C | 32,887 and 33,778 | 920 and 961 |
+| energy (16 reads, 27 cycles) | tt | 18,158 | 503 |
+| power (16 accesses, 26 cycles) | tt | 17,431 | 484 |
+| wakeup (32 reads, 42 cycles) | ss, ff | 24,953 to 28,591 | 780 at ff |
+| reset_read (3 reads, 22 cycles) | tt, ss | 8,496 to 8,944 | 240 to 246 |
+| power_up (20 ns ramp, 4 writes, 4 reads) | ss, ff | 16,854 to 18,625 | 508 to 540 |
+| sense_margin, lbl_margin (one sample, column-level deck) | 100 and 150 | 3,838 and 1,044 (median) | 8.3 and 6.9 (median wall time) |
+| cell_snm, cell_wm, read_snm (one sample) | 900 in all | | 2.2 to 2.7 (median wall time) |
 
-An access costs about 820 iterations and 22 CPU-seconds at tt and about 760 iterations and 21 CPU-seconds at ss, taken from the pattern_fast runs of block row 0 at those corners (28,426 and 26,485 iterations, 780 and 730 CPU-seconds) less their ten idle cycles at about 220 iterations each, the figure measured for an idle cycle before. An idle cycle costs about 55 accepted time points and an access cycle about 125, of which the clock and input edges take about 45 (`doc/design_notes.rst`).
+An access costs about 125 accepted time points at four to five Newton iterations each, and a transistor evaluation about 7 us, so one access of the whole macro costs about 760 iterations and 20 CPU-seconds. The bench's start-up (one reset cycle and eight wake-up edges) costs about 2,500 iterations, and an idle clock edge about 28 time points (`doc/design_notes.rst`, "Where the iterations of an access go").
 
 ## Use
 
@@ -126,7 +132,9 @@ make -j2 crossings
 
 ## CI time
 
-The clean-clone run of `.ci/run` on this 8-core machine (2026-12-22, started 17:12, commit c9b2c01) took 84 minutes: the column's configuration took under a minute, the specification rows of the macro 80 minutes (4,820 s), of which the forty pattern runs were most, and the planted fault 4 minutes. It ended in `SIGNOFF FAIL` for one reason: the stopped pattern_fast run at ss, block row 1, had no pending row yet. That row is now in `signoff/pending`, so the same run ends in `SIGNOFF OPEN`. The earlier landing took 104.5 minutes; the gate-level sequencer, the shorter start-up and the standby bench's preset account for the difference.
+The clean-clone run of `.ci/run` on this 8-core machine (2026-12-22, started 22:45, commit 655bf64) took 93 minutes: the column's configuration took under a minute, the specification rows of the macro 88 minutes (5,270 s) and the planted fault 5 minutes. The runs of the macro add up to 42,000 seconds, so the eight cores were busy almost to the end. The forty pattern runs are 31,100 seconds of it. The run ended in `SIGNOFF FAIL` because four runs stopped with "timestep too small" (pattern_fast at sf for block row 1, pattern_le at ss for block row 3 and at fs for block row 0, wakeup at ss) and had no pending row. Those rows are now in `signoff/pending` with these runs. A stopped deck rerun unchanged has stopped at the same time point to the last digit each time it was tried, so the same commit should end in `SIGNOFF OPEN`. The commits after 655bf64 change only the sense and local-bitline benches' figure scripts (same figures, checked at ss without mismatch) and the documents.
+
+The 75 minutes that the project aims at are not reached (listed as `ci_time` in `signoff/pending`). The forty locked pattern runs alone fill 67 minutes of the eight cores at reltol = 5e-4, and every looser setting tried stops. The previous clean-clone run took 84 minutes; the drawn column (its extracted netlist has 112 more devices and every bitline's wire), the power-up bench and the three mismatch rows of the sense path added the rest.
 
 ## Layout of the repository
 
