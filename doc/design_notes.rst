@@ -425,6 +425,14 @@ stopped at 221.3 ns in the CI run. The four pattern runs took 26,715 to 27,598 i
 Because a divergence needs only one unlucky step, any other run can still stop this way,
 and every CI log of the transistor rows must be read for it.
 
+The clean-clone CI run of 2026-12-22 (22:45) had no stop in any start-up, but four of its
+sixty whole-macro runs stopped later in the same way: pattern_fast at sf for block row 1
+(249.9 ns), pattern_le at ss for block row 3 (456.8 ns) and at fs for block row 0
+(1,506.4 ns), and wakeup at ss (290.5 ns). The runs of pattern_le at ss for block row 3 and
+of wakeup at ss had finished with 0 bit errors before the start-up changes, so these stops
+too move with the step sequence and not with a change of the circuit. A stopped run costs
+up to twice a finished one, because each of its last steps spends 100 iterations.
+
 The benches stay at reltol = 5e-4, under which 39 of the 40 pattern runs of the CI run of
 2026-12-22 (17:12) and every other bench finished. The runs above were made on 2026-12-22 with ``signoff sim`` and
 copies of the configuration and of ``benches/pattern_fast.sp`` that differed only in the
@@ -865,6 +873,15 @@ machine. Two schematic runs of access at ss stopped with "timestep too small": t
 before attempt 1 at 91.2 ns, in the first read, and the one of attempt 2 early in the
 run. The schematic runs of attempt 1 and of the final circuit finished.
 
+In the clean-clone CI run of 2026-12-22 (22:45) the access time at ss is 3.875 ns on the
+extracted column, 125 ps inside the specification's 4.0 ns, against 330 ps of margin on the
+schematic before. The larger local bitline (3.9 fF against 2.4 fF) costs the cell margins:
+the half-select margin fell from 153 to 123 mV (mean minus 3 sigma at fs, 105 C, 1.08 V),
+while the write margin stayed at 192 mV. The whole macro now costs more a run, with 112
+more devices and the bitlines' wire: pattern_le has a median of 32,092 iterations and 869
+CPU-seconds against 30,389 and 757 before, and pattern_fast 27,538 and 713 against 26,721
+and 734.
+
 Sense path with mismatch
 ------------------------
 
@@ -888,7 +905,56 @@ taken before both changes, with 4 fF on the bitlines and 2.4 fF on the local bit
 nominal run with the extracted loads at ss (``signoff sim ... sense_margin --corner ss
 --samples 0``, 2026-12-22, ``build/runs/n_sense_margin_ss``) gives a split of 802 mV at SAE,
 a 3 mV offset and a 799 mV margin, and the local-bitline margin at ss is 516 mV
-(``build/runs/n_lbl_margin_ss``). The CI run's figures with mismatch are in the README.
+(``build/runs/n_lbl_margin_ss``). The clean-clone CI run of 2026-12-22 (22:45) ran the
+rows with the extracted loads, 50 samples a corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+   * - sense_margin
+     - ss
+     - 729.5
+     - 69.9
+     - 519.9
+   * - sense_margin
+     - fs
+     - 622.4
+     - 59.0
+     - 445.5
+   * - lbl_margin
+     - ss
+     - 514.9
+     - 21.5
+     - 450.3
+   * - lbl_margin
+     - sf
+     - 478.0
+     - 21.7
+     - 413.1
+   * - lbl_margin
+     - fs
+     - 282.7
+     - 22.1
+     - 216.3
+   * - read_snm
+     - sf
+     - 221.6
+     - 16.8
+     - 171.1
+   * - read_snm
+     - fs
+     - 154.4
+     - 9.5
+     - 125.8
+
+The split at SAE for a read of a 1 averages 798 mV at ss and 691 mV at fs, and the sense
+amplifier's offset has a sigma of 56 mV at ss and 63 mV at fs. The read noise margin fell
+from 162 to 126 mV at fs with the larger local bitline load.
 
 The sense margin is the read bitline split as SAE crosses half supply, less the magnitude
 of the sense amplifier's input offset, for the smaller split of the two data values. The
