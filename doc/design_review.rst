@@ -47,7 +47,7 @@ Findings of the first review
        block's cell keeps its data through a whole write access, with the real WL driver
        and the local bitline load.
      - ``cell_snm`` with 50 samples at sf and fs, both supplies and both temperature ends.
-       Runs now (157 mV worst). A doubled local bitline load only moves the nominal figure
+       Runs now (123 mV worst, CI run of 2026-12-22, 22:45). A doubled local bitline load only moves the nominal figure
        at fs, 105 C, 1.08 V from 188 to 142 mV, so it cannot serve as the planted fault of
        this row; another fault is still to be chosen (pending).
    * - 4
