@@ -433,6 +433,15 @@ of wakeup at ss had finished with 0 bit errors before the start-up changes, so t
 too move with the step sequence and not with a change of the circuit. A stopped run costs
 up to twice a finished one, because each of its last steps spends 100 iterations.
 
+The stop of pattern_fast at sf for block row 1 was traced as above, on its CI deck rerun
+unchanged (2026-12-22, ``build/runs/dbg5``). It stopped at 249.889 ns again, to the last
+digit. The step that diverged was only 76 ps long, and its first iterate out of range was
+the head node ``cs`` of a replica block at 2.1 V, as the replica RWLB fell. That is the
+second traced stop to begin at a replica block's ``cs``, which floats while its RWLB is
+high. A defined level for that node (a weak keeper to VDDP) is the next circuit change to
+try against the stops in mid-run; the pull-down on ``cs`` tried before was judged on a run
+that then stopped in its start-up, before the start-up was bounded.
+
 The benches stay at reltol = 5e-4, under which 39 of the 40 pattern runs of the CI run of
 2026-12-22 (17:12) and every other bench finished. The runs above were made on 2026-12-22 with ``signoff sim`` and
 copies of the configuration and of ``benches/pattern_fast.sp`` that differed only in the
