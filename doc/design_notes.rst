@@ -537,6 +537,14 @@ read delay at most 0.173 ns (sf, 1.08 V, -40 C) against 0.75 ns, and the cell ma
 without mismatch stay far above the mean-minus-3-sigma limits. CPU seconds are those of
 the whole ``signoff sim`` command.
 
+The target was run again after the drawn column came into the macro and the SAE path was
+made faster (``make -j4 crossings``, started 2026-12-22 at 00:22, ended 00:32 on the 23rd, ``build/crossings``). All
+24 runs gave every figure and every one meets the limit of its row. The access time is at
+most 3.04 ns (fs, 1.08 V, -40 C), the column read delay at most 0.173 ns, and the cell
+benches without mismatch give hs_snm 200 and 184.4 mV and wm 459.1 and 340 mV at the ss
+and ff crossings. The table below is that run; the first run, on the schematic column
+before that change, gave access times 0.07 to 0.16 ns shorter.
+
 .. list-table::
    :header-rows: 1
 
@@ -550,73 +558,73 @@ the whole ``signoff sim`` command.
    * - ss
      - 1.32
      - 105
-     - 2.258
-     - 0.586
+     - 2.367
+     - 0.609
      - 0.102
-     - 159, 5
+     - 199, 5
    * - ff
      - 1.08
      - -40
-     - 2.229
-     - 0.574
+     - 2.326
+     - 0.595
      - 0.108
-     - 162, 5
+     - 196, 5
    * - fs
      - 1.08
      - -40
-     - 2.881
-     - 0.751
+     - 3.037
+     - 0.780
      - 0.158
-     - 163, 5
+     - 189, 5
    * - fs
      - 1.08
      - 105
-     - 2.798
-     - 0.720
+     - 2.941
+     - 0.752
      - 0.131
-     - 146, 5
+     - 179, 7
    * - fs
      - 1.32
      - -40
-     - 1.758
-     - 0.460
+     - 1.845
+     - 0.475
      - 0.069
-     - 174, 5
+     - 200, 5
    * - fs
      - 1.32
      - 105
-     - 1.891
-     - 0.496
+     - 1.983
+     - 0.506
      - 0.064
-     - 160, 6
+     - 187, 5
    * - sf
      - 1.08
      - -40
-     - 2.846
-     - 0.733
+     - 2.985
+     - 0.772
      - 0.173
-     - 171, 6
+     - 183, 5
    * - sf
      - 1.08
      - 105
-     - 2.749
-     - 0.705
+     - 2.878
+     - 0.734
      - 0.150
-     - 150, 6
+     - 166, 5
    * - sf
      - 1.32
      - -40
-     - 1.717
-     - 0.450
+     - 1.802
+     - 0.467
      - 0.079
-     - 177, 5
+     - 231, 5
    * - sf
      - 1.32
      - 105
-     - 1.838
-     - 0.478
+     - 1.933
+     - 0.499
      - 0.075
-     - 169, 5
+     - 205, 5
 
 .. list-table::
    :header-rows: 1
