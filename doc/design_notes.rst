@@ -538,7 +538,7 @@ without mismatch stay far above the mean-minus-3-sigma limits. CPU seconds are t
 the whole ``signoff sim`` command.
 
 The target was run again after the drawn column came into the macro and the SAE path was
-made faster (``make -j4 crossings``, started 2026-12-22 at 00:22, ended 00:32 on the 23rd, ``build/crossings``). All
+made faster (``make -j4 crossings``, 2026-12-23, 00:22 to 00:32, ``build/crossings``). All
 24 runs gave every figure and every one meets the limit of its row. The access time is at
 most 3.04 ns (fs, 1.08 V, -40 C), the column read delay at most 0.173 ns, and the cell
 benches without mismatch give hs_snm 200 and 184.4 mV and wm 459.1 and 340 mV at the ss
