@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BITCELL = ROOT / "cells" / "bitcell.sp"
 LBLOCK = ROOT / "cells" / "levels" / "lblock.sp"
 SNM_BENCH = ROOT / "benches" / "cell_snm.sp"
+READ_SNM_BENCH = ROOT / "benches" / "read_snm.sp"
+SNM_BLOCK = ROOT / "benches" / "lib" / "snm_block.sp"
 WM_BENCH = ROOT / "benches" / "cell_wm.sp"
 
 
@@ -48,7 +50,7 @@ def test_parser_rejects_a_missing_subcircuit():
 
 def test_test_cell_has_the_bitcell_devices():
     ports, lines = subckt(BITCELL, "bitcell")
-    test_ports, test_lines = subckt(SNM_BENCH, "snm_cell")
+    test_ports, test_lines = subckt(SNM_BLOCK, "snm_cell")
     cell, test = devices(lines), devices(test_lines)
     print(f"bitcell: {len(cell)} devices, snm_cell: {len(test)} devices")
     assert len(cell) == 6
@@ -60,7 +62,7 @@ def test_test_cell_has_the_bitcell_devices():
 
 
 def test_test_cell_noise_sources_oppose_a_stored_one():
-    _, lines = subckt(SNM_BENCH, "snm_cell")
+    _, lines = subckt(SNM_BLOCK, "snm_cell")
     sources = {line.split()[0].upper(): line.split()[1:3] for line in lines if line.upper().startswith("V")}
     # v(q) - v(gq) = vn lowers the input of the qb inverter, v(gb) - v(qb) = vn raises the input of the q inverter.
     assert sources == {"VN1": ["q", "gq"], "VN2": ["gb", "qb"]}
@@ -71,7 +73,7 @@ def test_test_cell_noise_sources_oppose_a_stored_one():
 
 def test_test_block_is_lblock_with_the_test_cell():
     ports, lines = subckt(LBLOCK, "lblock")
-    test_ports, test_lines = subckt(SNM_BENCH, "snm_block")
+    test_ports, test_lines = subckt(SNM_BLOCK, "snm_block")
     assert test_ports == ports
     expected = [line.replace(" bitcell", " snm_cell") if line.startswith("x0 ") else line for line in lines]
     print(f"lblock: {len(lines)} lines")
@@ -79,7 +81,15 @@ def test_test_block_is_lblock_with_the_test_cell():
     assert test_lines == expected
 
 
-@pytest.mark.parametrize("bench", [SNM_BENCH, WM_BENCH], ids=["cell_snm", "cell_wm"])
+@pytest.mark.parametrize("bench", [SNM_BENCH, READ_SNM_BENCH], ids=["cell_snm", "read_snm"])
+def test_noise_margin_benches_share_the_test_block(bench):
+    print(f"checking that {bench.name} takes its test cell and block from {SNM_BLOCK.name}")
+    text = bench.read_text()
+    assert ".include benches/lib/snm_block.sp" in text.split("\n")
+    assert not re.search(r"(?im)^\.subckt\s+snm_", text)
+
+
+@pytest.mark.parametrize("bench", [SNM_BENCH, READ_SNM_BENCH, WM_BENCH], ids=["cell_snm", "read_snm", "cell_wm"])
 def test_row_load_matches_the_access_device(bench):
     _, lines = subckt(BITCELL, "bitcell")
     access = devices(lines)["XPG1"]
