@@ -14,7 +14,7 @@ LOW_ENERGY_PERIOD_NS = 50.0
 EDGE_NS = 0.1
 STANDBY_STOP_NS = 14000.0
 POWER_UP_HOLD_NS = 150.0
-POWER_UP_IMBALANCE_V = 0.005
+START_IMBALANCE_V = 0.005
 POWER_UP_SEED = 8
 CAPTURE_LATCHES = ["en", "we"] + [f"a{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(8)]
 
@@ -364,7 +364,7 @@ def capture_lean_lines():
     # diverge at ss. On silicon mismatch decides each latch early in the ramp.
     lines = ["* capture latches leaning to their cleared state"]
     for latch in CAPTURE_LATCHES:
-        lines.append(f".ic v(xdut.xcore.{latch}_lb)={POWER_UP_IMBALANCE_V:g}")
+        lines.append(f".ic v(xdut.xcore.{latch}_lb)={START_IMBALANCE_V:g}")
     return lines
 
 
@@ -415,7 +415,7 @@ def imbalance_lines():
         for bit in range(8):
             node = cell_node(address, bit)
             side = "q" if draw.random() < 0.5 else "qb"
-            lines.append(f".ic v({node}_{side})={POWER_UP_IMBALANCE_V:g}")
+            lines.append(f".ic v({node}_{side})={START_IMBALANCE_V:g}")
     return lines
 
 

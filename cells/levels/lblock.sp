@@ -1,7 +1,7 @@
 * Local block of four cells
 
 * Local bitline wire as the drawn column's extraction gives it (3.94 fF on LBL, 3.88 fF on LBLB).
-* Only the cell margin benches use this block; the macro simulates the drawn column.
+* The cell margin and column-level read benches use this block; the macro simulates the drawn column.
 .param lbl_wire_cap = 3.9f
 
 .subckt lblock WL0 WL1 WL2 WL3 WBL WBLB RBL RBLB BLK WWL RWLB VDD VDDP VSS
