@@ -1096,6 +1096,24 @@ its sigma at fs is close to that resolution. The parts of the sense margin are l
      - -3.9 and 63.7
      - -152.0 and 117.2
 
+The first version of the sense margin bench bisected a series source on the sense
+amplifier's input while the read bitline was already discharged, so its input pair sat
+near cut-off and the "offset" it printed (672 mV at ss) measured how late the latch
+resolved, not its input offset. It also ran nine column transients a sample, about 36
+CPU-seconds. The offset is now bisected on the second, small circuit at the real common
+mode, which costs about 8 CPU-seconds a sample.
+
+The sense and local-bitline benches both run the same two column reads at ss and fs, once
+each. One bench printing both figures would save about 600 CPU-seconds of CI, but it would
+also run the sense part at sf and change the mismatch draws, so it was left for a later
+change.
+
+When the three parts of this work came together, two benches broke before any simulation
+ran. The power-up preset still named the cells by the hierarchical path, which the
+extracted column does not have, and ngspice refused the run on the unknown nodes; the
+preset now uses the extracted names. The sense decks lost the write driver and the sense
+amplifier when those left the list of leaf cells with the column; both are listed again.
+
 The margin is wide because the low read bitline is fully discharged when SAE fires. In the
 nominal run at ss (``build/runs/sense_margin_ss_nom``), RBLB crosses half supply 0.32 ns
 after RWLB falls, and SAE rises 0.57 ns after it because the SAE gate and its driver take
