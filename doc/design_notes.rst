@@ -1110,8 +1110,8 @@ change.
 
 When the three parts of this work came together, two benches broke before any simulation
 ran. The power-up preset still named the cells by the hierarchical path, which the
-extracted column does not have, and ngspice refused the run on the unknown nodes; the
-preset now uses the extracted names. The sense decks lost the write driver and the sense
+extracted column does not have, and the run gave no figure because ngspice warned of an
+initial condition on an unknown node; the preset now uses the extracted names. The sense decks lost the write driver and the sense
 amplifier when those left the list of leaf cells with the column; both are listed again.
 
 The margin is wide because the low read bitline is fully discharged when SAE fires. In the
