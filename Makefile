@@ -25,7 +25,7 @@ $(RTL_IMAGE): rtl/sram_seq.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s sram_seq -o $@ $<
 
-# Sequencer gates on the kit's standard cells, as the transistor benches run it
+# Sequencer gates on the kit's standard cells, as the transistor benches run it, and their awake state
 seqnet: $(SEQ_GATES)
 
 $(SEQ_GATES): rtl/sram_seq.sv tools/seq_netlist.py tools/seq_standby_current.py

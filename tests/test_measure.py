@@ -159,7 +159,13 @@ def test_pattern_preset(stim):
     # Every capture latch leans a few mV to its cleared state, QB high
     leans = [line for line in text.splitlines() if line.startswith(".ic") and "_lb)" in line]
     assert len(leans) == 15 and ".ic v(xdut.xcore.a3_lb)=0.005" in leans
-    assert len(text.splitlines()) == 2 + 1 + 256 + 1 + 15
+
+    # The sequencer starts one edge before the end of its wake-up, in the run's mode
+    tail = text.splitlines()[2 + 1 + 256 + 1 + 15:]
+    assert tail == ["* sequencer one edge before the end of its wake-up",
+                    ".param start_le=0", ".include $ROOT/build/rtl/sram_seq_awake.sp"]
+    assert ".param start_le=1" in (stim / "pattern_le_preset.sp").read_text()
+    assert "start_le" not in (stim / "wakeup_preset.sp").read_text()
 
     # Address 1 (row 0, odd half) holds 0xFF in the pattern, so its preset is 0x00
     assert ".ic v(xdut.xcore.xcol1.xb0_x0_q)=0 v(xdut.xcore.xcol1.xb0_x0_qb)={vdd}" in lines
@@ -181,10 +187,9 @@ def test_smoke_sequence(stim):
         ("write", "31", "0xca", "", "0", 50), ("write", "30", "0x36", "", "0", 50),
         ("read", "31", "", "0xca", "0", 50), ("read", "30", "", "0x36", "0", 50)]
 
-    # Start: one cycle in reset, eight wake-up edges, and FAST drops at an idle edge
-    assert [row["rstn"] for row in rows[:9]] == ["0"] + ["1"] * 8
-    assert all(row["op"] == "idle" for row in rows[:9])
-    assert rows[9]["op"] == "write"
+    # One idle edge, then the first write; RSTN stays high, and FAST drops at an idle edge
+    assert rows[0]["op"] == "idle" and rows[1]["op"] == "write" and rows[1]["t_rise_ns"] == 16
+    assert all(row["rstn"] == "1" for row in rows)
     change = next(index for index, row in enumerate(rows) if row["fast"] == "0")
     assert rows[change]["op"] == "idle"
 
@@ -200,9 +205,9 @@ def test_pattern_checkerboard_and_order(stim):
         assert all(row["period_ns"] == period for row in accesses)
         assert all(row["fast"] == fast for row in rows)
 
-        # The start-up runs on the fast clock in both modes
-        assert [row["period_ns"] for row in rows[:9]] == [8] * 9
-        assert rows[9] is accesses[0]
+        # One idle edge on the fast clock in both modes, then the accesses
+        assert rows[0]["op"] == "idle" and rows[0]["period_ns"] == 8
+        assert rows[1] is accesses[0]
 
         order = [(row["op"], row["address"], row["data"] or row["expected"]) for row in accesses]
         expected = [("write", f"q*8+{a}", f"0x{pattern[a]:02x}") for a in range(8)]
@@ -256,8 +261,9 @@ def test_reset_in_mid_read(stim):
     # RSTN falls 1.5 ns after the cut read's edge and rises at the next falling clock edge
     rstn = transitions(pwl_sources(stim / "reset_read.sp")["rstn"])
     centres = [((start + stop) / 2, level) for start, stop, level in rstn]
-    assert centres[1] == (pytest.approx(first["t_rise_ns"] + 1.5), "0")
-    assert centres[2] == (pytest.approx(rows[cut + 1]["t_rise_ns"] + 4), "{vdd}")
+    assert centres[0] == (pytest.approx(first["t_rise_ns"] + 1.5), "0")
+    assert centres[1] == (pytest.approx(rows[cut + 1]["t_rise_ns"] + 4), "{vdd}")
+    assert len(centres) == 2
 
 
 def test_write_release_windows(stim):
@@ -371,7 +377,7 @@ wrdata probe.txt v(clk_src) v(a3_src) v(a4_src) v(en_src)
                                 timeout=300)
         assert result.returncode == 0, result.stdout + result.stderr
         waves = measure.read_wrdata(tmp_path / "probe.txt", ["v(clk_src)", "v(a3_src)", "v(a4_src)", "v(en_src)"])
-        assert waves["time"][-1] == pytest.approx(344e-9)
+        assert waves["time"][-1] == pytest.approx(280e-9)
         assert waves["v(a3_src)"] == pytest.approx(a3) and waves["v(a4_src)"] == pytest.approx(a4)
 
         # Clock crosses half supply at each scheduled rise

@@ -48,6 +48,7 @@ class Schedule:
     preset: dict = field(default_factory=dict)
     hold_ns: float = 0.0  # clock held low and inputs at their first levels this long before the first cycle
     discharged: bool = False  # the run starts from 0 V, with only the power-up imbalance of the cells
+    ready: bool = False  # the sequencer starts at its last wake-up edge instead of in reset
 
 
 def format_ns(value):
@@ -75,11 +76,20 @@ def read(address, period_ns, fast, **extra):
 
 def start_up(fast):
     # Hold RSTN for one cycle, then give the sequencer its eight wake-up edges
+    # Only the benches of the reset and the wake-up themselves run it. The others start
+    # with the sequencer's flops at the seventh wake-up edge (ready_start).
     # The start-up always runs on the fast clock, because the wake-up only counts
     # edges and a 50 ns start-up would cost each low-energy run 500 ns of idle.
     cycles = [idle(FAST_PERIOD_NS, fast, rstn=0)]
     cycles += [idle(FAST_PERIOD_NS, fast) for _ in range(8)]
     return cycles
+
+
+def ready_start(fast):
+    # The eighth wake-up edge alone. iso stays high over the first 8 ns, while the
+    # discharged periphery settles, and clears the captured EN and WE, the timer and
+    # the output latches as it does in a full wake-up.
+    return [idle(FAST_PERIOD_NS, fast)]
 
 
 def checkerboard(address):
@@ -99,8 +109,7 @@ def rotate_left(value, count):
 
 def smoke():
     fast, slow = FAST_PERIOD_NS, LOW_ENERGY_PERIOD_NS
-    cycles = start_up(1)
-    cycles += [write(0x1F, 0x35, fast, 1), write(0x1E, 0xC9, fast, 1),
+    cycles = ready_start(1) + [write(0x1F, 0x35, fast, 1), write(0x1E, 0xC9, fast, 1),
                read(0x1F, fast, 1), read(0x1E, fast, 1)]
 
     # Change mode at an idle edge
@@ -109,32 +118,30 @@ def smoke():
     # Write the inverse so that every read moves Q
     cycles += [write(0x1F, 0xCA, slow, 0), write(0x1E, 0x36, slow, 0),
                read(0x1F, slow, 0), read(0x1E, slow, 0)]
-    return Schedule("smoke", cycles)
+    return Schedule("smoke", cycles, ready=True)
 
 
 def pattern(name, fast):
     period = FAST_PERIOD_NS if fast else LOW_ENERGY_PERIOD_NS
     addresses = range(8)
-    cycles = start_up(fast)
-    cycles += [write(a, checkerboard(a), period, fast) for a in addresses]
+    cycles = ready_start(fast) + [write(a, checkerboard(a), period, fast) for a in addresses]
     cycles += [read(a, period, fast) for a in addresses]
     cycles += [write(a, checkerboard(a) ^ 0xFF, period, fast) for a in reversed(addresses)]
     cycles += [read(a, period, fast) for a in reversed(addresses)]
     preset = {a: checkerboard(a) ^ 0xFF for a in addresses}
-    return Schedule(name, cycles, quarter=True, preset=preset)
+    return Schedule(name, cycles, quarter=True, preset=preset, ready=True)
 
 
 def access():
     period = FAST_PERIOD_NS
-    cycles = start_up(1)
-    cycles += [write(0x1F, 0xFF, period, 1), read(0x1F, period, 1, window="read1"),
+    cycles = ready_start(1) + [write(0x1F, 0xFF, period, 1), read(0x1F, period, 1, window="read1"),
                write(0x1F, 0x00, period, 1), read(0x1F, period, 1, window="read2")]
-    return Schedule("access", cycles)
+    return Schedule("access", cycles, ready=True)
 
 
 def standby(stop_ns=STANDBY_STOP_NS):
     period = FAST_PERIOD_NS
-    cycles = start_up(1)
+    cycles = ready_start(1)
 
     # Enter standby, iso at the first edge and the header off at the second
     # Every byte holds a value unique to its address from the preset, which saves 32
@@ -145,33 +152,33 @@ def standby(stop_ns=STANDBY_STOP_NS):
     cycles.append(idle(period, 1, stop_before_ns=stop_ns))
     cycles += [idle(period, 1) for _ in range(9)]
     cycles += [read(a, period, 1) for a in range(32)]
-    return Schedule("standby", cycles, preset={a: standby_byte(a) for a in range(32)})
+    return Schedule("standby", cycles, preset={a: standby_byte(a) for a in range(32)}, ready=True)
 
 
 def energy():
     fast, slow = FAST_PERIOD_NS, LOW_ENERGY_PERIOD_NS
     data = {a: rotate_left(0x55, a) for a in range(8)}
-    cycles = start_up(1)
+    cycles = ready_start(1)
 
     # The preset holds the data, so the run spends no writes
     cycles += [read(a, fast, 1, window="fast") for a in range(8)]
     cycles.append(idle(slow, 0))
     cycles += [read(a, slow, 0, window="le") for a in range(8)]
-    return Schedule("energy", cycles, preset=dict(data))
+    return Schedule("energy", cycles, preset=dict(data), ready=True)
 
 
 def power():
     period = FAST_PERIOD_NS
-    cycles = start_up(1)
+    cycles = ready_start(1)
     for a in range(8):
         cycles += [write(a, rotate_left(0x55, a), period, 1, window="power"),
                    read(a, period, 1, window="power")]
-    return Schedule("power", cycles)
+    return Schedule("power", cycles, ready=True)
 
 
 def reset_read():
     period = FAST_PERIOD_NS
-    cycles = start_up(1)
+    cycles = ready_start(1)
 
     # Reset in the middle of a read of row 15, with its wordline up
     cycles.append(read(0x1E, period, 1, rstn_fall_ns=1.5, check=False))
@@ -180,17 +187,17 @@ def reset_read():
     # Wake up again and read the whole row
     cycles += [idle(period, 1) for _ in range(8)]
     cycles += [read(0x1E, period, 1), read(0x1F, period, 1)]
-    return Schedule("reset_read", cycles, preset={a: standby_byte(a) for a in range(32)})
+    return Schedule("reset_read", cycles, preset={a: standby_byte(a) for a in range(32)}, ready=True)
 
 
 def write_release():
     period = FAST_PERIOD_NS
-    cycles = start_up(1)
+    cycles = ready_start(1)
 
     # Write a 1 and then a 0 into every cell of address 31, far row and far column
     cycles += [write(0x1F, 0xFF, period, 1, window="write1"), write(0x1F, 0x00, period, 1, window="write2"),
                read(0x1F, period, 1)]
-    return Schedule("write_release", cycles)
+    return Schedule("write_release", cycles, ready=True)
 
 
 def wakeup():
@@ -354,7 +361,15 @@ def preset_lines(schedule):
             one = (value >> bit) & 1
             node = cell_node(address, bit)
             lines.append(f".ic v({node}_q)={level_token(one)} v({node}_qb)={level_token(1 - one)}")
-    return lines + capture_lean_lines()
+    return lines + capture_lean_lines() + (awake_lines(schedule) if schedule.ready else [])
+
+
+def awake_lines(schedule):
+    """Sequencer flops as the seventh wake-up edge leaves them, in the first cycle's mode."""
+    start_le = 1 - schedule.cycles[0].fast
+    return ["* sequencer one edge before the end of its wake-up",
+            f".param start_le={start_le}",
+            ".include $ROOT/build/rtl/sram_seq_awake.sp"]
 
 
 def capture_lean_lines():
