@@ -417,8 +417,9 @@ cells. With it, reset_read at ss finishes with 7,988 iterations, but pattern_fas
 for block row 1 then stopped at 2.89 ns, over a 0.46 ns step through the row decoder's
 predecode and the D[6] capture latch. The harness (``benches/lib/harness.sp``) therefore
 also holds a source whose corners lie every 0.1 ns over the first 6 ns. ngspice must land
-on each corner, so no step over the settling of the discharged periphery exceeds 0.1 ns.
-The source drives nothing. With the lean and the bounded start, reset_read at ss and all
+on each corner, so no step over the settling of the discharged periphery exceeds 0.1 ns
+(the corners now lie every 0.25 ns, see "Start at the last wake-up edge"). The source
+drives nothing. With the lean and the bounded start, reset_read at ss and all
 four pattern_fast runs at ss finish with 0 bit errors (``signoff sim`` of 2026-12-22,
 ``build/runs/c_pf_ss0`` to ``c_pf_ss3`` and ``c_rr_ss``), block row 1 among them, whose run
 stopped at 221.3 ns in the CI run. The four pattern runs took 26,715 to 27,598 iterations.
@@ -1124,3 +1125,57 @@ above the supply, is driven into triode as soon as SAE rises, so the mismatch of
 devices above it reaches the input with little gain. No run has checked this yet. The
 3 sigma offset at this common mode is about 190 mV, so if SAE is ever moved earlier to gain
 access time, the split at SAE must stay above that.
+
+Start at the last wake-up edge
+------------------------------
+
+Every whole-macro bench used to begin with one reset cycle and eight wake-up edges on the
+fast clock, from a discharged periphery. At tt that start took 755 of the 4,961 accepted
+time points of a pattern_fast run (``signoff sim`` of 2026-12-23, ``build/runs/pf_tt``,
+29,862 iterations): 311 in the first 8 ns, most of them forced by the step bound of the
+harness, and about 48 for each idle edge. The reset and the wake-up are the subject of the
+power-up, wake-up, reset-in-read and standby benches, so the other benches now skip them.
+``tools/seq_netlist.py`` writes the initial conditions of the sequencer's seven flops as
+the reset and seven wake-up edges leave them (iso still high, count at 7, le in the run's
+mode), taken from the gate netlist: a register is found as a flop's Q or as the input of
+the inverter that makes it, and both nodes of the flop's slave latch are set. A test runs
+the RTL in Icarus through the same edges and compares. Each bench then runs the eighth
+wake-up edge alone before its first access, so iso still clears the captured EN and WE, the
+timer and the output latches while the periphery settles, as in a full wake-up.
+
+Starting from an operating point instead, with the cells, the flops and the cleared
+latches held by ``.ic`` and no ``uic``, was tried first. As in the first landing (see
+"Operating point of the whole macro"), ngspice needed dynamic gmin stepping: at ss the
+operating point took 339 iterations but 99 CPU-seconds of loading, about as much as the
+start that it replaced (access at ss, ``signoff sim`` of 2026-12-23), and smoke at tt took
+322 s against 315 s before. That start was dropped.
+
+The step bound of the first 6 ns now has corners every 0.25 ns instead of every 0.1 ns.
+The first 20 ns of pattern_fast at ss, sf and fs, all four block rows, started cleanly with
+corners every 0.25 ns and every 0.5 ns and took about 330 and 430 iterations fewer than
+with 0.1 ns, while without the bound two of the four runs at ss stopped at 2.7 ns (short
+decks outside the project, 2026-12-23). The 0.25 ns spacing keeps the steps of the settling
+below about 0.13 ns, a third of the 0.4 ns step that diverged.
+
+With the new start (and the 0.1 ns bound), pattern_fast took 27,642 iterations at tt for
+block row 0 and 25,422 at ss for block row 1, 7 to 8 % fewer, access at ss 4,507 instead
+of 6,645 and smoke at tt 8,894 instead of 11,123 (``signoff sim`` of 2026-12-23,
+``build/runs/n_*``). The saving is smaller than the 15 % of the points that the old start
+took, because the first 8 ns still hold the settling of the discharged periphery. Every
+figure of those runs met its limit (access 3.873 ns at ss, 0 bit errors in the pattern and
+smoke runs that finished), but the change of the step sequence moved the stops: pattern_fast
+at sf for block row 1 now stops at 41.9 ns and pattern_le at fs for block row 0 at
+1,442.4 ns, while pattern_le at ss for block row 3, a stop of the last CI run, finished with
+0 bit errors. A stopped run costs more than a finished one: the last steps evaluate the
+model at NaN, which is slow, so pattern_le at fs for block row 0 took 1,473 CPU-seconds for
+its 1,442 ns against about 860 for a whole run.
+
+The clean-clone CI run of 2026-12-23 (started 03:34, commit b481364, with the 0.25 ns
+bound) took 91 minutes against 93 for the run of 2026-12-22. Every bench that starts at the
+last wake-up edge took fewer iterations (pattern_fast median 25,097 against 27,538,
+pattern_le 29,645 against 32,092, access 4,172 against 6,645, standby 30,415 against
+32,887), but an iteration cost 4 to 14 % more CPU time in this run, also in power_up, whose
+iteration counts were the same to the last digit. Three pattern runs stopped: pattern_fast
+at sf for block row 1 at 41.9 ns, and pattern_le at sf and at fs for block row 0 at
+1,242.2 ns and 1,442.4 ns, the last two after 1,402 and 1,773 CPU-seconds. The wake-up run at
+ss, which stopped in the run of 2026-12-22, finished with 0 bit errors.

@@ -176,8 +176,9 @@ Review of the first landing
    * - 3
      - CI took 104.5 of 120 minutes and the pattern runs are most of it.
      - serious
-     - One reset cycle and eight wake-up edges on the fast clock start every bench, and
-       ``standby`` holds its bytes from the preset instead of writing them.
+     - Every bench but the wake-up and power-up benches starts with the sequencer's flops
+       at the seventh wake-up edge and runs only the eighth, and ``standby`` holds its
+       bytes from the preset instead of writing them.
      - The clean-clone CI time in the README. The access itself is not cheaper: an access
        costs about 125 accepted time points at four to five Newton iterations each, and
        every looser solver setting tried stops, so CI stays above 75 minutes (README).

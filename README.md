@@ -47,14 +47,14 @@ Inputs are captured by latches that are open while CLK is low and no access runs
 
 ## Results
 
-Every figure below names the run that made it. "CI run" is the clean-clone run of `.ci/run` on 2026-12-22 (started 22:45, commit 655bf64), whose table is `build/signoff/sram32x8/spec/table.md`. Every figure of the macro comes from transistors with the drawn column extracted (its wire capacitance included) and the other blocks from their schematics with estimated wire loads; signoff's own line says "met on the schematic" because those other blocks have no layout. The cell and read-noise rows run schematic cells with the extracted local bitline load.
+Every figure below names the run that made it. "CI run" is the clean-clone run of `.ci/run` on 2026-12-23 (started 03:34, commit b481364), whose table is `build/signoff/sram32x8/spec/table.md`. Every figure of the macro comes from transistors with the drawn column extracted (its wire capacitance included) and the other blocks from their schematics with estimated wire loads; signoff's own line says "met on the schematic" because those other blocks have no layout. The cell and read-noise rows run schematic cells with the extracted local bitline load.
 
 | Figure | Limit | Value | Corner | Run |
 |---|---|---|---|---|
 | smoke.bit_errors | 0 | 0 | tt | CI run |
 | pattern_fast.bit_errors | 0 | 0 in 19 of 20 runs; the run at sf for block row 1 stopped (see `signoff/pending`) | every corner, block rows 0 to 3 | CI run |
-| pattern_le.bit_errors | 0 | 0 in 18 of 20 runs; the runs at ss for block row 3 and fs for block row 0 stopped (see `signoff/pending`) | every corner, block rows 0 to 3 | CI run |
-| access.t_access_ns | at most 4.0 | 3.875 | ss, 1.08 V, -40 C | CI run |
+| pattern_le.bit_errors | 0 | 0 in 18 of 20 runs; the runs at sf and fs for block row 0 stopped (see `signoff/pending`) | every corner, block rows 0 to 3 | CI run |
+| access.t_access_ns | at most 4.0 | 3.873 | ss, 1.08 V, -40 C | CI run |
 | cell_snm.hs_snm_mv | at least 50, mean - 3 sigma | 123 | worst of sf/fs, 1.08/1.32 V, -40/105 C (fs, 105 C, 1.08 V) | CI run, 50 samples each |
 | cell_wm.wm_mv | at least 100, mean - 3 sigma | 192 | worst of sf/fs, 1.08/1.32 V, -40/105 C (sf, -40 C, 1.08 V) | CI run, 50 samples each |
 | standby.i_standby_ua | at most 5 | 1.72, V(VDDP) 76 mV, sequencer gates included | ff, 1.32 V, 105 C | CI run |
@@ -67,8 +67,8 @@ Every figure below names the run that made it. "CI run" is the clean-clone run o
 | seq_flow setup / hold slack (ns) | at least 0 | 4.68 / 0.097 | slow and fast, 5 % derate | CI run |
 | seq_flow.route_violations | 0 | 0 | | CI run |
 | reset_read.bit_errors (project row) | 0 | 0 | tt, ss | CI run |
-| write_release.release_margin_ps (project row) | at least 0 | 515 (ff), 1,149 (ss) | ss, ff | CI run |
-| wakeup.bit_errors (project row) | 0 | 0 at ff (32 address-unique bytes); the run at ss stopped (see `signoff/pending`) | ss, ff | CI run |
+| write_release.release_margin_ps (project row) | at least 0 | 513 (ff), 1,149 (ss) | ss, ff | CI run |
+| wakeup.bit_errors (project row) | 0 | 0 (32 address-unique bytes) | ss, ff | CI run |
 | power_up.bit_errors (project row) | 0 | 0 | ss, ff | CI run |
 | power_up.wl_peak_mv (project row) | at most 300 | 291 (ss), 203 (ff) | ss, ff | CI run |
 | sense_margin.sense_margin_mv (project row) | at least 0, mean - 3 sigma | 520 (ss), 446 (fs); offset sigma 56 and 63 mV | ss, fs | CI run, 50 samples each |
@@ -89,20 +89,20 @@ ngspice runs one thread a simulation with KLU, gear integration and reltol = 5e-
 
 | Bench | Runs | Iterations a run | CPU seconds a run |
 |---|---|---|---|
-| smoke (8 accesses, 19 cycles) | tt | 11,123 | 304 |
-| access (4 accesses, 14 cycles) | ss | 6,645 | 184 |
-| pattern_fast (32 accesses, 42 cycles) | 20 | median 27,538 | median 713 |
-| pattern_le (32 accesses, 42 cycles) | 20 | median 32,092 | median 869 |
-| standby (32 reads, 54 cycles, 14 us clock stop) | ff at 105 C and 85 C | 32,887 and 33,778 | 920 and 961 |
-| energy (16 reads, 27 cycles) | tt | 18,158 | 503 |
-| power (16 accesses, 26 cycles) | tt | 17,431 | 484 |
-| wakeup (32 reads, 42 cycles) | ss, ff | 24,953 to 28,591 | 780 at ff |
-| reset_read (3 reads, 22 cycles) | tt, ss | 8,496 to 8,944 | 240 to 246 |
-| power_up (20 ns ramp, 4 writes, 4 reads) | ss, ff | 16,854 to 18,625 | 508 to 540 |
-| sense_margin, lbl_margin (one sample, column-level deck) | 100 and 150 | 3,838 and 1,044 (median) | 8.3 and 6.9 (median wall time) |
-| cell_snm, cell_wm, read_snm (one sample) | 900 in all | | 2.2 to 2.7 (median wall time) |
+| smoke (8 accesses, 11 cycles) | tt | 8,588 | 277 |
+| access (4 accesses, 6 cycles) | ss | 4,172 | 136 |
+| pattern_fast (32 accesses, 34 cycles) | 20 | median 25,097 | median 677 |
+| pattern_le (32 accesses, 34 cycles) | 20 | median 29,645 | median 824 |
+| standby (32 reads, 45 cycles, 14 us clock stop) | ff at 105 C and 85 C | 30,415 and 31,338 | 976 and 980 |
+| energy (16 reads, 19 cycles) | tt | 15,588 | 474 |
+| power (16 accesses, 18 cycles) | tt | 14,890 | 456 |
+| wakeup (32 reads, 42 cycles, full wake-up) | ss, ff | 28,140 and 28,283 | 888 and 900 |
+| reset_read (3 reads, 14 cycles) | tt, ss | 6,404 and 6,014 | 197 and 183 |
+| power_up (20 ns ramp, full start-up, 4 writes, 4 reads) | ss, ff | 18,625 and 16,854 | 590 and 528 |
+| sense_margin, lbl_margin (one sample, column-level deck) | 100 and 150 | 3,838 and 1,044 (median, CI run of 2026-12-22) | 8.3 and 6.9 (median wall time, CI run of 2026-12-22) |
+| cell_snm, cell_wm, read_snm (one sample) | 900 in all | | 2.2 to 2.7 (median wall time, CI run of 2026-12-22) |
 
-An access costs about 125 accepted time points at four to five Newton iterations each, and a transistor evaluation about 7 us, so one access of the whole macro costs about 760 iterations and 20 CPU-seconds. The bench's start-up (one reset cycle and eight wake-up edges) costs about 2,500 iterations, and an idle clock edge about 28 time points (`doc/design_notes.rst`, "Where the iterations of an access go").
+Every bench but wakeup and power_up starts with the sequencer's flops as the reset and seven wake-up edges leave them, and runs only the eighth wake-up edge before its first access (`doc/design_notes.rst`, "Start at the last wake-up edge"). That cut the iterations of those benches by 8 % (pattern runs) to 37 % (access) against the CI run of 2026-12-22. A fast-mode access cycle costs about 110 accepted time points at about six Newton iterations each (rejected points included), and a transistor evaluation about 7 us, so one access of the whole macro costs about 700 iterations and 19 CPU-seconds. The first 8 ns of a run, where the discharged periphery settles under the harness's step bound, cost about 300 time points (`doc/design_notes.rst`, "Where the iterations of an access go"). A run that stops with "timestep too small" costs up to twice a finished one.
 
 ## Use
 
@@ -132,9 +132,9 @@ make -j2 crossings
 
 ## CI time
 
-The clean-clone run of `.ci/run` on this 8-core machine (2026-12-22, started 22:45, commit 655bf64) took 93 minutes: the column's configuration took under a minute, the specification rows of the macro 88 minutes (5,270 s) and the planted fault 5 minutes. The runs of the macro add up to 42,000 seconds, so the eight cores were busy almost to the end. The forty pattern runs are 31,100 seconds of it. The run ended in `SIGNOFF FAIL` because four runs stopped with "timestep too small" (pattern_fast at sf for block row 1, pattern_le at ss for block row 3 and at fs for block row 0, wakeup at ss) and had no pending row. Those rows are now in `signoff/pending` with these runs. A stopped deck rerun unchanged has stopped at the same time point to the last digit each time it was tried, so the same commit should end in `SIGNOFF OPEN`. The commits after 655bf64 change only the sense and local-bitline benches' figure scripts (same figures, checked at ss without mismatch) and the documents.
+The clean-clone run of `.ci/run` on this 8-core machine (2026-12-23, started 03:34, commit b481364) took 91 minutes: the column's configuration took under a minute, the specification rows of the macro 88 minutes (5,282 s) and the planted fault 3.5 minutes. The transient analyses of the whole-macro runs add up to 38,600 CPU-seconds, and the forty pattern runs are 32,000 of them. It ended in `SIGNOFF OPEN`: three pattern runs stopped with "timestep too small" (pattern_fast at sf for block row 1, pattern_le at sf and at fs for block row 0), which are listed in `signoff/pending`, and the model and the sequencer's bench are not built yet. The commits after b481364 change only `signoff/pending` (the wake-up row, met in that run, is removed, and the stop rows name that run's stops) and the documents. A stopped deck rerun unchanged has stopped at the same time point to the last digit each time it was tried.
 
-The 75 minutes that the project aims at are not reached (listed as `ci_time` in `signoff/pending`). The forty locked pattern runs alone fill 67 minutes of the eight cores at reltol = 5e-4, and every looser setting tried stops. The previous clean-clone run took 84 minutes; the drawn column (its extracted netlist has 112 more devices and every bitline's wire), the power-up bench and the three mismatch rows of the sense path added the rest.
+The 75 minutes that the project aims at are not reached (listed as `ci_time` in `signoff/pending`). The start at the last wake-up edge cut the iterations of every bench that uses it, but in this run an iteration cost 4 to 14 % more CPU time than in the run of 2026-12-22 (93 minutes), and the three stopped pattern runs took up to 1,773 CPU-seconds each. The forty locked pattern runs alone fill about 67 minutes of the eight cores at reltol = 5e-4, and every looser setting tried stops.
 
 ## Layout of the repository
 
