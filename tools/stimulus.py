@@ -109,7 +109,8 @@ def rotate_left(value, count):
 
 def smoke():
     fast, slow = FAST_PERIOD_NS, LOW_ENERGY_PERIOD_NS
-    cycles = ready_start(1) + [write(0x1F, 0x35, fast, 1), write(0x1E, 0xC9, fast, 1),
+    cycles = ready_start(1)
+    cycles += [write(0x1F, 0x35, fast, 1), write(0x1E, 0xC9, fast, 1),
                read(0x1F, fast, 1), read(0x1E, fast, 1)]
 
     # Change mode at an idle edge
@@ -124,7 +125,8 @@ def smoke():
 def pattern(name, fast):
     period = FAST_PERIOD_NS if fast else LOW_ENERGY_PERIOD_NS
     addresses = range(8)
-    cycles = ready_start(fast) + [write(a, checkerboard(a), period, fast) for a in addresses]
+    cycles = ready_start(fast)
+    cycles += [write(a, checkerboard(a), period, fast) for a in addresses]
     cycles += [read(a, period, fast) for a in addresses]
     cycles += [write(a, checkerboard(a) ^ 0xFF, period, fast) for a in reversed(addresses)]
     cycles += [read(a, period, fast) for a in reversed(addresses)]
@@ -134,7 +136,8 @@ def pattern(name, fast):
 
 def access():
     period = FAST_PERIOD_NS
-    cycles = ready_start(1) + [write(0x1F, 0xFF, period, 1), read(0x1F, period, 1, window="read1"),
+    cycles = ready_start(1)
+    cycles += [write(0x1F, 0xFF, period, 1), read(0x1F, period, 1, window="read1"),
                write(0x1F, 0x00, period, 1), read(0x1F, period, 1, window="read2")]
     return Schedule("access", cycles, ready=True)
 
