@@ -132,7 +132,7 @@ make -j2 crossings
 
 ## CI time
 
-The clean-clone run of `.ci/run` on this 8-core machine (2026-12-23, started 03:34, commit b481364) took 91 minutes: the column's configuration took under a minute, the specification rows of the macro 88 minutes (5,282 s) and the planted fault 3.5 minutes. The transient analyses of the whole-macro runs add up to 38,600 CPU-seconds, and the forty pattern runs are 32,000 of them. It ended in `SIGNOFF OPEN`: three pattern runs stopped with "timestep too small" (pattern_fast at sf for block row 1, pattern_le at sf and at fs for block row 0), which are listed in `signoff/pending`, and the model and the sequencer's bench are not built yet. The commits after b481364 change only `signoff/pending` (the wake-up row, met in that run, is removed, and the stop rows name that run's stops) and the documents. A stopped deck rerun unchanged has stopped at the same time point to the last digit each time it was tried.
+The clean-clone run of `.ci/run` on this 8-core machine (2026-12-23, started 03:34, commit b481364) took 91 minutes: the column's configuration took under a minute, the specification rows of the macro 88 minutes (5,282 s) and the planted fault 3.5 minutes. The transient analyses of the whole-macro runs add up to 38,600 CPU-seconds, and the forty pattern runs are 32,000 of them. It ended in `SIGNOFF OPEN`: three pattern runs stopped with "timestep too small" (pattern_fast at sf for block row 1, pattern_le at sf and at fs for block row 0), which are listed in `signoff/pending`, and the model and the sequencer's bench are not built yet. The commits after b481364 change only `signoff/pending` (the wake-up row, met in that run, is removed, and the stop rows name that run's stops), the documents and the layout of three lines of `tools/stimulus.py`, whose generated files stay the same (`test_project_stimulus_is_current`). A stopped deck rerun unchanged has stopped at the same time point to the last digit each time it was tried.
 
 The 75 minutes that the project aims at are not reached (listed as `ci_time` in `signoff/pending`). The start at the last wake-up edge cut the iterations of every bench that uses it, but in this run an iteration cost 4 to 14 % more CPU time than in the run of 2026-12-22 (93 minutes), and the three stopped pattern runs took up to 1,773 CPU-seconds each. The forty locked pattern runs alone fill about 67 minutes of the eight cores at reltol = 5e-4, and every looser setting tried stops.
 
