@@ -1148,7 +1148,17 @@ latches held by ``.ic`` and no ``uic``, was tried first. As in the first landing
 "Operating point of the whole macro"), ngspice needed dynamic gmin stepping: at ss the
 operating point took 339 iterations but 99 CPU-seconds of loading, about as much as the
 start that it replaced (access at ss, ``signoff sim`` of 2026-12-23), and smoke at tt took
-322 s against 315 s before. That start was dropped.
+322 s against 315 s before. Its first version also held only the sequencer's flops, and
+access at ss then gave no figure: with CLK low and no access, the output latches, the busy
+latch and the address and data capture latches are bistable, the operating point left the
+output latches at 1, and Q never rose in the measured read. Holding them cleared fixed
+that, but the cost of the operating point remained, so that start was dropped.
+
+Sources with tanh edges in place of the PWL ramps, which set no breakpoints, were tried
+again with the bounded start (pattern_fast at tt and ss, reltol 5e-4 and 1e-3, short decks
+outside the project). All four runs stopped between 7.6 and 23.5 ns. A step of normal size
+that spans a whole input edge makes the Newton iteration diverge as a self-timed event does,
+so the inputs keep their PWL corners.
 
 The step bound of the first 6 ns now has corners every 0.25 ns instead of every 0.1 ns.
 The first 20 ns of pattern_fast at ss, sf and fs, all four block rows, started cleanly with
