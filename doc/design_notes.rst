@@ -1150,9 +1150,10 @@ operating point took 339 iterations but 99 CPU-seconds of loading, about as much
 start that it replaced (access at ss, ``signoff sim`` of 2026-12-23), and smoke at tt took
 322 s against 315 s before. Its first version also held only the sequencer's flops, and
 access at ss then gave no figure: with CLK low and no access, the output latches, the busy
-latch and the address and data capture latches are bistable, the operating point left the
-output latches at 1, and Q never rose in the measured read. Holding them cleared fixed
-that, but the cost of the operating point remained, so that start was dropped.
+latch and the address and data capture latches are bistable, and the measured read found
+no rising Q, most likely because the operating point left the output latches at 1 (not
+checked node by node). Holding them cleared was the next version, but the cost of the
+operating point remained, so that start was dropped.
 
 Sources with tanh edges in place of the PWL ramps, which set no breakpoints, were tried
 again with the bounded start (pattern_fast at tt and ss, reltol 5e-4 and 1e-3, short decks
