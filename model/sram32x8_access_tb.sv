@@ -1,0 +1,82 @@
+// Model access time bench
+`timescale 1ns / 1ps
+
+module sram32x8_access_tb #(
+    parameter real TCapture   = 0.376,
+    parameter real TWordline  = 0.551,
+    parameter real TReplica   = 0.590,
+    parameter real TSense     = 0.312,
+    parameter real TLatch     = 0.316,
+    parameter real TQ         = 0.167
+);
+
+    localparam real Period = 8.0;
+
+    logic clk = 1'b0;
+    logic en = 1'b0, we = 1'b0, fast = 1'b1, sleep = 1'b0, rstn = 1'b0;
+    logic [4:0] a = '0;
+    logic [7:0] d = '0;
+    logic [7:0] q;
+    logic ready;
+
+    real edge_time;
+    real rise_ns = -1.0;
+    real fall_ns = -1.0;
+
+    sram32x8_model #(
+        .TCapture(TCapture), .TWordline(TWordline), .TReplica(TReplica),
+        .TSense(TSense), .TLatch(TLatch), .TQ(TQ)
+    ) dut (
+        .clk(clk), .en(en), .we(we), .a(a), .d(d), .fast(fast), .sleep(sleep), .rstn(rstn),
+        .q(q), .ready(ready)
+    );
+
+    // One rising edge, inputs set while the clock is low
+    task automatic cycle();
+        #(Period / 2) clk = 1'b1;
+        edge_time = $realtime;
+        #(Period / 2) clk = 1'b0;
+    endtask
+
+    task automatic access(logic write, logic [4:0] address, logic [7:0] data);
+        en = 1'b1;
+        we = write;
+        a = address;
+        d = data;
+        cycle();
+        en = 1'b0;
+    endtask
+
+    // Time of the last bit of Q to change after the edge
+    always @(q) begin
+        if (q === 8'hff && rise_ns < 0.0)
+            rise_ns = $realtime - edge_time;
+        else if (q === 8'h00 && rise_ns >= 0.0 && fall_ns < 0.0)
+            fall_ns = $realtime - edge_time;
+    end
+
+    initial begin
+        // Reset and the wake-up
+        cycle();
+        rstn = 1'b1;
+        repeat (10) cycle();
+        if (ready !== 1'b1)
+            $display("FAIL ready is %b after the wake-up", ready);
+
+        // Farthest row and column: 0xFF read after 0x00, then 0x00 after 0xFF
+        access(1'b1, 5'd31, 8'hff);
+        access(1'b0, 5'd31, 8'h00);
+        cycle();
+        access(1'b1, 5'd31, 8'h00);
+        access(1'b0, 5'd31, 8'h00);
+        cycle();
+
+        if (rise_ns < 0.0 || fall_ns < 0.0)
+            $display("FAIL Q did not read 0xFF and then 0x00 (rise %f, fall %f)", rise_ns, fall_ns);
+        $display("model_rise_ns = %.4f", rise_ns);
+        $display("model_fall_ns = %.4f", fall_ns);
+        $display("model_access_ns = %.4f", (rise_ns > fall_ns) ? rise_ns : fall_ns);
+        $finish;
+    end
+
+endmodule
