@@ -14,7 +14,7 @@ DEMO_DIR := build/seq_demo
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl seqnet layout stim colnet sim test unit signoff test-rtl demo crossings clean
+.PHONY: all rtl seqnet layout stim colnet sim test unit signoff test-rtl seq-bench demo crossings clean
 
 all: rtl seqnet layout
 
@@ -66,6 +66,10 @@ signoff: rtl seqnet layout
 # Sequencer testbench alone
 test-rtl:
 	$(PYTHON) -m pytest -v tests/test_seq_rtl.py
+
+# Sequencer bench around the behavioural model
+seq-bench:
+	$(PYTHON) tools/seq_bench.py
 
 # Plain ngspice run of the sequencer demo at the typical corner
 # The copied bench drops its title line, because ngspice reads the first line
