@@ -64,6 +64,7 @@ Every figure below names the run that made it. "CI run" is the clean-clone run o
 | energy F and H, fast mode | | F 1.78 pJ, H 0.80 pJ | tt | CI run |
 | power.p_fast_mw | at most 1.2 | 0.287 | tt | CI run |
 | seq_reset.unknown_outputs | 0 | 0 | RTL | CI run |
+| seq_bench.failures | 0 | 0 (4,445 checks) | RTL and model | `signoff sim`, 2026-12-23 |
 | seq_flow setup / hold slack (ns) | at least 0 | 4.68 / 0.097 | slow and fast, 5 % derate | CI run |
 | seq_flow.route_violations | 0 | 0 | | CI run |
 | reset_read.bit_errors (project row) | 0 | 0 | tt, ss | CI run |
@@ -77,7 +78,9 @@ Every figure below names the run that made it. "CI run" is the clean-clone run o
 | column_read.t_read_ns, extracted column | at most 0.75 | 0.258 at ss | every corner | CI run, `signoff run signoff/column.toml` |
 | Column DRC and LVS | clean, match | clean, match (165 transistors) | | CI run, same configuration |
 
-The planted faults are caught: WWL decoded without A[0] fails smoke_tt (CI run), and a bitcell drawn without its way up to LBLB fails the column's LVS (CI run, `signoff/column.toml`). With the drawn column in, a fast read costs 2.58 pJ, of which F (the part that every mode pays) is 1.78 pJ.
+The planted faults are caught: WWL decoded without A[0] fails smoke_tt (CI run), and a bitcell drawn without its way up to LBLB fails the column's LVS (CI run, `signoff/column.toml`). The planted logic fault, le loaded at every edge instead of at idle edges only, gives 81 failures of the sequencer bench in a patched copy (`signoff sim`, 2026-12-23). With the drawn column in, a fast read costs 2.58 pJ, of which F (the part that every mode pays) is 1.78 pJ.
+
+The behavioural model (`model/sram32x8_model.sv`) runs the sequencer's RTL, as the transistor macro runs its gates, around a real-number core whose delays, read and write energies and standby current are parameters. Its defaults are typical-corner figures, and the access time is the sum of the six delays from CLK to Q (2.312 ns with the defaults). The sequencer's self-checking bench (`tests/sram32x8_model_tb.sv`) drives the model's pins in 8 ns fast-mode and 50 ns low-energy cycles and checks every read against its own copy of the array, and le, iso, hdr_n, READY, Q and the standby current at every edge. It writes and reads back all 32 bytes in each mode, runs 400 random cycles with a fixed seed and mode changes, enters standby by the handshake with the clock stopped, and cuts a read and a write with RSTN. Run it with `make seq-bench`. The bench's parameters are passed down to the model, so `iverilog -P sram32x8_model_tb.TQ=0.2` sets one for a run, and `tools/seq_bench.py --parameter TQ=0.2` does the same.
 
 The whole sign-off run (`signoff run signoff/sram32x8.toml`, every row at every corner) writes its table to `build/signoff/sram32x8/spec/table.md`. Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -132,7 +135,7 @@ make -j2 crossings
 
 ## CI time
 
-The clean-clone run of `.ci/run` on this 8-core machine (2026-12-23, started 03:34, commit b481364) took 91 minutes: the column's configuration took under a minute, the specification rows of the macro 88 minutes (5,282 s) and the planted fault 3.5 minutes. The transient analyses of the whole-macro runs add up to 38,600 CPU-seconds, and the forty pattern runs are 32,000 of them. It ended in `SIGNOFF OPEN`: three pattern runs stopped with "timestep too small" (pattern_fast at sf for block row 1, pattern_le at sf and at fs for block row 0), which are listed in `signoff/pending`, and the model and the sequencer's bench are not built yet. The commits after b481364 change only `signoff/pending` (the wake-up row, met in that run, is removed, and the stop rows name that run's stops), the documents and the layout of three lines of `tools/stimulus.py`, whose generated files stay the same (`test_project_stimulus_is_current`). A stopped deck rerun unchanged has stopped at the same time point to the last digit each time it was tried.
+The clean-clone run of `.ci/run` on this 8-core machine (2026-12-23, started 03:34, commit b481364) took 91 minutes: the column's configuration took under a minute, the specification rows of the macro 88 minutes (5,282 s) and the planted fault 3.5 minutes. The transient analyses of the whole-macro runs add up to 38,600 CPU-seconds, and the forty pattern runs are 32,000 of them. It ended in `SIGNOFF OPEN`: three pattern runs stopped with "timestep too small" (pattern_fast at sf for block row 1, pattern_le at sf and at fs for block row 0), which are listed in `signoff/pending`, and the model and the sequencer's bench were not built yet. The commits after b481364 change only `signoff/pending` (the wake-up row, met in that run, is removed, and the stop rows name that run's stops), the documents and the layout of three lines of `tools/stimulus.py`, whose generated files stay the same (`test_project_stimulus_is_current`). A stopped deck rerun unchanged has stopped at the same time point to the last digit each time it was tried.
 
 The 75 minutes that the project aims at are not reached (listed as `ci_time` in `signoff/pending`). The start at the last wake-up edge cut the iterations of every bench that uses it, but in this run an iteration cost 4 to 14 % more CPU time than in the run of 2026-12-22 (93 minutes), and the three stopped pattern runs took up to 1,773 CPU-seconds each. The forty locked pattern runs alone fill about 67 minutes of the eight cores at reltol = 5e-4, and every looser setting tried stops.
 
@@ -143,6 +146,7 @@ The 75 minutes that the project aims at are not reached (listed as `ci_time` in 
 | `cells/` | Leaf circuits, one subcircuit a file, and the drawn column's flat schematic; `cells/levels/` holds the lblock of the cell benches, the replica column and the core |
 | `benches/` | ngspice decks, the harness and the sequencer's gate-level subcircuit in `benches/lib/`, generated stimulus in `benches/stim/` |
 | `rtl/` | Access sequencer |
+| `model/` | Behavioural model of the macro |
 | `layout/` | The drawn column (`column.py`), its leaf-level schematic for LVS and its read bench |
 | `flow/` | OpenROAD flow of the sequencer on the kit's stock platform |
 | `tools/` | Stimulus generator, device count, sequencer gate netlist, column netlist, crossings table and checks |

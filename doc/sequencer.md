@@ -54,6 +54,12 @@ The Icarus testbench (tests/sram_seq_tb.sv) checks every output after every edge
 make test-rtl
 ```
 
+A second testbench (tests/sram32x8_model_tb.sv) runs the sequencer inside the behavioural model of the macro and keeps its own reference of the sequencer's state and of the array. At every edge it compares le, iso, hdr_n and ready with that reference, and every read is checked just before and just after the model's access time. The reference takes le from fast only at idle edges, counts the eight edges of every wake-up, and leaves a byte unknown when RSTN cuts a write to it. tools/seq_bench.py compiles and runs it and prints `checks` and `failures`. Run it with:
+
+```
+make seq-bench
+```
+
 ## Demo
 
 benches/seq_demo.sp drives the sequencer from PWL sources through sg13g2_buf_2 cells at 125 MHz. It runs reset, wake-up, three accesses, a mode change, the standby handshake with the clock stopped, and the wake-up from standby, in 500 ns. Run it at one corner through signoff with:
