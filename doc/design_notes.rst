@@ -1190,3 +1190,54 @@ iteration counts were the same to the last digit. Three pattern runs stopped: pa
 at sf for block row 1 at 41.9 ns, and pattern_le at sf and at fs for block row 0 at
 1,242.2 ns and 1,442.4 ns, the last two after 1,402 and 1,773 CPU-seconds. The wake-up run at
 ss, which stopped in the run of 2026-12-22, finished with 0 bit errors.
+
+Behavioural model and its read path
+-----------------------------------
+
+The model's access time is the sum of six stage delays, and each is measured at the corner
+on a read-path deck (``benches/model/read_path.sp``) instead of the whole macro. The deck
+holds the real capture latches, access timer, row and block decoders, wordline and block
+drivers, the replica column, column 15 (drawn and extracted) with its sense amplifier, and
+the output latch and Q driver of bit 7, behind the real header. The other fifteen columns
+are lumped as gate loads of their devices and the wire capacitance that the extracted
+column shows on each line. The deck has 1,042 transistors, its pin buffers and lumped loads
+among them, against the macro's 4,008.
+
+A first cut of the lumped loads left out the wire of the sense-enable lines (4.6 fF a
+column) and took the read wordline's wire from the core's estimate. Its chain was 4 %
+shorter than the macro's at tt, 0.28 ns from RWLB to SAE against 0.31 ns. With the
+extracted wire of every line the stages agree within 15 ps at tt, except the latch stage
+(0.30 ns against 0.32 ns).
+
+.. list-table:: Model against the transistors (``signoff sim signoff/sram32x8.toml model``, 2026-12-23)
+   :header-rows: 1
+
+   * - Corner
+     - Model (ns)
+     - Whole macro (ns)
+     - Error (%)
+   * - tt
+     - 2.235
+     - 2.302
+     - 2.9
+   * - ss
+     - 3.743
+     - 3.873
+     - 3.4
+   * - ff
+     - 1.568
+     - 1.596
+     - 1.8
+   * - sf
+     - 2.898
+     - 2.983
+     - 2.8
+   * - fs
+     - 2.861
+     - 2.939
+     - 2.6
+
+The model is faster than the macro at every corner, by 30 to 130 ps. The front of the chain
+(CLK to BLK low, to the replica wordline and to RWLB) is 10 to 15 ps faster at tt in the
+read-path deck, which has less clock load and less supply drop across the header than the
+whole macro.

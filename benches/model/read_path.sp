@@ -145,7 +145,7 @@ cq7 q7 0 10f
 .ic v(xtim.BUSY)=0 v(xtim.busyb)={vdd}
 .ic v(ql7)={(1-data)*vdd} v(qlb7)={data*vdd}
 
-.options klu method=gear
+.options klu method=gear acct
 .save v(clk) v(blk3) v(rwl) v(wl15) v(rwlb3_1) v(sae1) v(qlb7) v(q7)
 .tran 10p {t_clk + 5n}
 
