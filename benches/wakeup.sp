@@ -1,4 +1,4 @@
-Wake-up from a forced write state of the access timer, then all 32 bytes read back
+Wake-up from a forced write state of the access timer, then every cell probed and three bytes read back
 .include benches/lib/macro.sp
 .include benches/lib/harness.sp
 .include benches/stim/wakeup.sp
@@ -28,8 +28,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+.include benches/stim/wakeup_cells_save.sp
 run
 wrdata q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+.include benches/stim/wakeup_cells.sp
 rusage totiter trantime
 .endc
 .end

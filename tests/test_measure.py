@@ -145,7 +145,7 @@ def test_generated_files_are_marked(stim):
 def test_project_stimulus_is_current(stim):
     print("comparing benches/stim with a fresh generation")
     names = sorted(path.name for path in stim.iterdir())
-    assert len(names) == 33
+    assert len(names) == 36
     for name in names:
         assert (ROOT / "benches" / "stim" / name).read_text() == (stim / name).read_text(), name
 
@@ -234,10 +234,14 @@ def test_standby_bytes_unique(stim):
         rows = schedule_rows(stim, name)
         assert not [row for row in rows if row["op"] == "write"]
         reads = [row for row in rows if row["op"] == "read"]
-        assert [int(row["address"]) for row in reads] == list(range(32))
-        values = [int(row["expected"], 16) for row in reads]
-        assert len(set(values)) == 32
-        assert values[0] == 0xE0 and values[5] == 0x45 and values[31] == 0x1F
+        values = {int(row["address"]): int(row["expected"], 16) for row in reads}
+        if name == "standby":
+            assert [int(row["address"]) for row in reads] == list(range(32))
+            assert len(set(values.values())) == 32
+            assert values[0] == 0xE0 and values[5] == 0x45 and values[31] == 0x1F
+        else:
+            # The wake-up reads three bytes and probes every cell
+            assert values == {31: 0x1F, 30: 0x3E, 0: 0xE0}
 
         # The values come from the preset: address 5 is row 2, odd half, 0x45 = 0b01000101
         text = (stim / f"{name}_preset.sp").read_text()

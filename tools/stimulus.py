@@ -16,6 +16,8 @@ STANDBY_STOP_NS = 14000.0
 POWER_UP_HOLD_NS = 150.0
 START_IMBALANCE_V = 0.005
 POWER_UP_SEED = 8
+WAKEUP_READS = [31, 30, 0]
+PROBE_BEFORE_STOP_NS = 1.0
 CAPTURE_LATCHES = ["en", "we"] + [f"a{bit}" for bit in range(5)] + [f"d{bit}" for bit in range(8)]
 
 CSV_COLUMNS = ["index", "t_rise_ns", "period_ns", "op", "address", "data", "expected",
@@ -49,6 +51,7 @@ class Schedule:
     hold_ns: float = 0.0  # clock held low and inputs at their first levels this long before the first cycle
     discharged: bool = False  # the run starts from 0 V, with only the power-up imbalance of the cells
     ready: bool = False  # the sequencer starts at its last wake-up edge instead of in reset
+    probe_cells: bool = False  # every cell's stored level is measured at the end of the run
 
 
 def format_ns(value):
@@ -204,10 +207,12 @@ def write_release():
 
 
 def wakeup():
+    # Read the forced write's address, its row partner and one byte of another row, then
+    # probe every cell at the end of the run for a byte that the wake-up changed
     period = FAST_PERIOD_NS
     cycles = start_up(1)
-    cycles += [read(a, period, 1) for a in range(32)]
-    return Schedule("wakeup", cycles, preset={a: standby_byte(a) for a in range(32)})
+    cycles += [read(a, period, 1) for a in WAKEUP_READS]
+    return Schedule("wakeup", cycles, preset={a: standby_byte(a) for a in range(32)}, probe_cells=True)
 
 
 def power_up():
@@ -423,6 +428,46 @@ def spice_text(schedule):
     return "\n".join(out) + "\n"
 
 
+def probe_rows(schedule):
+    """Address, bit, cell node and expected level of every cell, for the probe at the end."""
+    rows = []
+    for address in range(32):
+        value = schedule.preset.get(address, 0)
+        for bit in range(8):
+            rows.append((address, bit, f"{cell_node(address, bit)}_q", (value >> bit) & 1))
+    return rows
+
+
+def probe_text(schedule):
+    """Control-block measures of every cell's stored node, 1 ns before the run ends."""
+    cycles = close(schedule)
+    rises = rise_times(cycles, schedule.hold_ns)
+    at_ns = rises[-1] + cycles[-1].period_ns - PROBE_BEFORE_STOP_NS
+    lines = [banner("*", schedule.name).rstrip("\n"), f"* stored level of every cell at {format_ns(at_ns)} ns"]
+    for address, bit, node, _ in probe_rows(schedule):
+        lines.append(f"meas tran cell_{address}_{bit} find v({node}) at={format_ns(at_ns)}n")
+    return "\n".join(lines) + "\n"
+
+
+def probe_save_text(schedule):
+    """Control-block save of every cell's stored node, for the measures after the run."""
+    lines = [banner("*", schedule.name).rstrip("\n")]
+    nodes = [f"v({node})" for _, _, node, _ in probe_rows(schedule)]
+    for start in range(0, len(nodes), 8):
+        lines.append("save " + " ".join(nodes[start:start + 8]))
+    return "\n".join(lines) + "\n"
+
+
+def probe_csv_text(schedule):
+    buffer = io.StringIO()
+    buffer.write(banner("#", schedule.name))
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(["address", "bit", "node", "expected"])
+    for row in probe_rows(schedule):
+        writer.writerow(row)
+    return buffer.getvalue()
+
+
 def imbalance_lines():
     """A few mV on one node of every cell, the side drawn at random with a fixed seed."""
     # Cells that ramp up exactly balanced all resolve at one time point and stop the
@@ -476,6 +521,10 @@ def generate(directory):
         (directory / f"{schedule.name}.sp").write_text(spice_text(schedule))
         (directory / f"{schedule.name}.csv").write_text(csv_text(schedule))
         (directory / f"{schedule.name}_preset.sp").write_text(preset_text(schedule))
+        if schedule.probe_cells:
+            (directory / f"{schedule.name}_cells_save.sp").write_text(probe_save_text(schedule))
+            (directory / f"{schedule.name}_cells.sp").write_text(probe_text(schedule))
+            (directory / f"{schedule.name}_cells.csv").write_text(probe_csv_text(schedule))
         cycles = close(schedule)
         reads = sum(cycle.op == "read" for cycle in cycles)
         stem = os.path.relpath(directory / schedule.name)
