@@ -75,9 +75,9 @@ Findings of the first review
        forces every WL and WWL low; an access that was running ends through the timer's
        own path, which waits for the replica wordline to fall.
      - ``standby`` wakes from the collapsed VDDP and reads all 32 bytes. ``wakeup`` at ss
-       and ff starts isolated with the timer forced busy in a write of 0x00 to address 31
-       and reads all 32 address-unique bytes after the wake-up (row
-       ``wakeup_forced_state``). Runs now. ``power_up`` at ss and ff ramps VDD from 0 V
+       and ff starts isolated with the timer forced busy in a write of 0x00 to address 31,
+       probes the stored level of all 256 cells at the end of the run and reads back
+       address 31, its row partner 30 and address 0 (row ``wakeup_forced_state``). Runs now. ``power_up`` at ss and ff ramps VDD from 0 V
        with RSTN low, holds every WL and WWL below 300 mV until RSTN rises and reads back
        four bytes after the start-up (rows ``power_up_read_back`` and
        ``power_up_wordline_peak``).
@@ -124,8 +124,8 @@ Cases of the second review
      - ``standby`` holds all 32 bytes with values unique to their addresses
        (``{~A[2:0], A[4:0]}``) and reads every one back after the stop, so an ignored
        address bit shows as errors. The values come from the array preset rather than
-       from 32 writes, which would double the bench's cost. ``wakeup`` reads the same
-       values.
+       from 32 writes, which would double the bench's cost. ``wakeup`` holds the same
+       values and probes every cell for them.
      - ``standby.bit_errors`` at ff and ``wakeup.bit_errors`` at ss and ff. Runs now.
    * - 2
      - Standby leakage is measured without the always-on sequencer, which runs as RTL.

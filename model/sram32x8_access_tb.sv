@@ -1,4 +1,4 @@
-// Model access time bench
+// Model access, energy and standby bench
 `timescale 1ns / 1ps
 
 module sram32x8_access_tb #(
@@ -7,7 +7,11 @@ module sram32x8_access_tb #(
     parameter real TReplica   = 0.590,
     parameter real TSense     = 0.312,
     parameter real TLatch     = 0.316,
-    parameter real TQ         = 0.167
+    parameter real TQ         = 0.167,
+    parameter real EFixedPj   = 1.0,
+    parameter real EColumnsPj = 1.1,
+    parameter real EWritePj   = 2.0,
+    parameter real IStandbyUa = 1.7
 );
 
     localparam real Period = 8.0;
@@ -22,10 +26,14 @@ module sram32x8_access_tb #(
     real edge_time;
     real rise_ns = -1.0;
     real fall_ns = -1.0;
+    real energy_before;
+    real fast_read_pj;
+    real le_read_pj;
 
     sram32x8_model #(
         .TCapture(TCapture), .TWordline(TWordline), .TReplica(TReplica),
-        .TSense(TSense), .TLatch(TLatch), .TQ(TQ)
+        .TSense(TSense), .TLatch(TLatch), .TQ(TQ),
+        .EFixedPj(EFixedPj), .EColumnsPj(EColumnsPj), .EWritePj(EWritePj), .IStandbyUa(IStandbyUa)
     ) dut (
         .clk(clk), .en(en), .we(we), .a(a), .d(d), .fast(fast), .sleep(sleep), .rstn(rstn),
         .q(q), .ready(ready)
@@ -71,11 +79,33 @@ module sram32x8_access_tb #(
         access(1'b0, 5'd31, 8'h00);
         cycle();
 
+        // Energy of one read in each mode; le follows FAST at the idle edges
+        energy_before = dut.core.energy_pj;
+        access(1'b0, 5'd31, 8'h00);
+        cycle();
+        fast_read_pj = dut.core.energy_pj - energy_before;
+        fast = 1'b0;
+        cycle();
+        energy_before = dut.core.energy_pj;
+        access(1'b0, 5'd31, 8'h00);
+        cycle();
+        le_read_pj = dut.core.energy_pj - energy_before;
+
+        // Standby by the handshake
+        sleep = 1'b1;
+        repeat (3) cycle();
+        if (ready !== 1'b0)
+            $display("FAIL ready is %b in standby", ready);
+
         if (rise_ns < 0.0 || fall_ns < 0.0)
             $display("FAIL Q did not read 0xFF and then 0x00 (rise %f, fall %f)", rise_ns, fall_ns);
         $display("model_rise_ns = %.4f", rise_ns);
         $display("model_fall_ns = %.4f", fall_ns);
         $display("model_access_ns = %.4f", (rise_ns > fall_ns) ? rise_ns : fall_ns);
+        $display("model_fast_read_pj = %.4f", fast_read_pj);
+        $display("model_le_read_pj = %.4f", le_read_pj);
+        $display("model_le_to_fast_ratio = %.4f", le_read_pj / fast_read_pj);
+        $display("model_standby_ua = %.6f", dut.i_standby_ua);
         $finish;
     end
 

@@ -89,3 +89,22 @@ def test_main_fails_outside_signoff(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main([]) == 1
+
+
+def test_split_energy_known_answer():
+    fixed, columns = model_bench.split_energy(2.58, 1.89)
+    assert columns == pytest.approx(1.38)
+    assert fixed == pytest.approx(1.20)
+    # half the columns cost half of H
+    assert fixed + columns / 2 == pytest.approx(1.89)
+
+
+def test_split_energy_fails_on_swapped_modes():
+    with pytest.raises(ModelBenchError, match="not below"):
+        model_bench.split_energy(1.89, 2.58)
+
+
+@pytest.mark.parametrize("fast_pj, le_pj", [(0.0, 1.0), (2.0, -1.0), (3.0, 0.5)])
+def test_split_energy_fails_on_impossible_energies(fast_pj, le_pj):
+    with pytest.raises(ModelBenchError):
+        model_bench.split_energy(fast_pj, le_pj)

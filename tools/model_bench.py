@@ -10,6 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 READ_PATH = ROOT / "benches" / "model" / "read_path.sp"
+ENERGY_READ = ROOT / "benches" / "model" / "energy_read.sp"
+ENERGY_WRITE = ROOT / "benches" / "model" / "energy_write.sp"
+STANDBY = ROOT / "benches" / "model" / "standby.sp"
 ACCESS_BENCH = ROOT / "benches" / "access.sp"
 MODEL = ROOT / "model" / "sram32x8_model.sv"
 MODEL_BENCH = ROOT / "model" / "sram32x8_access_tb.sv"
@@ -24,6 +27,9 @@ STAGES = (
     ("t_latch", "TLatch"),
     ("t_q", "TQ"),
 )
+
+MODEL_FIGURES = ("model_access_ns", "model_fast_read_pj", "model_le_read_pj", "model_le_to_fast_ratio",
+                 "model_standby_ua")
 
 NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
 INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.I)
@@ -78,6 +84,19 @@ def worst_read(reads):
     return data, reads[data]
 
 
+def split_energy(fast_pj, le_pj):
+    """F and H of a read from its energy in both modes: a low-energy read senses half the columns."""
+    if not fast_pj > 0 or not le_pj > 0:
+        raise ModelBenchError(f"read energies must be positive: fast {fast_pj}, low-energy {le_pj}")
+    if not le_pj < fast_pj:
+        raise ModelBenchError(f"the low-energy read ({le_pj} pJ) is not below the fast read ({fast_pj} pJ)")
+    columns = 2.0 * (fast_pj - le_pj)
+    fixed = fast_pj - columns
+    if fixed <= 0:
+        raise ModelBenchError(f"the fixed part of a read comes out at {fixed} pJ")
+    return fixed, columns
+
+
 def access_error_pct(model_ns, transistor_ns):
     """Magnitude of the model's access-time error against the transistors, in percent."""
     if not transistor_ns > 0 or not model_ns > 0:
@@ -120,6 +139,18 @@ def read_path(folder, header, netlist, stdcells, vdd, data):
     return {name: values[name] for name, _ in STAGES}
 
 
+def block_deck(folder, header, netlist, stdcells, vdd, source, name, figures, settings=()):
+    """Figures of one block deck of the model."""
+    deck = folder / f"{name}.sp"
+    body = [f"Model block deck {name}"]
+    body += header_lines(header, netlist, stdcells)
+    body += expand(source, ROOT)
+    body += list(settings) + [f".param vdd={vdd}", ".end"]
+    deck.write_text("\n".join(body) + "\n")
+    text = run_ngspice(deck, folder / f"{name}.log")
+    return read_values(text, figures)
+
+
 def transistor_access(folder, header, netlist, stdcells, vdd):
     """Access time of the whole macro in ns, from the access bench's own deck."""
     deck = folder / "access.sp"
@@ -134,7 +165,7 @@ def transistor_access(folder, header, netlist, stdcells, vdd):
 
 
 def model_access(folder, parameters):
-    """Access time of the behavioural model in ns, from a simulated read in Icarus."""
+    """Access time, read energies and standby current of the behavioural model, from a run in Icarus."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ModelBenchError(f"{tool} is not installed")
@@ -154,7 +185,7 @@ def model_access(folder, parameters):
         raise ModelBenchError(f"vvp failed (exit {simulated.returncode})")
     if re.search(r"^FAIL", simulated.stdout, re.M):
         raise ModelBenchError("the model's access bench failed:\n" + simulated.stdout)
-    return read_values(simulated.stdout, ["model_access_ns"])["model_access_ns"]
+    return read_values(simulated.stdout, MODEL_FIGURES)
 
 
 def environment():
@@ -191,8 +222,31 @@ def main(argv=None):
             print(f"{name}_ns = {parameters[parameter]:.4f}")
         print(f"read_path_worst_data = {data}")
 
+        # Energy of a read in each mode, of a write, and the standby current
+        blocks = (env["header"], env["netlist"], env["stdcells"], env["vdd"])
+        reads_pj = {}
+        for le in (0, 1):
+            values = block_deck(folder, *blocks, ENERGY_READ, f"energy_read_le{le}", ["e_fixed_pj", "e_columns_pj"],
+                                [f".param le={le}"])
+            reads_pj[le] = values["e_fixed_pj"] + values["e_columns_pj"]
+        fixed_pj, columns_pj = split_energy(reads_pj[0], reads_pj[1])
+        write_pj = block_deck(folder, *blocks, ENERGY_WRITE, "energy_write", ["e_write_pj"])["e_write_pj"]
+        standby = block_deck(folder, *blocks, STANDBY, "standby", ["i_standby_ua", "v_vddp_mv"])
+        parameters.update({"EFixedPj": round(fixed_pj, 4), "EColumnsPj": round(columns_pj, 4),
+                           "EWritePj": round(write_pj, 4), "IStandbyUa": round(standby["i_standby_ua"], 5)})
+        print(f"block_fast_read_pj = {reads_pj[0]:.4f}")
+        print(f"block_le_read_pj = {reads_pj[1]:.4f}")
+        print(f"e_fixed_pj = {fixed_pj:.4f}")
+        print(f"e_columns_pj = {columns_pj:.4f}")
+        print(f"e_write_pj = {write_pj:.4f}")
+        print(f"i_standby_ua = {standby['i_standby_ua']:.5f}")
+        print(f"v_vddp_mv = {standby['v_vddp_mv']:.1f}")
+
         # Model and transistors
-        model_ns = model_access(folder, parameters)
+        model = model_access(folder, parameters)
+        model_ns = model["model_access_ns"]
+        for name in MODEL_FIGURES[1:]:
+            print(f"{name} = {model[name]:.4f}")
         transistor_ns = transistor_access(folder, env["header"], env["netlist"], env["stdcells"], env["vdd"])
         print(f"model_access_ns = {model_ns:.4f}")
         print(f"transistor_access_ns = {transistor_ns:.4f}")

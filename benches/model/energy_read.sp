@@ -1,12 +1,14 @@
-* Fast-mode read energy of the blocks
-* H is the column supply energy of all 16 columns and F the rest of the macro's, as in the
+* Read energy of the blocks
+* e_columns_pj is the column supply energy and e_fixed_pj the rest of the macro's, as in the
 * energy bench. Both come from the whole shared periphery, sequencer and header with one bit
-* slice standing for all eight (m=8), as the mean of two reads of one row.
+* slice standing for all eight (m=8), as the mean of two reads of one row, in fast mode
+* (le = 0) or low-energy mode (le = 1), both at 8 ns cycles.
 .include benches/model/harness.sp
 
 * Schedule: wake-up edge at 8 ns, reads of bytes 1 and 0 at 16 and 24 ns. Row 0 holds 1 in
 * the odd and 0 in the even column of the slice, so Q rises at the first read and falls at
 * the second, as every bit does at each read of the energy bench.
+.param le=0
 .param window_start=16n window_stop=32n
 v_clk clk_src 0 pwl(0n 0 7.95n 0 8.05n {vdd} 11.95n {vdd} 12.05n 0 15.95n 0
 + 16.05n {vdd} 19.95n {vdd} 20.05n 0 23.95n 0 24.05n {vdd} 27.95n {vdd} 28.05n 0)
@@ -18,7 +20,7 @@ v_a2 a2_src 0 dc 0
 v_a3 a3_src 0 dc 0
 v_a4 a4_src 0 dc 0
 v_d d_src 0 dc 0
-v_fast fast_src 0 dc {vdd}
+v_fast fast_src 0 dc {vdd*(1-le)}
 v_sleep sleep_src 0 dc 0
 v_rstn rstn_src 0 dc {vdd}
 
@@ -69,7 +71,7 @@ v_settle settle 0 pwl(0n 0 0.25n 0 0.5n 0 0.75n 0 1n 0 1.25n 0 1.5n 0 1.75n 0 2n
 .ic v(xdut.a0_lb)=0.005 v(xdut.a1_lb)=0.005 v(xdut.a2_lb)=0.005 v(xdut.a3_lb)=0.005 v(xdut.a4_lb)=0.005
 
 * sequencer one edge before the end of its wake-up
-.param start_le=0
+.param start_le={le}
 .include build/rtl/sram_seq_awake.sp
 
 .save i(v_vdd) i(v.xdut.v_col)

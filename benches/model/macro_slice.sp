@@ -2,7 +2,7 @@
 .include cells/levels/replica_column.sp
 * sequencer gates, from make seqnet
 .include build/rtl/sram_seq_gates.sp
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* The kit's standard cells come with the cells of the run, ahead of this file.
 
 * Access sequencer with its output drivers, as in the macro
 .subckt model_sequencer CLK EN FAST SLEEP RSTN LE ISO HDRN READY VDD VSS

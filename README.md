@@ -64,6 +64,7 @@ Every figure below names the run that made it. "CI run" is the clean-clone run o
 | energy F and H, fast mode | | F 1.78 pJ, H 0.80 pJ | tt | CI run |
 | power.p_fast_mw | at most 1.2 | 0.287 | tt | CI run |
 | model.access_error_pct | at most 10 | 2.9 (tt), 3.4 (ss), 1.8 (ff), 2.8 (sf), 2.6 (fs) | every corner | `signoff sim`, 2026-12-23; model against the whole macro with the extracted column |
+| model.model_le_to_fast_ratio, model.model_standby_ua | | 0.729 and 0.014 uA (tt), 0.725 and 0.001 uA (ss) | tt, ss | `signoff sim`, 2026-12-23; F 1.185 and H 1.404 pJ at tt from the read energies of the block decks |
 | model.model_access_ns against model.transistor_access_ns | | 2.235 / 2.302 (tt), 3.743 / 3.873 (ss), 1.568 / 1.596 (ff), 2.898 / 2.983 (sf), 2.861 / 2.939 (fs) | every corner | same runs |
 | seq_reset.unknown_outputs | 0 | 0 | RTL | CI run |
 | seq_bench.failures | 0 | 0 (4,445 checks) | RTL and model | `signoff sim`, 2026-12-23 |
@@ -82,7 +83,7 @@ Every figure below names the run that made it. "CI run" is the clean-clone run o
 
 The planted faults are caught: WWL decoded without A[0] fails smoke_tt (CI run), and a bitcell drawn without its way up to LBLB fails the column's LVS (CI run, `signoff/column.toml`). The planted logic fault, le loaded at every edge instead of at idle edges only, gives 81 failures of the sequencer bench in a patched copy (`signoff sim`, 2026-12-23). The planted circuit fault that moves the model, the Q pull-up drawn at 0.16 um instead of 1.6 um, makes the access at ss 4.113 ns and fails access_time, and the model's Q stage moves from 0.265 to 0.513 ns with it (`signoff sim` on a patched copy, 2026-12-23). With the drawn column in, a fast read costs 2.58 pJ, of which F (the part that every mode pays) is 1.78 pJ.
 
-The model bench (`tools/model_bench.py`) gives the model its access time at each corner. It runs the read-path deck `benches/model/read_path.sp` (the capture latches, timer, decoders, drivers, replica column, the drawn column 15 with its sense amplifier, and the output latch and Q driver of bit 7, with the other fifteen columns lumped as their gate and extracted wire loads) for a 1 and a 0, takes the six stage delays of the slower read as the model's parameters, simulates a read of the model in Icarus, and compares its access time with the whole macro's access bench run at the same corner (`doc/design_notes.rst`, "Behavioural model and its read path").
+The model bench (`tools/model_bench.py`) gives the model its access time at each corner. It runs the read-path deck `benches/model/read_path.sp` (the capture latches, timer, decoders, drivers, replica column, the drawn column 15 with its sense amplifier, and the output latch and Q driver of bit 7, with the other fifteen columns lumped as their gate and extracted wire loads) for a 1 and a 0, takes the six stage delays of the slower read as the model's parameters, and takes the energies and the standby current from three more block decks (`benches/model/energy_read.sp` in each mode, `energy_write.sp` and `standby.sp`, the shared periphery and sequencer whole with one bit slice standing for all eight). F and H come from the two read energies, because a low-energy read senses half the columns. It then simulates a read of the model in Icarus in each mode and a standby, and compares the model's access time with the whole macro's access bench run at the same corner (`doc/design_notes.rst`, "Behavioural model and its read path").
 
 The behavioural model (`model/sram32x8_model.sv`) runs the sequencer's RTL, as the transistor macro runs its gates, around a real-number core whose delays, read and write energies and standby current are parameters. Its defaults are typical-corner figures, and the access time is the sum of the six delays from CLK to Q (2.312 ns with the defaults). The sequencer's self-checking bench (`tests/sram32x8_model_tb.sv`) drives the model's pins in 8 ns fast-mode and 50 ns low-energy cycles and checks every read against its own copy of the array, and le, iso, hdr_n, READY, Q and the standby current at every edge. It writes and reads back all 32 bytes in each mode, runs 400 random cycles with a fixed seed and mode changes, enters standby by the handshake with the clock stopped, and cuts a read and a write with RSTN. Run it with `make seq-bench`. The bench's parameters are passed down to the model, so `iverilog -P sram32x8_model_tb.TQ=0.2` sets one for a run, and `tools/seq_bench.py --parameter TQ=0.2` does the same.
 
