@@ -1241,3 +1241,16 @@ The model is faster than the macro at every corner, by 30 to 130 ps. The front o
 (CLK to BLK low, to the replica wordline and to RWLB) is 10 to 15 ps faster at tt in the
 read-path deck, which has less clock load and less supply drop across the header than the
 whole macro.
+
+Wake-up bench reads three bytes
+-------------------------------
+
+The wake-up bench read all 32 address-unique bytes after the wake-up, and those reads took
+about 80 % of its 28,000 iterations. The hazard that it covers is a write that the forced
+timer state could make while iso is high, and a probe of every cell's stored node at the end
+of the run shows such a write as directly as a read does. The bench now probes all 256 cells
+(``benches/cell_check.py``) and reads back address 31, whose write is forced, its row
+partner 30 and address 0. At ss and ff it took 5,466 and 5,482 iterations and found 0 wrong
+cells and 0 bit errors, with every cell at least 540 mV from half supply (``signoff sim`` of
+2026-12-23). The standby bench still reads all 32 bytes back, which also exercises the decode
+of every address.
