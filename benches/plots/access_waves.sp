@@ -1,0 +1,50 @@
+Read waveforms of the access bench, farthest row and column
+.include benches/lib/macro.sp
+.include benches/lib/harness.sp
+.include benches/stim/access.sp
+.include benches/stim/access_preset.sp
+.param vdd=1.2
+
+* The array preset replaces the operating point, so every other node starts discharged.
+.options klu method=gear acct
+.tran 1n {stim_stop} 0 10n uic
+
+* clock to each Q bit, reading 0xFF and then 0x00
+.meas tran rise_q0 trig v(clk) val={vdd/2} td={window_read1_start-1n} rise=1 targ v(q0) val={vdd/2} td={window_read1_start} rise=1
+.meas tran fall_q0 trig v(clk) val={vdd/2} td={window_read2_start-1n} rise=1 targ v(q0) val={vdd/2} td={window_read2_start} fall=1
+.meas tran rise_q1 trig v(clk) val={vdd/2} td={window_read1_start-1n} rise=1 targ v(q1) val={vdd/2} td={window_read1_start} rise=1
+.meas tran fall_q1 trig v(clk) val={vdd/2} td={window_read2_start-1n} rise=1 targ v(q1) val={vdd/2} td={window_read2_start} fall=1
+.meas tran rise_q2 trig v(clk) val={vdd/2} td={window_read1_start-1n} rise=1 targ v(q2) val={vdd/2} td={window_read1_start} rise=1
+.meas tran fall_q2 trig v(clk) val={vdd/2} td={window_read2_start-1n} rise=1 targ v(q2) val={vdd/2} td={window_read2_start} fall=1
+.meas tran rise_q3 trig v(clk) val={vdd/2} td={window_read1_start-1n} rise=1 targ v(q3) val={vdd/2} td={window_read1_start} rise=1
+.meas tran fall_q3 trig v(clk) val={vdd/2} td={window_read2_start-1n} rise=1 targ v(q3) val={vdd/2} td={window_read2_start} fall=1
+.meas tran rise_q4 trig v(clk) val={vdd/2} td={window_read1_start-1n} rise=1 targ v(q4) val={vdd/2} td={window_read1_start} rise=1
+.meas tran fall_q4 trig v(clk) val={vdd/2} td={window_read2_start-1n} rise=1 targ v(q4) val={vdd/2} td={window_read2_start} fall=1
+.meas tran rise_q5 trig v(clk) val={vdd/2} td={window_read1_start-1n} rise=1 targ v(q5) val={vdd/2} td={window_read1_start} rise=1
+.meas tran fall_q5 trig v(clk) val={vdd/2} td={window_read2_start-1n} rise=1 targ v(q5) val={vdd/2} td={window_read2_start} fall=1
+.meas tran rise_q6 trig v(clk) val={vdd/2} td={window_read1_start-1n} rise=1 targ v(q6) val={vdd/2} td={window_read1_start} rise=1
+.meas tran fall_q6 trig v(clk) val={vdd/2} td={window_read2_start-1n} rise=1 targ v(q6) val={vdd/2} td={window_read2_start} fall=1
+.meas tran rise_q7 trig v(clk) val={vdd/2} td={window_read1_start-1n} rise=1 targ v(q7) val={vdd/2} td={window_read1_start} rise=1
+.meas tran fall_q7 trig v(clk) val={vdd/2} td={window_read2_start-1n} rise=1 targ v(q7) val={vdd/2} td={window_read2_start} fall=1
+.meas tran t_access_ns param='1e9*max(max(max(max(rise_q0,rise_q1),max(rise_q2,rise_q3)),max(max(rise_q4,rise_q5),max(rise_q6,rise_q7))),max(max(max(fall_q0,fall_q1),max(fall_q2,fall_q3)),max(max(fall_q4,fall_q5),max(fall_q6,fall_q7))))'
+
+* replica delay, wordline high to the read wordline of the addressed block
+.meas tran wl_to_rwlb trig v(xdut.xcore.rwl) val={vdd/2} td={window_read1_start} rise=1 targ v(xdut.xcore.rwlb3_1) val={vdd/2} td={window_read1_start} fall=1
+.meas tran t_wl_to_rwlb_ns param='1e9*wl_to_rwlb'
+
+* read path of the farthest byte: row 15, block row 3, odd half, bit 7 in column 15
+.control
+set num_threads=1
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(xdut.xcore.wl15) v(xdut.xcore.rwl) v(xdut.xcore.rwlb3_1) v(xdut.xcore.sae1) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+run
+wrdata read_waves.txt v(clk) v(xdut.xcore.wl15) v(xdut.xcore.rwl) v(xdut.xcore.rwlb3_1) v(xdut.xcore.sae1) v(q7)
+rusage all
+
+* Quit after the run, because ngspice -b runs the .tran a second time when a deck with .meas lines
+* calls run in its control block.
+quit
+.endc
+.end
