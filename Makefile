@@ -14,7 +14,7 @@ DEMO_DIR := build/seq_demo
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl seqnet layout stim colnet sim test unit signoff test-rtl demo crossings clean
+.PHONY: all rtl seqnet layout stim colnet sim test unit signoff test-rtl demo crossings plots clean
 
 all: rtl seqnet layout
 
@@ -114,6 +114,11 @@ $(CROSSING_DIR)/%.log: rtl seqnet layout FORCE
 		echo "signoff sim exit status $$?" >> $@; cat $@.time >> $@; rm -f $@.time; tail -n 4 $@
 
 FORCE:
+
+# Datasheet plots from a folder of signoff sim runs (generated, committed); needs matplotlib
+PLOT_RUNS ?= runs
+plots:
+	$(PYTHON) tools/datasheet_plots.py $(PLOT_RUNS) --out doc/plots
 
 clean:
 	rm -rf build
