@@ -1,0 +1,159 @@
+# sram32x8 datasheet
+
+sram32x8 is a 256-bit static RAM (32 bytes of 8 bits) on IHP SG13G2 with sg13_lv devices, for a single supply of 1.08 to 1.32 V and -40 to 105 C. It is made for always-on logic that keeps a few configuration bytes and counters through long idle periods. You clock it at 125 MHz in fast mode or at 20 MHz in low-energy mode, and in standby you stop the clock while the macro turns its own periphery off and holds the array.
+
+## Design
+
+The array holds 16 rows of 16 cells, interleaved two to one, so that a row carries two bytes. Bit b of a byte sits in column 2b + A[0], and the row is A[4:1]. Four cells of a column form a block that shares one local bitline pair, so each column has four blocks, and A[4:3] selects the block row.
+
+The cells are written differentially through the write bitlines. A read is differential as well, with no boosted wordline. Between accesses the local bitline pair rests at 0 V. When the wordline rises, the selected cell raises one side of the pair, a head switch then powers a cross-coupled pMOS pair that pulls that side to the full periphery supply, and the two read buffers of the block, footed on the block's read wordline (RWLB), discharge one of the two read bitlines. A latch-type sense amplifier with no offset trim resolves the read bitline pair, and the byte is selected and latched onto Q.
+
+Every edge inside an access is timed by replicas and detectors rather than by fixed delays. The wordline rises once a far-end detector has seen the block line (BLK) low, RWLB falls a replica delay after the replica wordline is seen high, and the sense amplifier is enabled (SAE) when a replica read bitline, driven by a block that always stores 1, crosses half supply. The wordline then falls, and the block lines and precharge return only after the replica wordline has fallen.
+
+A row-half-selected cell, on the active row but in the unaddressed byte, only shares charge with its own short local bitline at 0 V, which is what the half-select noise margin below measures.
+
+An always-on sequencer on VDD owns the mode and the standby. The rest of the periphery runs on VDDP behind a pMOS header switch, and an isolation signal (iso) holds every wordline low, clears the periphery's state and holds Q at 0 while VDDP is not valid.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | in | A rising edge starts an access when EN is high |
+| EN | in | Access enable, captured at the rising edge. An edge with EN low is an idle edge. EN is ignored while READY is low |
+| WE | in | 1 writes D, 0 reads, captured at the rising edge |
+| A[4:0] | in | Byte address. A[4:3] is the block row, A[2:1] the row in the block, A[0] the byte half |
+| D[7:0] | in | Write data, captured at the rising edge |
+| Q[7:0] | out | Read data, latched and held until the next read, 0 while READY is low |
+| FAST | in | 1 selects fast mode, 0 low-energy mode. The mode changes at an idle edge only |
+| SLEEP | in | Standby request, seen at an idle edge |
+| RSTN | in | Asynchronous reset of the sequencer, active low |
+| READY | out | The periphery is powered and accesses are accepted |
+| VDD, VSS | supply | 1.08 to 1.32 V. VDDP is internal |
+
+Every input and output is on VDD. The benches drive each input through a sg13g2_buf_2 cell and load each output with a sg13g2_buf_4 input and 10 fF, and the figures below hold for those edges and loads.
+
+## Modes
+
+| Mode | Pins | Clock | Columns precharged and sensed | Byte selection |
+|---|---|---|---|---|
+| Fast | FAST = 1 | 125 MHz | all 16 | after the sense latches |
+| Low energy | FAST = 0 | 20 MHz | the 8 columns of the addressed byte | by sensing only that byte |
+| Standby | SLEEP = 1 at an idle edge | stopped | none, VDDP off | Q at 0, READY low |
+
+In low-energy mode the unaddressed byte's precharge stays on and its RWLB and SAE stay idle, so its read bitlines never move. Its cells still see the half-select disturbance of every access to their row.
+
+The sequencer samples FAST only at idle edges, so to change the mode you hold EN low for one rising edge with the new FAST level. The mode that applies to an access is the one sampled at the last idle edge before it. After reset the macro is in fast mode.
+
+## Timing
+
+Inputs are captured by latches that are open while CLK is low and no access runs. You must hold EN, WE, A and D stable from the falling clock edge to the rising edge that starts the access. The benches change their inputs at the falling clock edge and run each mode at exactly its clock period below, with a 50 % duty cycle. Other periods have not been simulated.
+
+| Parameter | Value |
+|---|---|
+| Clock period, fast mode | 8 ns (125 MHz) |
+| Clock period, low-energy mode | 50 ns (20 MHz) |
+| Access time, CLK rising to Q valid, fast mode | 4.0 ns at most at ss, 1.08 V, -40 C (the specification's limit) |
+| Q after a read | holds the data until the next read replaces it |
+| Clock edges from SLEEP seen to header off | 1 |
+| Clock edges from the first wake-up edge to READY high | 8 (64 ns at 125 MHz) |
+
+### Standby and wake-up
+
+To enter standby, hold SLEEP high at an idle edge. The sequencer raises iso and drops READY at that edge, and turns the header off at the next rising edge, after which you may stop the clock. If SLEEP and EN are both high at an edge, the access is done first and SLEEP waits for the next idle edge. Once READY has fallen, the header turns off at the next edge even if SLEEP has fallen again, and the wake-up below follows.
+
+To wake the macro, run the clock with SLEEP low. The first rising edge turns the header on, and READY rises at exactly the eighth rising edge after it, which leaves VDDP 64 ns to settle at 125 MHz. Accesses are accepted from the edge after READY has risen. The array keeps its data through standby.
+
+### Reset and power-up
+
+A low level on RSTN starts the same wake-up at once, with the header on, READY low and fast mode selected. The eighth rising edge after RSTN rises ends it. Power the macro up with RSTN low, so that it starts isolated with every wordline held low. If SLEEP is high at an edge of the wake-up, the header turns off at the next edge, so a power-up with SLEEP high settles in standby. RSTN does not clear the array. A reset during a read leaves the stored data intact, and the contents after power-up are unknown.
+
+Note that the power-up has been simulated only with a 20 ns VDD ramp, and only with solver settings tighter than those of the other benches (item power_up_latches of the pending list). A slower ramp is not covered yet.
+
+## Results
+
+The figures below come from the clean-clone CI run of 2026-12-23 (started 03:34, commit b481364), the last one, which ended in `SIGNOFF OPEN`. "Extracted column" means the whole macro on transistors with the drawn column extracted, its wire capacitance included, and every other block from its schematic with estimated wire loads. "Schematic" means the schematic cells, with the extracted local bitline load where the bench uses one. The mismatch rows are mean minus 3 sigma of 50 samples with fixed seeds.
+
+### Function
+
+| Figure | Limit | Value | Source | Corner | Run |
+|---|---|---|---|---|---|
+| Bit errors, a few bytes written and read in each mode | 0 | 0 | extracted column | tt | CI run |
+| Bit errors, checkerboard and inverse, fast mode | 0 | 0 in 19 of 20 runs. The run at sf for block row 1 stopped with "timestep too small" and gave no figure | extracted column | tt, ss, ff, sf, fs, block rows 0 to 3 | CI run |
+| Bit errors, checkerboard and inverse, low-energy mode | 0 | 0 in 18 of 20 runs. The runs at sf and fs for block row 0 stopped with "timestep too small" and gave no figure | extracted column | tt, ss, ff, sf, fs, block rows 0 to 3 | CI run |
+| Bit errors, read interrupted by RSTN, row read back | 0 | 0 | extracted column | tt, ss | CI run |
+| Bit errors, wake-up from a forced bad timer state | 0 | 0 (32 bytes) | extracted column | ss, ff | CI run |
+| Bit errors, power-up with RSTN low, then writes and reads | 0 | 0 | extracted column | ss, ff | CI run |
+| Highest wordline while RSTN is low in power-up | 300 mV at most | 291 mV (ss), 203 mV (ff) | extracted column | ss, ff | CI run |
+| Write driver release after the wordline falls | 0 ps at least | 1,149 ps (ss), 513 ps (ff) | extracted column | ss, ff | CI run |
+
+The three stopped pattern runs are simulator failures (a diverged Newton iteration) and not read errors, and they stay open in the pending list until they finish.
+
+### Timing
+
+| Figure | Limit | Value | Source | Corner | Run |
+|---|---|---|---|---|---|
+| Access time, CLK to the last Q bit, fast mode | 4.0 ns at most | 3.873 ns | extracted column | ss, 1.08 V, -40 C | CI run |
+| Drawn column alone, RWLB fall to a 120 mV read bitline split, far block | 0.75 ns at most | 0.258 ns at ss | extracted column | every corner | CI run, column configuration |
+| Sequencer setup and hold slack, 5 % derate | 0 ns at least | 4.68 ns and 0.097 ns | routed gates | slow and fast | CI run |
+
+### Cell and read margins
+
+| Figure | Limit | Value | Source | Corner | Run |
+|---|---|---|---|---|---|
+| Half-select static noise margin | 50 mV at least | 123 mV | schematic | worst of sf and fs at 1.08 and 1.32 V, -40 and 105 C, found at fs, 1.08 V, 105 C | CI run |
+| Bitline write margin | 100 mV at least | 192 mV | schematic | same sweep, worst at sf, 1.08 V, -40 C | CI run |
+| Read static noise margin | 50 mV at least | 171 mV (sf), 126 mV (fs) | schematic | sf, fs | CI run |
+| Read bitline split at SAE less the sense amplifier's offset | 0 mV at least | 520 mV (ss), 446 mV (fs) | schematic | ss, fs | CI run |
+| Local bitline margin at the read buffer | 0 mV at least | 450 mV (ss), 413 mV (sf), 216 mV (fs) | schematic | ss, sf, fs | CI run |
+
+The sense amplifier's offset sigma is 56 mV at ss and 63 mV at fs (CI run).
+
+### Standby, energy and power
+
+| Figure | Limit | Value | Source | Corner | Run |
+|---|---|---|---|---|---|
+| Standby current from VDD, clock stopped, header off | 5 uA at most | 1.72 uA, VDDP settled at 76 mV | extracted column | ff, 1.32 V, 105 C | CI run |
+| Standby current, stretch row | 2 uA at most | 0.90 uA | extracted column | ff, 1.32 V, 85 C | CI run |
+| Bit errors, 32 bytes read back after standby | 0 | 0 | extracted column | ff | CI run |
+| Read energy, fast mode | | 2.58 pJ (F 1.78 pJ, H 0.80 pJ) | extracted column | tt | CI run |
+| Read energy, low-energy mode | | 1.89 pJ | extracted column | tt | CI run |
+| Low-energy read energy over fast | 0.80 at most | 0.731 | extracted column | tt | CI run |
+| Power, fast mode, a write and a read in alternate cycles at 125 MHz | 1.2 mW at most | 0.287 mW | extracted column | tt | CI run |
+
+The standby current includes the sequencer's gates and the Q drivers, which stay on VDD. H is the energy that the column periphery's supply draws in a fast read, and F is the rest.
+
+## Plots
+
+The plots are drawn by `make plots` from the runs named below, all made on 2026-12-23 (start times in UTC) from commit 5583d8e, whose circuits and benches are those of the CI run, with the plot benches of benches/plots added.
+
+![Read waveform at ss](plots/read_waveform.png)
+
+A fast-mode read of 0xFF from address 31, the farthest row and column, at ss, 1.08 V and -40 C with the drawn column extracted, from `signoff sim benches/plots/plots.toml access_waves --corner ss` (07:22), which runs the access bench with these waveforms written and measures the same 3.873 ns as the CI run.
+
+![Access time against supply and temperature](plots/access_time.png)
+
+The fast-mode access time at tt from nine runs of the access bench with the drawn column's flat schematic in place of its extraction, `signoff sim signoff/sram32x8.toml access --corner tt --schematic` at 1.08, 1.2 and 1.32 V and at -40 and 27 C (07:38) and at 105 C (07:42). Below about 1.15 V the macro is faster hot than cold.
+
+![Read energy in both modes](plots/read_energy.png)
+
+The read energy of each mode split into H, drawn by the column periphery's supply, and F, the rest of the macro, from `signoff sim signoff/sram32x8.toml energy --corner tt` (07:22) with the drawn column extracted, which gives the same figures as the CI run. Note that F is 0.31 pJ lower in low-energy mode, so part of the rest of the macro also scales with the columns sensed.
+
+![Standby current against temperature](plots/standby_current.png)
+
+The settled standby current at ff and 1.32 V with the drawn column extracted. The points at 85 and 105 C are those of the CI run's standby bench. At 27 and 55 C, VDDP is still falling at the end of that bench's 14 us clock stop, so those points come from `signoff sim benches/plots/plots.toml standby_settle --corner ff` at 27 C (07:25) and at 55 C (07:33), the same bench with a 200 us stop and no read-back, in which VDDP settles 83 us and 31 us into the stop.
+
+![Half-select noise margin](plots/hs_snm_histogram.png)
+
+The half-select static noise margin of 50 mismatch samples at its worst corner (fs, 1.08 V, 105 C), from `signoff sim signoff/sram32x8.toml cell_snm --corner fs --at vdd=1.08 --at temp=105 --samples 50` (07:49), which gives exactly the CI run's 50 samples at that corner. The deck's bisection resolves 7.8 mV, so the samples fall on a few levels.
+
+![Write margin](plots/wm_histogram.png)
+
+The bitline write margin of 50 mismatch samples at its worst corner (sf, 1.08 V, -40 C), from `signoff sim signoff/sram32x8.toml cell_wm --corner sf --at vdd=1.08 --at temp=-40 --samples 50` (07:51), which gives exactly the CI run's 50 samples at that corner. The deck's bisection resolves 5 mV.
+
+![Drawn column](column_layout.png)
+
+The drawn column of four blocks with its precharge, write driver and sense amplifier, written by `layout/column.py` with its `--png` option, which passes DRC and LVS in the CI run.
+
+## Behavioural model
+
+The behavioural model's figures come from the model bench and will be added here.
