@@ -85,8 +85,9 @@ The figures below come from the clean-clone CI run of 2026-12-23 (started 03:34,
 | Bit errors, power-up with RSTN low, then writes and reads | 0 | 0 | extracted column | ss, ff | CI run |
 | Highest wordline while RSTN is low in power-up | 300 mV at most | 291 mV (ss), 203 mV (ff) | extracted column | ss, ff | CI run |
 | Write driver release after the wordline falls | 0 ps at least | 1,149 ps (ss), 513 ps (ff) | extracted column | ss, ff | CI run |
+| DRC and LVS of the drawn column | clean, match | clean, match (165 devices) | layout | | CI run, column configuration |
 
-The three stopped pattern runs are simulator failures (a diverged Newton iteration) and not read errors, and they stay open in the pending list until they finish.
+The three stopped pattern runs are simulator failures (a diverged Newton iteration) and not read errors. They stay open on the pending list.
 
 ### Timing
 
