@@ -157,4 +157,29 @@ The drawn column of four blocks with its precharge, write driver and sense ampli
 
 ## Behavioural model
 
-The behavioural model's figures come from the model bench and will be added here.
+`model/sram32x8_model.sv` is a real-number SystemVerilog model of the whole macro for your system simulations. It runs the sequencer's RTL, as the transistor macro runs its gates, around a core that stores the array, cuts an access when iso rises and loses the periphery's state while the header is off. Its access time is the sum of six stage delays, and it adds the energy of every access and gives the standby current. All of them are parameters, and their defaults are the typical-corner figures. The model bench sets them at each corner from block simulations of that corner and compares the model's access time with the whole macro's.
+
+| Parameter | Stage or figure | tt | ss |
+|---|---|---|---|
+| TCapture | CLK to BLK low: capture, timer start, block decode | 0.361 ns | 0.587 ns |
+| TWordline | BLK low to the replica wordline high at the far end | 0.527 ns | 0.836 ns |
+| TReplica | replica wordline high to RWLB low | 0.575 ns | 0.958 ns |
+| TSense | RWLB low to SAE, through the replica read bitline | 0.310 ns | 0.562 ns |
+| TLatch | SAE to the output latch, latch decision and byte select | 0.299 ns | 0.535 ns |
+| TQ | output latch to Q at half supply in its load | 0.163 ns | 0.265 ns |
+| EFixedPj | F, the part of a read that does not scale with the columns sensed | 1.185 pJ | 0.912 pJ |
+| EColumnsPj | H, sensing all 16 columns | 1.404 pJ | 1.114 pJ |
+| EWritePj | a write | 1.846 pJ | 1.457 pJ |
+| IStandbyUa | standby current, header off | 0.014 uA | 0.001 uA |
+
+The delays come from a read-path deck of the far column (the capture latches, timer, decoders and drivers, the replica column, the drawn and extracted column 15 with its sense amplifier, and the output latch and Q driver of bit 7, with the other fifteen columns lumped as their gate and extracted wire loads), reading a 1 and a 0, of which the slower read is taken. The energies and the standby current come from decks of the whole shared periphery and sequencer with one bit slice standing for all eight. F and H are taken from the read energies in the two modes, because a low-energy read senses half the columns, so the model's low-energy read is F + H/2.
+
+| Corner | Model access time | Whole macro | Error | Model's low-energy over fast read energy |
+|---|---|---|---|---|
+| tt | 2.235 ns | 2.302 ns | 2.9 % | 0.729 |
+| ss | 3.743 ns | 3.873 ns | 3.4 % | 0.725 |
+| ff | 1.568 ns | 1.596 ns | 1.8 % | |
+| sf | 2.898 ns | 2.983 ns | 2.8 % | |
+| fs | 2.861 ns | 2.939 ns | 2.6 % | |
+
+The specification's agreement limit is 10 % at every corner. The figures come from `signoff sim signoff/sram32x8.toml model` at each corner (2026-12-23), with the drawn column extracted in the whole macro. The model is 30 to 130 ps faster than the macro at every corner. Its low-energy ratio at tt, 0.729, is within 0.3 % of the energy bench's 0.731.
