@@ -1254,3 +1254,18 @@ partner 30 and address 0. At ss and ff it took 5,466 and 5,482 iterations and fo
 cells and 0 bit errors, with every cell at least 540 mV from half supply (``signoff sim`` of
 2026-12-23). The standby bench still reads all 32 bytes back, which also exercises the decode
 of every address.
+
+Findings of the datasheet runs
+------------------------------
+
+The runs for the datasheet's plots (2026-12-23, listed in the datasheet) showed three things
+that no row judges. The access at ss meets its 4.0 ns with 3.873 ns, but not the plan's stage
+budgets: read off the waveform, the replica delay from WL to RWLB is 1.015 ns against 0.50 ns
+and SAE to Q 0.84 ns against 0.65 ns, while RWLB to SAE is 0.54 ns against 0.75 ns. The
+standby bench's 14 us clock stop is too short below 85 C, where VDDP was still at 776 mV
+(27 C) and 317 mV (55 C) at its end, so the datasheet's points at those temperatures come
+from a plot bench with a 200 us stop. The half-select noise margin at sf, -40 C, 1.08 V
+equals the read noise margin at sf in all 50 samples of the CI run, while the two differ at
+fs. The likely reason is that both cells see the same charge sharing with a discharged local
+bitline before RWLB falls, and that the minimum falls in that phase when cold; no run has
+checked this.
