@@ -1269,3 +1269,10 @@ equals the read noise margin at sf in all 50 samples of the CI run, while the tw
 fs. The likely reason is that both cells see the same charge sharing with a discharged local
 bitline before RWLB falls, and that the minimum falls in that phase when cold; no run has
 checked this.
+
+The clean-clone CI run of 2026-12-23 (started 07:58, commit 7259ef4), the first with the
+model bench and the wake-up bench's cell probe, took 101 minutes and ended in
+``SIGNOFF OPEN``. The same three pattern runs stopped at the same time points as in the run
+of 03:34, since their decks did not change, and every other figure that both runs measured
+was the same. The pattern runs took the same iterations but about 35 % more CPU time each
+(pattern_fast median 916 against 677 CPU-seconds) with nothing else running on the machine.

@@ -47,7 +47,7 @@ Inputs are captured by latches that are open while CLK is low and no access runs
 
 ## Results
 
-Every figure below names the run that made it. "CI run" is the clean-clone run of `.ci/run` on 2026-12-23 (started 03:34, commit b481364), whose table is `build/signoff/sram32x8/spec/table.md`. Every figure of the macro comes from transistors with the drawn column extracted (its wire capacitance included) and the other blocks from their schematics with estimated wire loads; signoff's own line says "met on the schematic" because those other blocks have no layout. The cell and read-noise rows run schematic cells with the extracted local bitline load.
+Every figure below names the run that made it. "CI run" is the clean-clone run of `.ci/run` on 2026-12-23 (started 07:58, commit 7259ef4), whose table is `build/signoff/sram32x8/spec/table.md`. Every figure of the macro comes from transistors with the drawn column extracted (its wire capacitance included) and the other blocks from their schematics with estimated wire loads; signoff's own line says "met on the schematic" because those other blocks have no layout. The cell and read-noise rows run schematic cells with the extracted local bitline load.
 
 | Figure | Limit | Value | Corner | Run |
 |---|---|---|---|---|
@@ -63,16 +63,16 @@ Every figure below names the run that made it. "CI run" is the clean-clone run o
 | energy.le_to_fast_ratio | at most 0.80 | 0.731 (1.89 against 2.58 pJ a read) | tt | CI run |
 | energy F and H, fast mode | | F 1.78 pJ, H 0.80 pJ | tt | CI run |
 | power.p_fast_mw | at most 1.2 | 0.287 | tt | CI run |
-| model.access_error_pct | at most 10 | 2.9 (tt), 3.4 (ss), 1.8 (ff), 2.8 (sf), 2.6 (fs) | every corner | `signoff sim`, 2026-12-23; model against the whole macro with the extracted column |
-| model.model_le_to_fast_ratio, model.model_standby_ua | | 0.729 and 0.014 uA (tt), 0.725 and 0.001 uA (ss) | tt, ss | `signoff sim`, 2026-12-23; F 1.185 and H 1.404 pJ at tt from the read energies of the block decks |
-| model.model_access_ns against model.transistor_access_ns | | 2.235 / 2.302 (tt), 3.743 / 3.873 (ss), 1.568 / 1.596 (ff), 2.898 / 2.983 (sf), 2.861 / 2.939 (fs) | every corner | same runs |
+| model.access_error_pct | at most 10 | 2.9 (tt), 3.4 (ss), 1.8 (ff), 2.8 (sf), 2.6 (fs) | every corner | CI run; model against the whole macro with the extracted column |
+| model.model_le_to_fast_ratio, model.model_standby_ua | | 0.729 and 0.014 uA (tt), 0.725 and 0.001 uA (ss), 0.737 and 1.740 uA (ff) | tt, ss, ff | CI run; F 1.185 and H 1.404 pJ at tt from the read energies of the block decks |
+| model.model_access_ns against model.transistor_access_ns | | 2.235 / 2.302 (tt), 3.743 / 3.873 (ss), 1.568 / 1.596 (ff), 2.898 / 2.983 (sf), 2.861 / 2.939 (fs) | every corner | CI run |
 | seq_reset.unknown_outputs | 0 | 0 | RTL | CI run |
-| seq_bench.failures | 0 | 0 (4,445 checks) | RTL and model | `signoff sim`, 2026-12-23 |
+| seq_bench.failures | 0 | 0 (4,445 checks) | RTL and model | CI run |
 | seq_flow setup / hold slack (ns) | at least 0 | 4.68 / 0.097 | slow and fast, 5 % derate | CI run |
 | seq_flow.route_violations | 0 | 0 | | CI run |
 | reset_read.bit_errors (project row) | 0 | 0 | tt, ss | CI run |
 | write_release.release_margin_ps (project row) | at least 0 | 513 (ff), 1,149 (ss) | ss, ff | CI run |
-| wakeup.bit_errors (project row) | 0 | 0 (32 address-unique bytes) | ss, ff | CI run |
+| wakeup.bit_errors (project row) | 0 | 0 (all 256 cells probed, 3 bytes read back) | ss, ff | CI run |
 | power_up.bit_errors (project row) | 0 | 0 | ss, ff | CI run |
 | power_up.wl_peak_mv (project row) | at most 300 | 291 (ss), 203 (ff) | ss, ff | CI run |
 | sense_margin.sense_margin_mv (project row) | at least 0, mean - 3 sigma | 520 (ss), 446 (fs); offset sigma 56 and 63 mV | ss, fs | CI run, 50 samples each |
@@ -81,7 +81,7 @@ Every figure below names the run that made it. "CI run" is the clean-clone run o
 | column_read.t_read_ns, extracted column | at most 0.75 | 0.258 at ss | every corner | CI run, `signoff run signoff/column.toml` |
 | Column DRC and LVS | clean, match | clean, match (165 transistors) | | CI run, same configuration |
 
-The planted faults are caught: WWL decoded without A[0] fails smoke_tt (CI run), and a bitcell drawn without its way up to LBLB fails the column's LVS (CI run, `signoff/column.toml`). The planted logic fault, le loaded at every edge instead of at idle edges only, gives 81 failures of the sequencer bench in a patched copy (`signoff sim`, 2026-12-23). The planted circuit fault that moves the model, the Q pull-up drawn at 0.16 um instead of 1.6 um, makes the access at ss 4.113 ns and fails access_time, and the model's Q stage moves from 0.265 to 0.513 ns with it (`signoff sim` on a patched copy, 2026-12-23). With the drawn column in, a fast read costs 2.58 pJ, of which F (the part that every mode pays) is 1.78 pJ.
+The planted faults are caught: WWL decoded without A[0] fails smoke_tt (CI run), and a bitcell drawn without its way up to LBLB fails the column's LVS (CI run, `signoff/column.toml`). The planted logic fault, le loaded at every edge instead of at idle edges only, fails the sequencer bench (CI run; 81 failures in a patched copy, `signoff sim`, 2026-12-23). The planted circuit fault that moves the model, the Q pull-up drawn at 0.16 um instead of 1.6 um, fails access_time (CI run); in a patched copy the access at ss is 4.113 ns and the model's Q stage moves from 0.265 to 0.513 ns with it (`signoff sim`, 2026-12-23). With the drawn column in, a fast read costs 2.58 pJ, of which F (the part that every mode pays) is 1.78 pJ.
 
 The model bench (`tools/model_bench.py`) gives the model its access time at each corner. It runs the read-path deck `benches/model/read_path.sp` (the capture latches, timer, decoders, drivers, replica column, the drawn column 15 with its sense amplifier, and the output latch and Q driver of bit 7, with the other fifteen columns lumped as their gate and extracted wire loads) for a 1 and a 0, takes the six stage delays of the slower read as the model's parameters, and takes the energies and the standby current from three more block decks (`benches/model/energy_read.sp` in each mode, `energy_write.sp` and `standby.sp`, the shared periphery and sequencer whole with one bit slice standing for all eight). F and H come from the two read energies, because a low-energy read senses half the columns. It then simulates a read of the model in Icarus in each mode and a standby, and compares the model's access time with the whole macro's access bench run at the same corner (`doc/design_notes.rst`, "Behavioural model and its read path").
 
@@ -97,16 +97,17 @@ ngspice runs one thread a simulation with KLU, gear integration and reltol = 5e-
 
 | Bench | Runs | Iterations a run | CPU seconds a run |
 |---|---|---|---|
-| smoke (8 accesses, 11 cycles) | tt | 8,588 | 277 |
-| access (4 accesses, 6 cycles) | ss | 4,172 | 136 |
-| pattern_fast (32 accesses, 34 cycles) | 20 | median 25,097 | median 677 |
-| pattern_le (32 accesses, 34 cycles) | 20 | median 29,645 | median 824 |
-| standby (32 reads, 45 cycles, 14 us clock stop) | ff at 105 C and 85 C | 30,415 and 31,338 | 976 and 980 |
-| energy (16 reads, 19 cycles) | tt | 15,588 | 474 |
-| power (16 accesses, 18 cycles) | tt | 14,890 | 456 |
-| wakeup (32 reads, 42 cycles, full wake-up) | ss, ff | 28,140 and 28,283 | 888 and 900 |
-| reset_read (3 reads, 14 cycles) | tt, ss | 6,404 and 6,014 | 197 and 183 |
-| power_up (20 ns ramp, full start-up, 4 writes, 4 reads) | ss, ff | 18,625 and 16,854 | 590 and 528 |
+| smoke (8 accesses, 11 cycles) | tt | 8,588 | 332 |
+| access (4 accesses, 6 cycles) | ss | 4,172 | 140 |
+| pattern_fast (32 accesses, 34 cycles) | 20 | median 25,097 | median 916 |
+| pattern_le (32 accesses, 34 cycles) | 20 | median 29,645 | median 915 |
+| standby (32 reads, 45 cycles, 14 us clock stop) | ff at 105 C and 85 C | 30,415 and 31,338 | 865 and 877 |
+| energy (16 reads, 19 cycles) | tt | 15,588 | 471 |
+| power (16 accesses, 18 cycles) | tt | 14,890 | 441 |
+| wakeup (3 reads and a probe of every cell, 13 cycles, full wake-up) | ss, ff | 5,466 and 5,482 | 169 and 161 |
+| reset_read (3 reads, 14 cycles) | tt, ss | 6,404 and 6,014 | 192 and 169 |
+| power_up (20 ns ramp, full start-up, 4 writes, 4 reads) | ss, ff | 18,625 and 16,854 | 486 and 445 |
+| model (two read-path decks, four energy and standby decks, the whole macro's access) | every corner | 3,958 to 4,576 in the access deck | 217 to 270 in all, 109 to 128 of them in the access deck |
 | sense_margin, lbl_margin (one sample, column-level deck) | 100 and 150 | 3,838 and 1,044 (median, CI run of 2026-12-22) | 8.3 and 6.9 (median wall time, CI run of 2026-12-22) |
 | cell_snm, cell_wm, read_snm (one sample) | 900 in all | | 2.2 to 2.7 (median wall time, CI run of 2026-12-22) |
 
@@ -146,9 +147,9 @@ make plots PLOT_RUNS=FOLDER
 
 ## CI time
 
-The clean-clone run of `.ci/run` on this 8-core machine (2026-12-23, started 03:34, commit b481364) took 91 minutes: the column's configuration took under a minute, the specification rows of the macro 88 minutes (5,282 s) and the planted fault 3.5 minutes. The transient analyses of the whole-macro runs add up to 38,600 CPU-seconds, and the forty pattern runs are 32,000 of them. It ended in `SIGNOFF OPEN`: three pattern runs stopped with "timestep too small" (pattern_fast at sf for block row 1, pattern_le at sf and at fs for block row 0), which are listed in `signoff/pending`, and the model and the sequencer's bench were not built yet. The commits after b481364 change only `signoff/pending` (the wake-up row, met in that run, is removed, and the stop rows name that run's stops), the documents and the layout of three lines of `tools/stimulus.py`, whose generated files stay the same (`test_project_stimulus_is_current`). A stopped deck rerun unchanged has stopped at the same time point to the last digit each time it was tried.
+The clean-clone run of `.ci/run` on this 8-core machine (2026-12-23, started 07:58, commit 7259ef4) took 101 minutes: the column's configuration took under a minute, the specification rows of the macro 97 minutes (5,801 s) and the three planted faults 3.8 minutes. The transient analyses add up to about 43,000 CPU-seconds, and the forty pattern runs are 37,000 of them. It ended in `SIGNOFF OPEN`, exit 0: the same three pattern runs as in the run of 03:34 (commit b481364) stopped with "timestep too small" at the same time points (pattern_fast at sf for block row 1 at 41.9 ns, pattern_le at sf and at fs for block row 0 at 1,242.2 and 1,442.4 ns), because their decks did not change, and they are listed in `signoff/pending`. The commits after 7259ef4 change only `signoff/pending`, the README, the datasheet and the design notes.
 
-The 75 minutes that the project aims at are not reached (listed as `ci_time` in `signoff/pending`). The start at the last wake-up edge cut the iterations of every bench that uses it, but in this run an iteration cost 4 to 14 % more CPU time than in the run of 2026-12-22 (93 minutes), and the three stopped pattern runs took up to 1,773 CPU-seconds each. The forty locked pattern runs alone fill about 67 minutes of the eight cores at reltol = 5e-4, and every looser setting tried stops.
+The 75 minutes that the project aims at are not reached (listed as `ci_time` in `signoff/pending`). The wake-up bench now probes every cell instead of reading all 32 bytes, which saved about 1,450 CPU-seconds, and the model bench added about 1,240. An iteration of the pattern runs cost about 35 % more CPU time than in the run of 03:34 (median 916 against 677 CPU-seconds for the same 25,097 iterations of pattern_fast), with nothing else running on the machine, which made this run ten minutes longer than that one. The forty locked pattern runs alone fill 67 to 77 minutes of the eight cores at reltol = 5e-4, and every looser setting tried stops.
 
 ## Layout of the repository
 

@@ -71,7 +71,7 @@ Note that the power-up has been simulated only with a 20 ns VDD ramp, and only w
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-23 (started 03:34, commit b481364), the last one, which ended in `SIGNOFF OPEN`. "Extracted column" means the whole macro on transistors with the drawn column extracted, its wire capacitance included, and every other block from its schematic with estimated wire loads. "Schematic" means the schematic cells, with the extracted local bitline load where the bench uses one. The mismatch rows are mean minus 3 sigma of 50 samples with fixed seeds.
+The figures below come from the clean-clone CI run of 2026-12-23 (started 07:58, commit 7259ef4), the last one, which ended in `SIGNOFF OPEN`. Every figure of the earlier run of that day (started 03:34, commit b481364) that both runs measured came out the same. "Extracted column" means the whole macro on transistors with the drawn column extracted, its wire capacitance included, and every other block from its schematic with estimated wire loads. "Schematic" means the schematic cells, with the extracted local bitline load where the bench uses one. The mismatch rows are mean minus 3 sigma of 50 samples with fixed seeds.
 
 ### Function
 
@@ -81,7 +81,7 @@ The figures below come from the clean-clone CI run of 2026-12-23 (started 03:34,
 | Bit errors, checkerboard and inverse, fast mode | 0 | 0 in 19 of 20 runs. The run at sf for block row 1 stopped with "timestep too small" and gave no figure | extracted column | tt, ss, ff, sf, fs, block rows 0 to 3 | CI run |
 | Bit errors, checkerboard and inverse, low-energy mode | 0 | 0 in 18 of 20 runs. The runs at sf and fs for block row 0 stopped with "timestep too small" and gave no figure | extracted column | tt, ss, ff, sf, fs, block rows 0 to 3 | CI run |
 | Bit errors, read interrupted by RSTN, row read back | 0 | 0 | extracted column | tt, ss | CI run |
-| Bit errors, wake-up from a forced bad timer state | 0 | 0 (32 bytes) | extracted column | ss, ff | CI run |
+| Bit errors, wake-up from a forced bad timer state | 0 | 0 (every cell probed, 3 bytes read back) | extracted column | ss, ff | CI run |
 | Bit errors, power-up with RSTN low, then writes and reads | 0 | 0 | extracted column | ss, ff | CI run |
 | Highest wordline while RSTN is low in power-up | 300 mV at most | 291 mV (ss), 203 mV (ff) | extracted column | ss, ff | CI run |
 | Write driver release after the wordline falls | 0 ps at least | 1,149 ps (ss), 513 ps (ff) | extracted column | ss, ff | CI run |
@@ -182,4 +182,4 @@ The delays come from a read-path deck of the far column (the capture latches, ti
 | sf | 2.898 ns | 2.983 ns | 2.8 % | |
 | fs | 2.861 ns | 2.939 ns | 2.6 % | |
 
-The specification's agreement limit is 10 % at every corner. The figures come from `signoff sim signoff/sram32x8.toml model` at each corner (2026-12-23), with the drawn column extracted in the whole macro. The model is 30 to 130 ps faster than the macro at every corner. Its low-energy ratio at tt, 0.729, is within 0.3 % of the energy bench's 0.731.
+The specification's agreement limit is 10 % at every corner. The figures come from the model bench in the CI run, with the drawn column extracted in the whole macro, and `signoff sim signoff/sram32x8.toml model` at each corner (2026-12-23) gave the same. At ff the model's standby current is 1.740 uA against the whole macro's 1.723 uA. The model is 30 to 130 ps faster than the macro at every corner. Its low-energy ratio at tt, 0.729, is within 0.3 % of the energy bench's 0.731.
