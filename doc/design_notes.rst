@@ -1270,6 +1270,9 @@ fs. The likely reason is that both cells see the same charge sharing with a disc
 bitline before RWLB falls, and that the minimum falls in that phase when cold; no run has
 checked this.
 
+CI run with the model bench
+---------------------------
+
 The clean-clone CI run of 2026-12-23 (started 07:58, commit 7259ef4), the first with the
 model bench and the wake-up bench's cell probe, took 101 minutes and ended in
 ``SIGNOFF OPEN``. The same three pattern runs stopped at the same time points as in the run
