@@ -1237,6 +1237,10 @@ extracted wire of every line the stages agree within 15 ps at tt, except the lat
      - 2.939
      - 2.6
 
+At ss the model bench's run of the whole macro repeats the access bench's (about 120
+CPU-seconds), because a command bench cannot read another bench's output and the access row
+takes its figure from the access bench.
+
 The model is faster than the macro at every corner, by 30 to 130 ps. The front of the chain
 (CLK to BLK low, to the replica wordline and to RWLB) is 10 to 15 ps faster at tt in the
 read-path deck, which has less clock load and less supply drop across the header than the

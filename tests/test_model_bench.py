@@ -108,3 +108,18 @@ def test_split_energy_fails_on_swapped_modes():
 def test_split_energy_fails_on_impossible_energies(fast_pj, le_pj):
     with pytest.raises(ModelBenchError):
         model_bench.split_energy(fast_pj, le_pj)
+
+
+def test_run_deck_places_settings_after_the_deck(tmp_path, monkeypatch):
+    source = tmp_path / "bench.sp"
+    source.write_text("Bench title\n.param data=1\nr1 a 0 1k\n.end\n")
+    monkeypatch.setattr(model_bench, "run_ngspice", lambda deck, log: "x = 2.5\n")
+    blocks = (tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "std.spice", 1.08)
+    values = model_bench.run_deck(tmp_path, blocks, source, "probe", ["x"], [".param data=0"], keep_title=False)
+    assert values == {"x": 2.5}
+    lines = (tmp_path / "probe.sp").read_text().splitlines()
+    assert "Bench title" not in lines
+    assert lines[1:4] == [f".include {path}" for path in blocks[:3]]
+    assert lines.index(".param data=0") > lines.index(".param data=1")
+    assert lines[-2:] == [".param vdd=1.08", ".end"]
+    assert lines.count(".end") == 1

@@ -124,44 +124,35 @@ def header_lines(header, netlist, stdcells):
     return [f".include {header}", f".include {netlist}", f".include {stdcells}"]
 
 
-def read_path(folder, header, netlist, stdcells, vdd, data):
-    """Stage delays of one read of the far column, in seconds."""
-    deck = folder / f"read_path_{data}.sp"
-    body = [f"Read path of the far column, reading {data}"]
-    body += header_lines(header, netlist, stdcells)
-    body += expand(READ_PATH, ROOT)
-    body += [f".param data={data}", f".param vdd={vdd}", ".end"]
-    deck.write_text("\n".join(body) + "\n")
-    text = run_ngspice(deck, folder / f"read_path_{data}.log")
-    values = read_values(text, [name for name, _ in STAGES] + ["q_end"])
-    if (values["q_end"] > vdd / 2) != bool(data):
-        raise ModelBenchError(f"the read path read {values['q_end']:.3f} V at Q for data {data}")
-    return {name: values[name] for name, _ in STAGES}
+def run_deck(folder, blocks, source, name, figures, settings=(), keep_title=True):
+    """Figures of one deck, run after the corner's header, netlist and standard cells.
 
-
-def block_deck(folder, header, netlist, stdcells, vdd, source, name, figures, settings=()):
-    """Figures of one block deck of the model."""
+    blocks is (header, netlist, stdcells, vdd); settings are lines placed after the deck,
+    where they override its own .param lines.
+    """
+    header, netlist, stdcells, vdd = blocks
     deck = folder / f"{name}.sp"
-    body = [f"Model block deck {name}"]
-    body += header_lines(header, netlist, stdcells)
-    body += expand(source, ROOT)
+    body = [f"Model bench deck {name}"] + header_lines(header, netlist, stdcells)
+    body += [line for line in expand(source, ROOT, keep_title) if line.strip().lower() != ".end"]
     body += list(settings) + [f".param vdd={vdd}", ".end"]
     deck.write_text("\n".join(body) + "\n")
     text = run_ngspice(deck, folder / f"{name}.log")
     return read_values(text, figures)
 
 
-def transistor_access(folder, header, netlist, stdcells, vdd):
+def read_path(folder, blocks, data):
+    """Stage delays of one read of the far column, in seconds."""
+    names = [name for name, _ in STAGES]
+    values = run_deck(folder, blocks, READ_PATH, f"read_path_{data}", names + ["q_end"], [f".param data={data}"])
+    vdd = blocks[3]
+    if (values["q_end"] > vdd / 2) != bool(data):
+        raise ModelBenchError(f"the read path read {values['q_end']:.3f} V at Q for data {data}")
+    return {name: values[name] for name in names}
+
+
+def transistor_access(folder, blocks):
     """Access time of the whole macro in ns, from the access bench's own deck."""
-    deck = folder / "access.sp"
-    body = ["Access time of the whole macro, transistors"]
-    body += header_lines(header, netlist, stdcells)
-    body += expand(ACCESS_BENCH, ROOT, keep_title=False)
-    body = [line for line in body if line.strip().lower() != ".end"]
-    body += [f".param vdd={vdd}", ".end"]
-    deck.write_text("\n".join(body) + "\n")
-    text = run_ngspice(deck, folder / "access.log")
-    return read_values(text, ["t_access_ns"])["t_access_ns"]
+    return run_deck(folder, blocks, ACCESS_BENCH, "access", ["t_access_ns"], keep_title=False)["t_access_ns"]
 
 
 def model_access(folder, parameters):
@@ -214,8 +205,10 @@ def main(argv=None):
         folder = env["folder"]
         folder.mkdir(parents=True, exist_ok=True)
 
+        blocks = (env["header"], env["netlist"], env["stdcells"], env["vdd"])
+
         # Stage delays from the read path, both data values
-        reads = {data: read_path(folder, env["header"], env["netlist"], env["stdcells"], env["vdd"], data) for data in (1, 0)}
+        reads = {data: read_path(folder, blocks, data) for data in (1, 0)}
         data, stages = worst_read(reads)
         parameters = {parameter: round(stages[name] * 1e9, 4) for name, parameter in STAGES}
         for name, parameter in STAGES:
@@ -223,15 +216,14 @@ def main(argv=None):
         print(f"read_path_worst_data = {data}")
 
         # Energy of a read in each mode, of a write, and the standby current
-        blocks = (env["header"], env["netlist"], env["stdcells"], env["vdd"])
         reads_pj = {}
         for le in (0, 1):
-            values = block_deck(folder, *blocks, ENERGY_READ, f"energy_read_le{le}", ["e_fixed_pj", "e_columns_pj"],
-                                [f".param le={le}"])
+            values = run_deck(folder, blocks, ENERGY_READ, f"energy_read_le{le}", ["e_fixed_pj", "e_columns_pj"],
+                              [f".param le={le}"])
             reads_pj[le] = values["e_fixed_pj"] + values["e_columns_pj"]
         fixed_pj, columns_pj = split_energy(reads_pj[0], reads_pj[1])
-        write_pj = block_deck(folder, *blocks, ENERGY_WRITE, "energy_write", ["e_write_pj"])["e_write_pj"]
-        standby = block_deck(folder, *blocks, STANDBY, "standby", ["i_standby_ua", "v_vddp_mv"])
+        write_pj = run_deck(folder, blocks, ENERGY_WRITE, "energy_write", ["e_write_pj"])["e_write_pj"]
+        standby = run_deck(folder, blocks, STANDBY, "standby", ["i_standby_ua", "v_vddp_mv"])
         parameters.update({"EFixedPj": round(fixed_pj, 4), "EColumnsPj": round(columns_pj, 4),
                            "EWritePj": round(write_pj, 4), "IStandbyUa": round(standby["i_standby_ua"], 5)})
         print(f"block_fast_read_pj = {reads_pj[0]:.4f}")
@@ -247,7 +239,7 @@ def main(argv=None):
         model_ns = model["model_access_ns"]
         for name in MODEL_FIGURES[1:]:
             print(f"{name} = {model[name]:.4f}")
-        transistor_ns = transistor_access(folder, env["header"], env["netlist"], env["stdcells"], env["vdd"])
+        transistor_ns = transistor_access(folder, blocks)
         print(f"model_access_ns = {model_ns:.4f}")
         print(f"transistor_access_ns = {transistor_ns:.4f}")
         print(f"access_error_pct = {access_error_pct(model_ns, transistor_ns):.3f}")

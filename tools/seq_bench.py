@@ -9,6 +9,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+from seq_reset import read_counts  # noqa: E402
+
 RTL = ROOT / "rtl" / "sram_seq.sv"
 MODEL = ROOT / "model" / "sram32x8_model.sv"
 TESTBENCH = ROOT / "tests" / "sram32x8_model_tb.sv"
@@ -25,17 +28,7 @@ class BenchError(RuntimeError):
 
 def read_figures(text):
     """checks and failures from the testbench's output."""
-    figures = {}
-    for name in FIGURES:
-        values = re.findall(rf"^{name} = (.*)$", text, re.M)
-        if len(values) != 1:
-            raise BenchError(f"expected one '{name} = ...' line, found {len(values)}")
-        if not re.fullmatch(r"[0-9]+", values[0].strip()):
-            raise BenchError(f"unreadable {name}: {values[0].strip()!r}")
-        figures[name] = int(values[0])
-    if figures["checks"] < LEAST_CHECKS:
-        raise BenchError(f"only {figures['checks']} of {LEAST_CHECKS} checks ran")
-    return figures
+    return read_counts(text, FIGURES, LEAST_CHECKS, BenchError)
 
 
 def run(rtl, folder, parameters=()):

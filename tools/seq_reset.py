@@ -21,19 +21,24 @@ class ResetTestError(RuntimeError):
     pass
 
 
-def read_figures(text):
-    """checks, failures and unknown_outputs from the testbench's output."""
+def read_counts(text, names, least_checks, error):
+    """Counts printed once each as 'name = N' by a testbench, with at least least_checks checks."""
     figures = {}
-    for name in FIGURES:
+    for name in names:
         values = re.findall(rf"^{name} = (.*)$", text, re.M)
         if len(values) != 1:
-            raise ResetTestError(f"expected one '{name} = ...' line, found {len(values)}")
+            raise error(f"expected one '{name} = ...' line, found {len(values)}")
         if not re.fullmatch(r"[0-9]+", values[0].strip()):
-            raise ResetTestError(f"unreadable {name}: {values[0].strip()!r}")
+            raise error(f"unreadable {name}: {values[0].strip()!r}")
         figures[name] = int(values[0])
-    if figures["checks"] < LEAST_CHECKS:
-        raise ResetTestError(f"only {figures['checks']} of {LEAST_CHECKS} checks ran")
+    if figures["checks"] < least_checks:
+        raise error(f"only {figures['checks']} of {least_checks} checks ran")
     return figures
+
+
+def read_figures(text):
+    """checks, failures and unknown_outputs from the testbench's output."""
+    return read_counts(text, FIGURES, LEAST_CHECKS, ResetTestError)
 
 
 def run(rtl, folder):
