@@ -46,8 +46,9 @@ stim:
 colnet:
 	$(PYTHON) tools/column_netlist.py
 
-# Main simulation: the smoke bench at the typical corner, with what it read back
-sim: seqnet
+# Main simulation: the smoke bench at the typical corner, with what it read back.
+# It runs the sequencer's gates and the extracted drawn column, so it builds both.
+sim: seqnet layout
 	signoff sim signoff/sram32x8.toml smoke --corner tt
 	@cat build/signoff/sram32x8.sim.smoke/spec/smoke/tt/post.log
 

@@ -46,19 +46,34 @@ def test_access_sweep_at_two_corners_fails(tmp_path):
 
 def test_energy_split_of_each_mode(tmp_path):
     print("splitting the read energy of both modes into F and H")
-    log = ("e_fast_pj = 2.5\ne_le_pj = 1.8\nf_pj = 1.7\nh_fast_pj = 0.8\nh_le_pj = 0.4\n"
-           "le_to_fast_ratio = 0.72\n")
+    log = "e_fast_pj = 2.5\ne_le_pj = 1.8\nf_pj = 1.1\nh_pj = 1.4\nle_to_fast_ratio = 0.72\n"
     write_point(tmp_path, "energy", "tt", "tt", 1.2, 27, {"run.log": log})
     energy = datasheet_plots.load_energy(tmp_path)
-    assert energy["fast"] == pytest.approx((1.7, 0.8))
-    assert energy["le"] == pytest.approx((1.4, 0.4))
+    assert energy["fast"] == pytest.approx((1.1, 1.4))
+    assert energy["le"] == pytest.approx((1.1, 0.7))
 
 
 def test_energy_that_does_not_add_up_fails(tmp_path):
     print("refusing an energy log whose F and H do not add up to the fast read")
-    log = "e_fast_pj = 2.5\ne_le_pj = 1.8\nf_pj = 0.8\nh_fast_pj = 1.7e-3\nh_le_pj = 0.4\n"
+    log = "e_fast_pj = 2.5\ne_le_pj = 1.8\nf_pj = 0.8\nh_pj = 1.4e-3\n"
     write_point(tmp_path, "energy", "tt", "tt", 1.2, 27, {"run.log": log})
     with pytest.raises(PlotError, match="not f_pj"):
+        datasheet_plots.load_energy(tmp_path)
+
+
+def test_energy_with_swapped_modes_fails(tmp_path):
+    print("refusing an energy log whose low-energy read is not F + H/2")
+    log = "e_fast_pj = 1.8\ne_le_pj = 2.5\nf_pj = 1.1\nh_pj = 0.7\n"
+    write_point(tmp_path, "energy", "tt", "tt", 1.2, 27, {"run.log": log})
+    with pytest.raises(PlotError, match="not f_pj"):
+        datasheet_plots.load_energy(tmp_path)
+
+
+def test_energy_without_h_fails(tmp_path):
+    print("refusing an energy log without h_pj")
+    log = "e_fast_pj = 2.5\ne_le_pj = 1.8\nf_pj = 1.1\n"
+    write_point(tmp_path, "energy", "tt", "tt", 1.2, 27, {"run.log": log})
+    with pytest.raises(PlotError):
         datasheet_plots.load_energy(tmp_path)
 
 

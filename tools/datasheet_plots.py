@@ -21,7 +21,7 @@ WAVES = {
     "v(xdut.xcore.sae1)": "SAE1",
     "v(q7)": "Q7",
 }
-ENERGY_FIGURES = ["e_fast_pj", "e_le_pj", "f_pj", "h_fast_pj", "h_le_pj"]
+ENERGY_FIGURES = ["e_fast_pj", "e_le_pj", "f_pj", "h_pj"]
 DECK_TITLE = re.compile(r"^\* run at (\w+), (-?[0-9.]+) V, (-?[0-9.]+) C\b")
 SIZE_IN = (6.4, 4.0)
 DPI = 100
@@ -135,12 +135,15 @@ def load_access_sweep(folder):
 def load_energy(folder):
     point = single_point(folder, "energy")
     figures = {name: read_figure(point / "run.log", name) for name in ENERGY_FIGURES}
-    if abs(figures["e_fast_pj"] - figures["f_pj"] - figures["h_fast_pj"]) > 1e-3 * figures["e_fast_pj"]:
-        raise PlotError(f"{point}/run.log: e_fast_pj is not f_pj + h_fast_pj")
+    fixed, columns = figures["f_pj"], figures["h_pj"]
+    if abs(figures["e_fast_pj"] - fixed - columns) > 1e-3 * figures["e_fast_pj"]:
+        raise PlotError(f"{point}/run.log: e_fast_pj is not f_pj + h_pj")
+    if abs(figures["e_le_pj"] - fixed - columns / 2) > 1e-3 * figures["e_le_pj"]:
+        raise PlotError(f"{point}/run.log: e_le_pj is not f_pj + h_pj/2")
     return {
         "conditions": conditions(point),
-        "fast": (figures["f_pj"], figures["h_fast_pj"]),
-        "le": (figures["e_le_pj"] - figures["h_le_pj"], figures["h_le_pj"]),
+        "fast": (fixed, columns),
+        "le": (fixed, columns / 2),
     }
 
 
