@@ -1283,3 +1283,46 @@ model bench and the wake-up bench's cell probe, took 101 minutes and ended in
 of 03:34, since their decks did not change, and every other figure that both runs measured
 was the same. The pattern runs took the same iterations but about 35 % more CPU time each
 (pattern_fast median 916 against 677 CPU-seconds) with nothing else running on the machine.
+
+Stopped pattern runs at a tighter reltol
+----------------------------------------
+
+The three pattern runs that stopped with "timestep too small" in the clean-clone CI runs of
+2026-12-23 (03:34, commit b481364, and 07:58, commit 7259ef4, with the same pattern decks)
+were rerun outside CI on commit 621f24a, whose decks are those of 7259ef4, with only
+reltol tightened from 5e-4 to 2e-4. The runs used a copy of ``signoff/sram32x8.toml`` that
+differs in that setting alone (``signoff sim COPY pattern_le --corner sf --at quarter=0
+-j 1``), three runs sharing the machine with other work, on 2026-12-23 from 22:44.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Stop in CI at 5e-4
+     - Result at 2e-4
+     - Iterations
+     - CPU seconds
+   * - pattern_fast, sf, block row 1
+     - 41.9 ns
+     - finished, 0 bit errors
+     - 37,833
+     - 1,043
+   * - pattern_le, sf, block row 0
+     - 1,242.2 ns
+     - finished, 0 bit errors
+     - 41,602
+     - 1,137
+   * - pattern_le, fs, block row 0
+     - 1,442.4 ns
+     - finished, 0 bit errors
+     - 38,857
+     - 1,066
+
+The macro therefore reads back all 32 bytes with their inverse at those corners and block
+rows. The stops are the simulator's: after a time step whose Newton iteration fails,
+ngspice 45 retries from the diverged iterate, the OSDI devices have no predictor, and the
+kit's compiled PSP model has no voltage limiting, so one diverged step ends the run (see
+"Cause of the stops"). At 2e-4 a pattern run costs about 50 % more iterations (fast mode,
+against the median of 25,097 at 5e-4) and 35 % more (low-energy mode, against 29,645), so
+the setting does not fit CI's time for all forty runs, and no single run gets a setting of
+its own. The pattern benches stay at 5e-4.

@@ -47,9 +47,14 @@ Findings of the first review
        block's cell keeps its data through a whole write access, with the real WL driver
        and the local bitline load.
      - ``cell_snm`` with 50 samples at sf and fs, both supplies and both temperature ends.
-       Runs now (123 mV worst, CI run of 2026-12-22, 22:45). A doubled local bitline load only moves the nominal figure
-       at fs, 105 C, 1.08 V from 188 to 142 mV, so it cannot serve as the planted fault of
-       this row; another fault is still to be chosen (pending).
+       Runs now (123 mV worst, CI run of 2026-12-22, 22:45). The plan's check of the
+       finding, the local bitline wire doubled, was run nominal at fs, 105 C, 1.08 V
+       (``signoff sim signoff/sram32x8.toml cell_snm --corner fs --at vdd=1.08 --at
+       temp=105 --samples 0``, with and without ``--at lbl_wire_cap=7.8f``, 2026-12-23):
+       153 mV with the extracted 3.9 fF and 106 mV with 7.8 fF, so the row sees the load.
+       It is not a planted fault, because 106 mV cannot fail the 50 mV row and the
+       specification's two circuit faults are the WWL decode without A[0] and the Q
+       pull-up slip.
    * - 4
      - A pattern with equal bytes in both halves of a row cannot see a lost half or
        swapped bytes.
