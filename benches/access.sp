@@ -32,7 +32,32 @@ Access time, fast mode, farthest row and column
 .meas tran wl_to_rwlb trig v(xdut.xcore.rwl) val={vdd/2} td={window_read1_start} rise=1 targ v(xdut.xcore.rwlb3_1) val={vdd/2} td={window_read1_start} fall=1
 .meas tran t_wl_to_rwlb_ns param='1e9*wl_to_rwlb'
 
+* stages of the first read (row 15, odd half), split taken in column 1
+.meas tran t_clk when v(clk)={vdd/2} td={window_read1_start-1n} rise=1
+.meas tran t_blk when v(xdut.xcore.blk3)={vdd/2} td={window_read1_start} fall=1
+.meas tran t_wl when v(xdut.xcore.wl15)={vdd/2} td={window_read1_start} rise=1
+.meas tran t_rwl when v(xdut.xcore.rwl)={vdd/2} td={window_read1_start} rise=1
+.meas tran t_rwlb when v(xdut.xcore.rwlb3_1)={vdd/2} td={window_read1_start} fall=1
+.meas tran t_rrbl when v(xdut.xcore.rrbl)={vdd/2} td={window_read1_start} fall=1
+.meas tran t_sae when v(xdut.xcore.sae1)={vdd/2} td={window_read1_start} rise=1
+.meas tran t_son when v(xdut.xcore.son15)={vdd/2} td={window_read1_start} fall=1
+.meas tran lbl_at_rwlb find v(xdut.xcore.xcol1.xb3_lbl) when v(xdut.xcore.rwlb3_1)={vdd/2} td={window_read1_start} fall=1
+.meas tran lblb_at_rwlb find v(xdut.xcore.xcol1.xb3_lblb) when v(xdut.xcore.rwlb3_1)={vdd/2} td={window_read1_start} fall=1
+.meas tran rbl_at_sae find v(xdut.xcore.xcol1.rbl) when v(xdut.xcore.sae1)={vdd/2} td={window_read1_start} rise=1
+.meas tran rblb_at_sae find v(xdut.xcore.xcol1.rblb) when v(xdut.xcore.sae1)={vdd/2} td={window_read1_start} rise=1
+.meas tran stage_blk_ns param='1e9*(t_blk-t_clk)'
+.meas tran stage_wl_ns param='1e9*(t_wl-t_clk)'
+.meas tran stage_rwl_ns param='1e9*(t_rwl-t_clk)'
+.meas tran stage_rrbl_ns param='1e9*(t_rrbl-t_rwlb)'
+.meas tran stage_sae_ns param='1e9*(t_sae-t_rrbl)'
+.meas tran stage_son_ns param='1e9*(t_son-t_sae)'
+.meas tran stage_q_ns param='t_access_ns-1e9*(t_son-t_clk)'
+.meas tran lbl_split_mv param='1e3*abs(lbl_at_rwlb-lblb_at_rwlb)'
+.meas tran rbl_split_mv param='1e3*abs(rbl_at_sae-rblb_at_sae)'
+
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xcore.rwl) v(xdut.xcore.rwlb3_1)
++ v(xdut.xcore.blk3) v(xdut.xcore.wl15) v(xdut.xcore.rrbl) v(xdut.xcore.sae1) v(xdut.xcore.son15)
++ v(xdut.xcore.xcol1.xb3_lbl) v(xdut.xcore.xcol1.xb3_lblb) v(xdut.xcore.xcol1.rbl) v(xdut.xcore.xcol1.rblb)
 
 .control
 set num_threads=1

@@ -141,22 +141,22 @@ XY4P y4 y3 VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
 XY4N y4 y3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XY5P rdly y4 VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
 XY5N rdly y4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XYL11 VSS y1 VSS VSS sg13_lv_nmos w=0.2u l=0.13u $ replica access device load
-XYL12 VSS y1 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XYL13 VSS y1 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XYL14 VSS y1 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XYL21 VSS y2 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XYL22 VSS y2 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XYL23 VSS y2 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XYL24 VSS y2 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XYL31 VSS y3 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XYL32 VSS y3 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XYL33 VSS y3 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XYL34 VSS y3 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XYL41 VSS y4 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XYL42 VSS y4 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XYL43 VSS y4 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XYL44 VSS y4 VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XYL11 VSS y1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ replica access device load
+XYL12 VSS y1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XYL13 VSS y1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XYL14 VSS y1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XYL21 VSS y2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XYL22 VSS y2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XYL23 VSS y2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XYL24 VSS y2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XYL31 VSS y3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XYL32 VSS y3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XYL33 VSS y3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XYL34 VSS y3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XYL41 VSS y4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XYL42 VSS y4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XYL43 VSS y4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XYL44 VSS y4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * read and half enables, half h is sensed in fast mode or when addressed
 XR1 rd WEL VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u

@@ -47,11 +47,41 @@ xrwl rwldb ISO rwl vddp_dec VSS wl_driver
 xww0 wwlb0 ISO wwl0 vddp_dec VSS wl_driver
 xww1 wwlb1 ISO wwl1 vddp_dec VSS wl_driver
 
-* replica wordline load, the access gates of one row (34 x 0.2 um)
-xrwlload1 VSS rwl VSS VSS sg13_lv_nmos w=1.7u l=0.13u
-xrwlload2 VSS rwl VSS VSS sg13_lv_nmos w=1.7u l=0.13u
-xrwlload3 VSS rwl VSS VSS sg13_lv_nmos w=1.7u l=0.13u
-xrwlload4 VSS rwl VSS VSS sg13_lv_nmos w=1.7u l=0.13u
+* replica wordline load, the access gates of one row (16 columns x 2 and the replica's 2)
+xrwlload1 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload2 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload3 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload4 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload5 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload6 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload7 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload8 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload9 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload10 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload11 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload12 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload13 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload14 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload15 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload16 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload17 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload18 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload19 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload20 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload21 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload22 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload23 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload24 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload25 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload26 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload27 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload28 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload29 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload30 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload31 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload32 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload33 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload34 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * wordline wire of the replica column; the drawn columns bring their own 1.42 fF each
 cwl0 wl0 VSS 1.4f
@@ -72,26 +102,34 @@ cwl14 wl14 VSS 1.4f
 cwl15 wl15 VSS 1.4f
 * replica wordline wire, as a real wordline across 16 drawn columns and the replica column
 crwl rwl VSS 24f
-cwwl0 wwl0 VSS 8f
-cwwl1 wwl1 VSS 8f
 
-* block drivers; BLK wire of the replica column alone, as on WL
+* links of the per-half lines across the other half's pitches
+cwwl0 wwl0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+cwwl1 wwl1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+csae0 sae0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+csae1 sae1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+cpchb0 pchb0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+cpchb1 pchb1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+cwen0 wen0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+cwen1 wen1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+
+* block drivers; BLK wire of the replica column alone, as on WL, and the RWLB links
 xbd0 busy dec0 rgo0 rgo1 rgor blk0 rwlb0_0 rwlb0_1 rwlbr0 vddp_dec VSS block_driver
 cblk0 blk0 VSS 1f
-crwlb0_0 rwlb0_0 VSS 4f
-crwlb0_1 rwlb0_1 VSS 4f
+crwlb0_0 rwlb0_0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+crwlb0_1 rwlb0_1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
 xbd1 busy dec1 rgo0 rgo1 rgor blk1 rwlb1_0 rwlb1_1 rwlbr1 vddp_dec VSS block_driver
 cblk1 blk1 VSS 1f
-crwlb1_0 rwlb1_0 VSS 4f
-crwlb1_1 rwlb1_1 VSS 4f
+crwlb1_0 rwlb1_0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+crwlb1_1 rwlb1_1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
 xbd2 busy dec2 rgo0 rgo1 rgor blk2 rwlb2_0 rwlb2_1 rwlbr2 vddp_dec VSS block_driver
 cblk2 blk2 VSS 1f
-crwlb2_0 rwlb2_0 VSS 4f
-crwlb2_1 rwlb2_1 VSS 4f
+crwlb2_0 rwlb2_0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+crwlb2_1 rwlb2_1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
 xbd3 busy dec3 rgo0 rgo1 rgor blk3 rwlb3_0 rwlb3_1 rwlbr3 vddp_dec VSS block_driver
 cblk3 blk3 VSS 1f
-crwlb3_0 rwlb3_0 VSS 4f
-crwlb3_1 rwlb3_1 VSS 4f
+crwlb3_0 rwlb3_0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+crwlb3_1 rwlb3_1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
 
 * array, column c = 2 bit + h
 xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlb0_0 rwlb1_0 rwlb2_0 rwlb3_0
