@@ -90,7 +90,7 @@ XD7 d2 BLKF2 d3 VSS sg13_lv_nmos w=0.8u l=0.13u
 XD8 d3 BLKF3 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
 * replica read bitline detector, trips near half supply
-XT1 sgo RRBL VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u $ 2:1 puts the trip point near VDDP/2; drives both SAE gates and the WL-off gate
+XT1 sgo RRBL VDDP VDDP sg13_lv_pmos w=2.4u l=0.13u $ trips at 0.56 V at ss; the wide pMOS drives both SAE gates and the WL-off gate
 XT2 sgo RRBL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * wordline off request, wloffb = NOR(sgo, ISO)
@@ -130,33 +130,15 @@ XQL3 VSS rk VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XF1 rwlow RWLF VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
 XF2 rwlow RWLF VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
-* replica delay, each stage loaded by four access devices
-XY1P y1 rwlow VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
-XY1N y1 rwlow VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XY2P y2 y1 VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
-XY2N y2 y1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XY3P y3 y2 VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
-XY3N y3 y2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XY4P y4 y3 VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
-XY4N y4 y3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XY5P rdly y4 VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
-XY5N rdly y4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XYL11 VSS y1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ replica access device load
-XYL12 VSS y1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XYL13 VSS y1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XYL14 VSS y1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XYL21 VSS y2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XYL22 VSS y2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XYL23 VSS y2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XYL24 VSS y2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XYL31 VSS y3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XYL32 VSS y3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XYL33 VSS y3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XYL34 VSS y3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XYL41 VSS y4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XYL42 VSS y4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XYL43 VSS y4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XYL44 VSS y4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* replica delay, one stage loaded by four access devices
+* One stage is enough because the local bitline has nearly settled when RWLB falls (432 mV at ss,
+* against 454 mV with the five-stage chain, which held RWLB back by a further 0.26 ns).
+XY1P rdly rwlow VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
+XY1N rdly rwlow VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XYL11 VSS rdly VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ replica access device load
+XYL12 VSS rdly VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XYL13 VSS rdly VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XYL14 VSS rdly VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * read and half enables, half h is sensed in fast mode or when addressed
 XR1 rd WEL VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
@@ -204,16 +186,16 @@ XGRN3 RGOR rgorn VSS VSS sg13_lv_nmos w=1u l=0.13u
 * PCHBh is AND(BUSY, rd, halfh) and settles long before sgo, so a NAND2 replaces the NAND4.
 XGS0P1 GS0n sgo VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
 XGS0P2 GS0n PCHB0 VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
-XGS0N1 GS0n sgo GS0a VSS sg13_lv_nmos w=1.5u l=0.13u $ sgo at the output end, so the stack below is already discharged
-XGS0N2 GS0a PCHB0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XGS0P5 SAE0 GS0n VDDP VDDP sg13_lv_pmos w=6u l=0.13u $ eight tails and 37 fF of extracted SAE wire
-XGS0N5 SAE0 GS0n VSS VSS sg13_lv_nmos w=3u l=0.13u
+XGS0N1 GS0n sgo GS0a VSS sg13_lv_nmos w=3u l=0.13u $ sgo at the output end, so the stack below is already discharged; 3 um for the 12 um driver
+XGS0N2 GS0a PCHB0 VSS VSS sg13_lv_nmos w=3u l=0.13u
+XGS0P5 SAE0 GS0n VDDP VDDP sg13_lv_pmos w=8u l=0.13u $ eight tails, 37 fF of extracted SAE wire and the 11.4 fF link
+XGS0N5 SAE0 GS0n VSS VSS sg13_lv_nmos w=4u l=0.13u
 XGS1P1 GS1n sgo VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
 XGS1P2 GS1n PCHB1 VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
-XGS1N1 GS1n sgo GS1a VSS sg13_lv_nmos w=1.5u l=0.13u $ sgo at the output end, so the stack below is already discharged
-XGS1N2 GS1a PCHB1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XGS1P5 SAE1 GS1n VDDP VDDP sg13_lv_pmos w=6u l=0.13u $ eight tails and 37 fF of extracted SAE wire
-XGS1N5 SAE1 GS1n VSS VSS sg13_lv_nmos w=3u l=0.13u
+XGS1N1 GS1n sgo GS1a VSS sg13_lv_nmos w=3u l=0.13u $ sgo at the output end, so the stack below is already discharged; 3 um for the 12 um driver
+XGS1N2 GS1a PCHB1 VSS VSS sg13_lv_nmos w=3u l=0.13u
+XGS1P5 SAE1 GS1n VDDP VDDP sg13_lv_pmos w=8u l=0.13u $ eight tails, 37 fF of extracted SAE wire and the 11.4 fF link
+XGS1N5 SAE1 GS1n VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * precharge off while the half is read, PCHBh = AND(BUSY, rd, halfh)
 XGP0P1 GP0n busyi VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
