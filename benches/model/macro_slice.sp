@@ -77,11 +77,41 @@ xrwl rwldb iso rwl vddp VSS wl_driver
 xww0 wwlb0 iso wwl0 vddp VSS wl_driver
 xww1 wwlb1 iso wwl1 vddp VSS wl_driver
 
-* replica wordline: access gates of one row (34 x 0.2 um) and its wire across 17 columns
-xrwlload1 VSS rwl VSS VSS sg13_lv_nmos w=1.7u l=0.13u
-xrwlload2 VSS rwl VSS VSS sg13_lv_nmos w=1.7u l=0.13u
-xrwlload3 VSS rwl VSS VSS sg13_lv_nmos w=1.7u l=0.13u
-xrwlload4 VSS rwl VSS VSS sg13_lv_nmos w=1.7u l=0.13u
+* replica wordline: access gates of one row (16 columns x 2 and the replica's 2) and its wire across 17 columns
+xrwlload1 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload2 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload3 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload4 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload5 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload6 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload7 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload8 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload9 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload10 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload11 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload12 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload13 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload14 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload15 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload16 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload17 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload18 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload19 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload20 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload21 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload22 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload23 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload24 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload25 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload26 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload27 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload28 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload29 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload30 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload31 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload32 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload33 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xrwlload34 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 crwl rwl VSS 24f
 
 * wordline wire over the replica column; the extracted columns carry their own
@@ -101,26 +131,34 @@ cwl12 wl12 VSS 1.4f
 cwl13 wl13 VSS 1.4f
 cwl14 wl14 VSS 1.4f
 cwl15 wl15 VSS 1.4f
-cwwl0 wwl0 VSS 8f $ write wordline wire
-cwwl1 wwl1 VSS 8f $ write wordline wire
 
-* block drivers; BLK wire over the replica column and RWLB wire of each half
+* links of the per-half lines across the other half's pitches
+cwwl0 wwl0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+cwwl1 wwl1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+csae0 sae0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+csae1 sae1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+cpchb0 pchb0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+cpchb1 pchb1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+cwen0 wen0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+cwen1 wen1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+
+* block drivers; BLK wire over the replica column and the RWLB links of each half
 xbd0 busy dec0 rgo0 rgo1 rgor blk0 rwlb0_0 rwlb0_1 rwlbr0 vddp VSS block_driver
 cblk0 blk0 VSS 1f
-crwlb0_0 rwlb0_0 VSS 4f
-crwlb0_1 rwlb0_1 VSS 4f
+crwlb0_0 rwlb0_0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+crwlb0_1 rwlb0_1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
 xbd1 busy dec1 rgo0 rgo1 rgor blk1 rwlb1_0 rwlb1_1 rwlbr1 vddp VSS block_driver
 cblk1 blk1 VSS 1f
-crwlb1_0 rwlb1_0 VSS 4f
-crwlb1_1 rwlb1_1 VSS 4f
+crwlb1_0 rwlb1_0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+crwlb1_1 rwlb1_1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
 xbd2 busy dec2 rgo0 rgo1 rgor blk2 rwlb2_0 rwlb2_1 rwlbr2 vddp VSS block_driver
 cblk2 blk2 VSS 1f
-crwlb2_0 rwlb2_0 VSS 4f
-crwlb2_1 rwlb2_1 VSS 4f
+crwlb2_0 rwlb2_0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+crwlb2_1 rwlb2_1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
 xbd3 busy dec3 rgo0 rgo1 rgor blk3 rwlb3_0 rwlb3_1 rwlbr3 vddp VSS block_driver
 cblk3 blk3 VSS 1f
-crwlb3_0 rwlb3_0 VSS 4f
-crwlb3_1 rwlb3_1 VSS 4f
+crwlb3_0 rwlb3_0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+crwlb3_1 rwlb3_1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
 
 * replica column
 xrep wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3

@@ -75,13 +75,43 @@ xbd2 busy dec2 rgo0 rgo1 rgor blk2 rwlb2_0 rwlb2_1 rwlbr2 vddp 0 block_driver
 xbd3 busy dec3 rgo0 rgo1 rgor blk3 rwlb3_0 rwlb3_1 rwlbr3 vddp 0 block_driver
 
 * replica wordline: the access gates of one row and a wire across 16 columns and the replica
-xrwlload1 0 rwl 0 0 sg13_lv_nmos w=1.7u l=0.13u
-xrwlload2 0 rwl 0 0 sg13_lv_nmos w=1.7u l=0.13u
-xrwlload3 0 rwl 0 0 sg13_lv_nmos w=1.7u l=0.13u
-xrwlload4 0 rwl 0 0 sg13_lv_nmos w=1.7u l=0.13u
+xrwlload1 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload2 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload3 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload4 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload5 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload6 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload7 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload8 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload9 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload10 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload11 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload12 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload13 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload14 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload15 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload16 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload17 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload18 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload19 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload20 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload21 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload22 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload23 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload24 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload25 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload26 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload27 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload28 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload29 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload30 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload31 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload32 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload33 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload34 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
 crwl rwl 0 24f
-cwwl0 wwl0 0 8f
-cwwl1 wwl1 0 8f
+cwwl0 wwl0 0 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+cwwl1 wwl1 0 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
 
 * replica column and column 15
 xrep wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlbr0 rwlbr1 rwlbr2 rwlbr3 rrbl rpchb vdd vddp 0 replica_column
@@ -99,9 +129,9 @@ xblkload 0 blk3 0 0 sg13_lv_nmos w=4.5u l=0.13u
 cblk3 blk3 0 16.8f
 
 * read wordline of block row 3, odd half: head switches (0.6 um), read buffer sources (2 x 0.3 um) and
-* wire (2.0 fF) of the seven other odd columns and the line's own 4 fF; each column reads its own 1 onto a
+* wire (2.0 fF) of the seven other odd columns and the line's 11.4 fF link; each column reads its own 1 onto a
 * read bitline of 13 fF
-crwlb3_1 rwlb3_1 0 18f
+crwlb3_1 rwlb3_1 0 25.4f
 xhead1 vddp rwlb3_1 vddp vddp sg13_lv_pmos w=4.2u l=0.13u
 xread1 rbl_odd vddp rwlb3_1 0 sg13_lv_nmos w=2.1u l=0.13u
 xoff1 rblb_odd 0 rwlb3_1 0 sg13_lv_nmos w=2.1u l=0.13u
@@ -110,7 +140,7 @@ crblb_odd rblb_odd 0 91f
 xpc_odd rbl_odd rblb_odd pchb1 vddp precharge
 
 * the even half reads too in fast mode: its eight columns lumped alike
-crwlb3_0 rwlb3_0 0 20f
+crwlb3_0 rwlb3_0 0 27.4f
 xhead0 vddp rwlb3_0 vddp vddp sg13_lv_pmos w=4.8u l=0.13u
 xread0 rbl_even vddp rwlb3_0 0 sg13_lv_nmos w=2.4u l=0.13u
 xoff0 rblb_even 0 rwlb3_0 0 sg13_lv_nmos w=2.4u l=0.13u
@@ -120,10 +150,10 @@ xpc_even rbl_even rblb_even pchb0 vddp precharge
 
 * sense enables and precharges: tails (1 um), reset devices (1.4 um) and wire (4.6 fF) of the other
 * sense amplifiers, precharge gates (1.5 um) and wire (1.2 fF) of the other columns
-csae1 sae1 0 32.4f
-csae0 sae0 0 37f
-cpchb1 pchb1 0 8.6f
-cpchb0 pchb0 0 9.8f
+csae1 sae1 0 43.8f
+csae0 sae0 0 48.4f
+cpchb1 pchb1 0 20f
+cpchb0 pchb0 0 21.2f
 xsaeload1n 0 sae1 0 0 sg13_lv_nmos w=7u l=0.13u
 xsaeload1p vddp sae1 vddp vddp sg13_lv_pmos w=9.8u l=0.13u
 xsaeload0n 0 sae0 0 0 sg13_lv_nmos w=8u l=0.13u
