@@ -1283,3 +1283,303 @@ model bench and the wake-up bench's cell probe, took 101 minutes and ended in
 of 03:34, since their decks did not change, and every other figure that both runs measured
 was the same. The pattern runs took the same iterations but about 35 % more CPU time each
 (pattern_fast median 916 against 677 CPU-seconds) with nothing else running on the machine.
+
+Links across the array and access margin
+----------------------------------------
+
+The drawn columns of the two halves alternate, so every per-half line (WWL, RWLB of each
+block row, SAE, PCHB and WEN) passes over the eight pitches of the other half: seven between
+its own columns and one at the end towards the timer. The drawn column brings the wire over
+its own pitch only, and the core adds the rest. You can read the per-pitch figure in the
+extracted netlist of the column (``netlists/column.spice`` in any macro run folder, here
+``build/runs/acc_ss_base``). A straight full-pitch Metal3 track such as WL has 1.42 fF a pitch
+(BLK 1.05 fF), so each line gets 8 x 1.42 = 11.4 fF. The column's own SAE net is 4.6 fF,
+because it includes the vertical Metal4 to the sense amplifier, and it is not a pitch of the
+link. The model decks (``benches/model/read_path.sp`` and ``macro_slice.sp``) take the same
+links.
+
+The replica wordline is now loaded like a real row, by 34 separate gates of 0.15 by 0.13 um
+(the access devices of 16 columns and of the replica column). It had 4 x 1.7 um, a third more
+gate than a row. The loads of the timer's replica delay are 0.15 um wide, as the cell's access
+device is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before
+     - Now
+   * - WWL, one half
+     - 8 fF
+     - 11.4 fF
+   * - RWLB, one half of one block row
+     - 4 fF
+     - 11.4 fF
+   * - SAE, PCHB and WEN, one half
+     - none
+     - 11.4 fF
+   * - Replica wordline gates
+     - 4 x 1.7 um
+     - 34 x 0.15 um
+   * - Replica delay loads
+     - 16 x 0.2 um
+     - 4 x 0.15 um (one stage, below)
+
+The access bench now also measures the stages of its first read (address 31, block row 3,
+odd half) from the rising clock edge at half supply, the local bitline split of column 1 when
+RWLB falls and its read bitline split when SAE rises. Every run below is ``signoff sim
+signoff/sram32x8.toml access --corner ss`` of 2026-12-23 on the extracted column. The
+attempts ran on copies of the worktree, and the final circuit was run again in the worktree
+with the same result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage (ns)
+     - Loads repaired
+     - Attempt 1
+     - Attempt 2
+     - Final
+   * - Clock to BLK fall
+     - 0.616
+     - 0.616
+     - 0.616
+     - 0.616
+   * - Clock to WL rise
+     - 1.504
+     - 1.504
+     - 1.499
+     - 1.500
+   * - Clock to replica wordline rise
+     - 1.471
+     - 1.471
+     - 1.464
+     - 1.464
+   * - Replica wordline to RWLB fall (``t_wl_to_rwlb_ns``)
+     - 0.976
+     - 0.828
+     - 0.851
+     - 0.712
+   * - RWLB fall to RRBL at half supply
+     - 0.214
+     - 0.228
+     - 0.223
+     - 0.227
+   * - RRBL at half supply to SAE rise
+     - 0.353
+     - 0.353
+     - 0.292
+     - 0.292
+   * - SAE rise to SON fall
+     - 0.226
+     - 0.226
+     - 0.207
+     - 0.207
+   * - SON fall to the last Q edge
+     - 0.620
+     - 0.623
+     - 0.622
+     - 0.621
+   * - Access (``t_access_ns``)
+     - 3.859
+     - 3.728
+     - 3.659
+     - 3.523
+   * - Local bitline split at RWLB (mV)
+     - 454
+     - 446
+     - 447
+     - 431
+   * - Read bitline split at SAE (mV)
+     - 565
+     - 582
+     - 478
+     - 477
+   * - Run folder (``build/runs/``)
+     - ``acc_ss_loads``
+     - ``acc_ss_a1``
+     - ``acc_ss_a2``
+     - ``acc_ss_a3``, ``acc_ss_final``
+
+The landed circuit read in 3.873 ns with ``t_wl_to_rwlb_ns`` 1.015 (``build/runs/acc_ss_base``).
+The repaired loads alone gave 3.859 ns: the lighter replica loads bring RWLB 39 ps earlier,
+and the links slow RRBL and SAE by a few picoseconds.
+
+Attempt 1 cut the replica delay from five inverters to three. Attempt 2 also widened the RRBL
+detector's pMOS from 1.2 to 2.4 um (it trips at 0.56 V at ss, against 0.55 V before, so the
+gain is its drive), the SAE gate's nMOS pair from 1.5 to 3 um and the SAE driver from 6/3 to
+8/4 um. The final circuit keeps attempt 2 and cuts the replica delay to one inverter with its
+four loads. The local bitline split at RWLB hardly depends on the delay (454 mV after 0.98 ns,
+431 mV after 0.71 ns), because the cell pulls the local bitline to its plateau early, and the
+local-bitline margin is set by the read buffer's threshold, not by that split. In nominal
+runs of ``lbl_margin`` at fs the low local bitline peaks at 13.7 mV with the five-stage delay
+and 13.4 mV with one stage (``build/runs/lbl_fs_nom_wt`` and ``lbl_fs_nom_C``), and in the
+mismatch runs below it averages 8 mV at ss and 16 mV at fs.
+The read bitline split at SAE fell from 565 to 477 mV, against a sense amplifier offset whose
+3 sigma is about 170 mV at ss.
+
+With the review's larger link estimates on a copy of the final circuit (37 fF on each SAE, PCHB
+and WEN line and 15 fF on each RWLB, ``build/runs/acc_ss_review_loads``), the access at ss is
+3.573 ns, ``t_wl_to_rwlb_ns`` 0.716, and the read bitline split at SAE 495 mV.
+
+The project row ``access_time_margin`` (stretch) holds the access at ss to 3.6 ns, 10 %
+inside the specification's limit. The final circuit meets it with 3.523 ns.
+
+The mismatch rows ran on the final circuit with ``signoff sim signoff/sram32x8.toml BENCH
+--corner X --samples 50 -j 2`` on 2026-12-23. The sense-margin deck (``benches/lib/read_column.sp``)
+still carries its own estimates of the wordline, replica wordline and RWLB loads, so it does
+not yet take the loads above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+     - Before (CI run)
+     - Run folder (``build/runs/``)
+   * - lbl_margin
+     - ss
+     - 518.8
+     - 17.3
+     - 466.8
+     - 450.3
+     - ``lbl_ss_mc50``
+   * - lbl_margin
+     - sf
+     - 481.8
+     - 17.5
+     - 429.3
+     - 413.1
+     - ``lbl_sf_mc50``
+   * - lbl_margin
+     - fs
+     - 286.7
+     - 18.0
+     - 232.6
+     - 216.3
+     - ``lbl_fs_mc50``
+   * - sense_margin
+     - ss
+     - 614.4
+     - 74.3
+     - 391.6
+     - 519.9
+     - ``sense_ss_mc50``
+   * - sense_margin
+     - fs
+     - 485.2
+     - 58.3
+     - 310.3
+     - 445.5
+     - ``sense_fs_mc50``
+
+The split at SAE for a read of a 1 averages 695 mV at ss and 563 mV at fs in the deck, against
+477 mV in the whole macro at ss. The offset sigma is 56 mV at ss and 63 mV at fs.
+
+The access at the other corners ran once each on the final circuit (``signoff sim
+signoff/sram32x8.toml access --corner X``, 2026-12-23), for the model bench's comparison at
+every corner. The model bench itself was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Access (ns)
+     - Before (CI run)
+     - ``t_wl_to_rwlb_ns``
+     - Local bitline split at RWLB (mV)
+     - Read bitline split at SAE (mV)
+     - Run folder (``build/runs/``)
+   * - ss
+     - 3.523
+     - 3.873
+     - 0.712
+     - 431
+     - 477
+     - ``acc_ss_final``
+   * - tt
+     - 2.089
+     - 2.302
+     - 0.419
+     - 579
+     - 503
+     - ``acc_tt_final``
+   * - ff
+     - 1.460
+     - 1.596
+     - 0.292
+     - 702
+     - 478
+     - ``acc_ff_final``
+   * - sf
+     - 2.726
+     - 2.983
+     - 0.550
+     - 452
+     - 422
+     - ``acc_sf_final``
+   * - fs
+     - 2.705
+     - 2.939
+     - 0.536
+     - 550
+     - 477
+     - ``acc_fs_final``
+
+The write release holds with the new WEN and WWL links: ``write_release`` on the final circuit
+gives a release margin of 1,216 ps at ss and 540 ps at ff, with the written node at the rail
+(``signoff sim signoff/sram32x8.toml write_release --corner ss`` and ``--corner ff``,
+2026-12-23, ``build/runs/wr_ss_final`` and ``wr_ff_final``), against 1,149 and 513 ps in the
+CI run.
+
+The access bench prints its cost with ``acct``. Each run below had one other run of this
+work and the runs of other work beside it on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (access at ss)
+     - Transient iterations
+     - CPU seconds (transient analysis)
+   * - Landed circuit (``acc_ss_base``)
+     - 4,172
+     - 110
+   * - Loads repaired (``acc_ss_loads``)
+     - 4,460
+     - 120
+   * - Final circuit (``acc_ss_a3`` and ``acc_ss_final``)
+     - 4,442
+     - 124 and 132
+   * - Final circuit with the review's links (``acc_ss_review_loads``)
+     - 4,333
+     - 131
+
+At the other corners the final circuit took 4,492 iterations and 112 s (tt), 4,153 and 105 s
+(ff), 4,523 and 112 s (sf) and 4,055 and 105 s (fs).
+
+Planted fault of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 477 ps of margin on the access time, the planted Q pull-up slip (1.6 um drawn as 0.16 um)
+no longer fails the access row: a patched copy of the final circuit reads in 3.773 ns at ss
+(``build/runs/acc_ss_fault_q``). That fault is replaced by a decimal slip in the odd half's
+SAE pull-up (8 um drawn as 0.8 um, ``tests/faults/sae_driver_decimal_slip.patch``), which
+reads in 4.162 ns at ss (``build/runs/acc_ss_fault_sae``). In the model bench at ss
+(``signoff sim signoff/sram32x8.toml model --corner ss``, 2026-12-23) it moves the model's
+sense stage from 0.523 to 0.951 ns and its latch stage from 0.527 to 0.770 ns, and the
+model's access from 3.436 to 4.108 ns, 1.3 % from the patched macro
+(``build/runs/model_ss_final`` and ``model_ss_fault_sae``). On the final circuit the model
+is 2.5 % from the macro at ss. A second candidate, the replica block with one read buffer
+instead of four, read in 3.671 ns and was not kept (``build/runs/acc_ss_fault_rep``).
+Neither fault was run through ``signoff run``.
+
+Not run
+~~~~~~~
+
+The read noise margin bench still fires RWLB 0.9 ns after WL, the slow corner's timing of
+the column deck before this change; at ss the macro now fires it 0.71 ns after the replica
+wordline. ``read_snm``, ``cell_wm``, ``smoke``, the pattern, standby, energy and power benches
+and the model bench at corners other than ss were not run on this change.
