@@ -1293,9 +1293,8 @@ its own columns and one at the end towards the timer. The drawn column brings th
 its own pitch only, and the core adds the rest. You can read the per-pitch figure in the
 extracted netlist of the column (``netlists/column.spice`` in any macro run folder, here
 ``build/runs/acc_ss_base``). A straight full-pitch Metal3 track such as WL has 1.42 fF a pitch
-(BLK 1.05 fF), so each line gets 8 x 1.42 = 11.4 fF. The column's own SAE net is 4.6 fF,
-because it includes the vertical Metal4 to the sense amplifier, and it is not a pitch of the
-link. The model decks (``benches/model/read_path.sp`` and ``macro_slice.sp``) take the same
+(BLK 1.05 fF), so each line gets 8 x 1.42 = 11.4 fF. The column's whole SAE net (4.6 fF,
+its vertical Metal4 included) is more than one pitch of the link. The model decks (``benches/model/read_path.sp`` and ``macro_slice.sp``) take the same
 links.
 
 The replica wordline is now loaded like a real row, by 34 separate gates of 0.15 by 0.13 um
@@ -1409,9 +1408,9 @@ Attempt 1 cut the replica delay from five inverters to three. Attempt 2 also wid
 detector's pMOS from 1.2 to 2.4 um (it trips at 0.56 V at ss, against 0.55 V before, so the
 gain is its drive), the SAE gate's nMOS pair from 1.5 to 3 um and the SAE driver from 6/3 to
 8/4 um. The final circuit keeps attempt 2 and cuts the replica delay to one inverter with its
-four loads. The local bitline split at RWLB hardly depends on the delay (454 mV after 0.98 ns,
-431 mV after 0.71 ns), because the cell pulls the local bitline to its plateau early, and the
-local-bitline margin is set by the read buffer's threshold, not by that split. In nominal
+four loads. The local bitline split at RWLB fell only from 454 to 431 mV while the delay fell
+from 0.98 to 0.71 ns, and the local-bitline margin is set by the read buffer's threshold, not
+by that split. In nominal
 runs of ``lbl_margin`` at fs the low local bitline peaks at 13.7 mV with the five-stage delay
 and 13.4 mV with one stage (``build/runs/lbl_fs_nom_wt`` and ``lbl_fs_nom_C``), and in the
 mismatch runs below it averages 8 mV at ss and 16 mV at fs.
@@ -1477,11 +1476,12 @@ not yet take the loads above.
      - ``sense_fs_mc50``
 
 The split at SAE for a read of a 1 averages 695 mV at ss and 563 mV at fs in the deck, against
-477 mV in the whole macro at ss. The offset sigma is 56 mV at ss and 63 mV at fs.
+477 mV in the whole macro at ss. The split itself has a sigma of 80 mV at ss and 59 mV at fs
+in the deck, and the offset sigma is 56 mV at ss and 63 mV at fs.
 
 The access at the other corners ran once each on the final circuit (``signoff sim
 signoff/sram32x8.toml access --corner X``, 2026-12-23), for the model bench's comparison at
-every corner. The model bench itself was not run.
+every corner. The model bench ran at ss only (section "Planted fault of the model").
 
 .. list-table::
    :header-rows: 1
