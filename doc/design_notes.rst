@@ -1535,6 +1535,14 @@ gives a release margin of 1,216 ps at ss and 540 ps at ff, with the written node
 2026-12-23, ``build/runs/wr_ss_final`` and ``wr_ff_final``), against 1,149 and 513 ps in the
 CI run.
 
+The replica path also ends the wordline of a write, so the earlier RWLB and SAE shorten the
+write pulse. In a write at fs, 1.08 V, -40 C (``signoff sim signoff/sram32x8.toml
+write_release --corner fs --at temp=-40`` on copies with measures of WL rise and of WWL at
+90 %, 2026-12-23), the wordline is up for 1.52 ns against 1.75 ns on the landed circuit, and
+WWL is above 90 % for the last 0.42 ns of it against 0.68 ns. Both values are still written to
+the rail, with release margins of 971 and 930 ps (``build/runs/wr_fs_cold_final`` and
+``wr_fs_cold_landed``). ``cell_wm`` drives WWL ideally for a fixed 1.0 ns and does not see this.
+
 The access bench prints its cost with ``acct``. Each run below had one other run of this
 work and the runs of other work beside it on the machine.
 
