@@ -32,7 +32,17 @@ Access time, fast mode, farthest row and column
 .meas tran wl_to_rwlb trig v(xdut.xcore.rwl) val={vdd/2} td={window_read1_start} rise=1 targ v(xdut.xcore.rwlb3_1) val={vdd/2} td={window_read1_start} fall=1
 .meas tran t_wl_to_rwlb_ns param='1e9*wl_to_rwlb'
 
+* read bitline split of column 15 as SAE crosses half supply, the smaller of the two reads
+.meas tran rbl_read1 find v(xdut.xcore.xcol15.rbl) when v(xdut.xcore.sae1)={vdd/2} td={window_read1_start} rise=1
+.meas tran rblb_read1 find v(xdut.xcore.xcol15.rblb) when v(xdut.xcore.sae1)={vdd/2} td={window_read1_start} rise=1
+.meas tran rbl_read2 find v(xdut.xcore.xcol15.rbl) when v(xdut.xcore.sae1)={vdd/2} td={window_read2_start} rise=1
+.meas tran rblb_read2 find v(xdut.xcore.xcol15.rblb) when v(xdut.xcore.sae1)={vdd/2} td={window_read2_start} rise=1
+.meas tran split_one_mv param='1000*(rbl_read1-rblb_read1)'
+.meas tran split_zero_mv param='1000*(rblb_read2-rbl_read2)'
+.meas tran split_at_sae_mv param='min(split_one_mv,split_zero_mv)'
+
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xcore.rwl) v(xdut.xcore.rwlb3_1)
++ v(xdut.xcore.sae1) v(xdut.xcore.xcol15.rbl) v(xdut.xcore.xcol15.rblb)
 
 .control
 set num_threads=1

@@ -12,6 +12,8 @@ Sense margin of the far block's read, with mismatch
 * .if so that they keep the same mismatch draw when the deck switches circuit.
 xsa rbl rblb sae0 sop son vddp 0 sense_amp
 xol sop son vddp vddp static_low static_high isob ql qlb vddp 0 out_latch
+csop sop 0 2.4f
+cson son 0 2.5f
 
 .if (circuit == 0)
 
@@ -35,12 +37,13 @@ xinn rblb high inn_level 0 sg13g2_buf_2
 crbl rbl 0 4f
 crblb rblb 0 4f
 
-* SAE from a kit buffer loaded with the half's other gates. Its edge (10 to 90 %) is within
-* 10 % of the timer's SAE in the column read at ss and fs.
+* SAE from a kit buffer loaded with the half's other gates and its wire. Its edge (10 to 90 %)
+* is 188 ps at ss against 167 ps for the timer's SAE in the column read.
 vfire fire_in 0 pwl(0 0 {t_fire} 0 {t_fire + 50p} {vdd})
-xfire sae0 fire_in vdrive 0 sg13g2_buf_2
+xfire sae0 fire_in vdrive 0 sg13g2_buf_4
 xsaeload0n 0 sae0 0 0 sg13_lv_nmos w=7u l=0.13u
 xsaeload0p vddp sae0 vddp vddp sg13_lv_pmos w=9.8u l=0.13u
+csae0 sae0 0 48.4f
 
 * Output latch controls
 xstatic_high static_high high vdrive 0 sg13g2_buf_2

@@ -6,6 +6,13 @@
 .param t_clk = 0.2n
 .param edge = 50p
 
+* Loads follow cells/levels/core.sp and the extracted drawn column
+* (build/signoff/column/netlists/column.spice), whose coupling capacitance goes to ground except
+* between RBL and RBLB. A per-half line crosses its own eight pitches and, as an 11.4 fF link,
+* the other half's eight. The unselected columns' gates are lumped, one device a line. A lump
+* of 0.15 um gates is drawn 2.4 % wider, as one wide device draws that much less gate charge at
+* ss than the same width in separate 0.15 um devices.
+
 * Supplies
 vvdd vdd 0 {vdd}
 vvddp vddp 0 {vdd}
@@ -20,95 +27,182 @@ xclk clk clk_in vdrive 0 sg13g2_buf_2
 xstatic_high static_high high vdrive 0 sg13g2_buf_2
 xstatic_low static_low 0 vdrive 0 sg13g2_buf_2
 
-* Access timer and the drivers of row 12, block row 3 and the replica wordline.
+* Access timer and the drivers of row 12, block row 3, the replica wordline and both WWL.
 * The timer's replica of the decoder path drives the row's wordline driver too, so that WL12
 * and the replica wordline rise together, as the replica is built to.
 xtim clk static_high static_low static_low static_high static_low static_low blk0 blk1 blk2 blk3 rwl rrbl
 + g gb ga gab gd gdb busy wlen rwldb rgo0 rgo1 rgor sae0 sae1 pchb0 pchb1 rpchb wwlb0 wwlb1 wen0 wen1 isob vddp 0 access_timer
 xwl12 rwldb static_low wl12 vddp 0 wl_driver
 xrwl rwldb static_low rwl vddp 0 wl_driver
+xww0 wwlb0 static_low wwl0 vddp 0 wl_driver
+xww1 wwlb1 static_low wwl1 vddp 0 wl_driver
 xbd0 busy static_low rgo0 rgo1 rgor blk0 rwlb0_0 rwlb0_1 rwlbr0 vddp 0 block_driver
 xbd1 busy static_low rgo0 rgo1 rgor blk1 rwlb1_0 rwlb1_1 rwlbr1 vddp 0 block_driver
 xbd2 busy static_low rgo0 rgo1 rgor blk2 rwlb2_0 rwlb2_1 rwlbr2 vddp 0 block_driver
 xbd3 busy static_high rgo0 rgo1 rgor blk3 rwlb3_0 rwlb3_1 rwlbr3 vddp 0 block_driver
 
+* Timer outputs that leave the read path: predecoder gates on WLEN (4 x 0.4/0.6 um) and the
+* isolation gates of the seven other output latches (0.4/0.6 um each)
+xwlenload_p vddp wlen vddp vddp sg13_lv_pmos w=1.6u l=0.13u
+xwlenload_n 0 wlen 0 0 sg13_lv_nmos w=2.4u l=0.13u
+xisobload_p vddp isob vddp vddp sg13_lv_pmos w=2.8u l=0.13u
+xisobload_n 0 isob 0 0 sg13_lv_nmos w=4.2u l=0.13u
+
 * Column under test, as the column level without its sense amplifier. The idle blocks keep
 * their periphery and wire, which load the read bitlines, and drop their cells.
-xb0 lbl0 lblb0 wbl wblb rbl rblb blk0 static_low rwlb0_0 vddp 0 block_periph
+xb0 lbl0 lblb0 wbl wblb rbl rblb blk0 wwl0 rwlb0_0 vddp 0 block_periph
 clbl0 lbl0 0 {lbl_wire_cap}
 clblb0 lblb0 0 {lbl_wire_cap}
-xb1 lbl1 lblb1 wbl wblb rbl rblb blk1 static_low rwlb1_0 vddp 0 block_periph
+xb1 lbl1 lblb1 wbl wblb rbl rblb blk1 wwl0 rwlb1_0 vddp 0 block_periph
 clbl1 lbl1 0 {lbl_wire_cap}
 clblb1 lblb1 0 {lbl_wire_cap}
-xb2 lbl2 lblb2 wbl wblb rbl rblb blk2 static_low rwlb2_0 vddp 0 block_periph
+xb2 lbl2 lblb2 wbl wblb rbl rblb blk2 wwl0 rwlb2_0 vddp 0 block_periph
 clbl2 lbl2 0 {lbl_wire_cap}
 clblb2 lblb2 0 {lbl_wire_cap}
-xb3 wl12 0 0 0 wbl wblb rbl rblb blk3 static_low rwlb3_0 vdd vddp 0 lblock
+xb3 wl12 0 0 0 wbl wblb rbl rblb blk3 wwl0 rwlb3_0 vdd vddp 0 lblock
 xpc rbl rblb pchb0 vddp precharge
 xwd static_low wen0 wbl wblb vddp 0 write_driver
 
-* Bitline wire of the drawn column, as extracted
+* Bitline wire of the drawn column, as extracted. RBL and RBLB keep their 2.58 fF to each other,
+* which pulls the high side down as the low side falls.
 cwbl wbl 0 11.5f
-cwblb wblb 0 11.5f
-crbl rbl 0 13f
-crblb rblb 0 13f
+cwblb wblb 0 11.3f
+crbl rbl 0 10.6f
+crblb rblb 0 10.3f
+crbl_rblb rbl rblb 2.58f
 
 * Replica column
 xrep 0 0 0 0 0 0 0 0 0 0 0 0 wl12 0 0 0 blk0 blk1 blk2 blk3 rwlbr0 rwlbr1 rwlbr2 rwlbr3 rrbl rpchb vdd vddp 0 replica_column
 
-* Wordline wire and the access gates of the other fifteen columns
-cwl12 wl12 0 8f
-xwl12load 0 wl12 0 0 sg13_lv_nmos w=4.5u l=0.13u
-crwl rwl 0 8f
-xrwlload1 0 rwl 0 0 sg13_lv_nmos w=1.7u l=0.13u
-xrwlload2 0 rwl 0 0 sg13_lv_nmos w=1.7u l=0.13u
-xrwlload3 0 rwl 0 0 sg13_lv_nmos w=1.7u l=0.13u
-xrwlload4 0 rwl 0 0 sg13_lv_nmos w=1.7u l=0.13u
+* WL12: 16 x 1.42 fF of drawn wire and the replica column's 1.4 fF; 15 other columns' access
+* gates (30 x 0.15 um, lumped at 4.6 um)
+cwl12 wl12 0 24.1f
+xwl12load 0 wl12 0 0 sg13_lv_nmos w=4.6u l=0.13u
 
-* Block lines: wire and the mask gates of the other sixteen columns
-cblk0 blk0 0 8f
-cblk1 blk1 0 8f
-cblk2 blk2 0 8f
-cblk3 blk3 0 8f
-xblkload0 0 blk0 0 0 sg13_lv_nmos w=4.5u l=0.13u
-xblkload1 0 blk1 0 0 sg13_lv_nmos w=4.5u l=0.13u
-xblkload2 0 blk2 0 0 sg13_lv_nmos w=4.5u l=0.13u
-xblkload3 0 blk3 0 0 sg13_lv_nmos w=4.5u l=0.13u
+* Replica wordline: 24 fF of wire as a real row, and the 34 access gates of one row
+crwl rwl 0 24f
+xrwlload1 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload2 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload3 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload4 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload5 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload6 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload7 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload8 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload9 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload10 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload11 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload12 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload13 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload14 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload15 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload16 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload17 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload18 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload19 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload20 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload21 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload22 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload23 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload24 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload25 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload26 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload27 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload28 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload29 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload30 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload31 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload32 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload33 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xrwlload34 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
 
-* Read wordlines of the other blocks, wire only
-crwlb0_0 rwlb0_0 0 4f
-crwlb1_0 rwlb1_0 0 4f
-crwlb2_0 rwlb2_0 0 4f
-crwlb0_1 rwlb0_1 0 4f
-crwlb1_1 rwlb1_1 0 4f
-crwlb2_1 rwlb2_1 0 4f
+* Block lines: 16 x 1.05 fF of drawn wire and the replica column's 1 fF; 15 other columns' mask
+* gates (30 x 0.15 um, lumped at 4.6 um)
+cblk0 blk0 0 17.8f
+cblk1 blk1 0 17.8f
+cblk2 blk2 0 17.8f
+cblk3 blk3 0 17.8f
+xblkload0 0 blk0 0 0 sg13_lv_nmos w=4.6u l=0.13u
+xblkload1 0 blk1 0 0 sg13_lv_nmos w=4.6u l=0.13u
+xblkload2 0 blk2 0 0 sg13_lv_nmos w=4.6u l=0.13u
+xblkload3 0 blk3 0 0 sg13_lv_nmos w=4.6u l=0.13u
 
-* Read wordline of block row 3, half 0: wire, and the seven other columns of the half lumped.
-* Their read buffers get a gate at VDDP from the start, so they load RWLB a little early.
-crwlb3_0 rwlb3_0 0 4f
+* Read wordlines of the idle blocks stay high through the read: 8 x 2.01 fF of drawn wire and
+* the 11.4 fF link each, gates left out
+crwlb0_0 rwlb0_0 0 27.5f
+crwlb1_0 rwlb1_0 0 27.5f
+crwlb2_0 rwlb2_0 0 27.5f
+crwlb0_1 rwlb0_1 0 27.5f
+crwlb1_1 rwlb1_1 0 27.5f
+crwlb2_1 rwlb2_1 0 27.5f
+
+* Read wordline of block row 3, half 0: 8 x 2.01 fF of drawn wire and the 11.4 fF link; the
+* seven other columns of the half lumped as head gates (7 x 0.6 um) and read buffers (7 x 0.3 um
+* each side). Their buffers get a gate at VDDP from the start, so they load RWLB a little early.
+crwlb3_0 rwlb3_0 0 27.5f
 xheadload0 vddp rwlb3_0 vddp vddp sg13_lv_pmos w=4.2u l=0.13u
 xreadload0 rbl_half0 vddp rwlb3_0 0 sg13_lv_nmos w=2.1u l=0.13u
 xoffload0 rblb_half0 0 rwlb3_0 0 sg13_lv_nmos w=2.1u l=0.13u
-crbl_half0 rbl_half0 0 56f
-crblb_half0 rblb_half0 0 56f
-xpc_half0 rbl_half0 rblb_half0 pchb0 vddp precharge
 
-* Half 1 reads too in fast mode; its head gates and read buffers lumped
-crwlb3_1 rwlb3_1 0 4f
+* Read bitlines of those seven columns: seven times the drawn wire, the read buffers of their
+* idle blocks (21 x 0.3 um), their sense amplifiers' inputs (7 x 1 um by 0.2 um) and their
+* precharges (7 x 0.6 um, equalisers 7 x 0.3 um)
+crbl_half0 rbl_half0 0 74.2f
+crblb_half0 rblb_half0 0 72.1f
+crbl_rblb_half0 rbl_half0 rblb_half0 18.1f
+xidlerd0 rbl_half0 0 vddp 0 sg13_lv_nmos w=6.3u l=0.13u
+xidlerdb0 rblb_half0 0 vddp 0 sg13_lv_nmos w=6.3u l=0.13u
+xsainp0 vddp rbl_half0 vddp 0 sg13_lv_nmos w=7u l=0.2u
+xsainn0 vddp rblb_half0 vddp 0 sg13_lv_nmos w=7u l=0.2u
+xpcp0 rbl_half0 pchb0 vddp vddp sg13_lv_pmos w=4.2u l=0.13u
+xpcn0 rblb_half0 pchb0 vddp vddp sg13_lv_pmos w=4.2u l=0.13u
+xpceq0 rbl_half0 pchb0 rblb_half0 vddp sg13_lv_pmos w=2.1u l=0.13u
+
+* Half 1 reads too in fast mode: its eight columns lumped alike
+crwlb3_1 rwlb3_1 0 27.5f
 xheadload1 vddp rwlb3_1 vddp vddp sg13_lv_pmos w=4.8u l=0.13u
 xreadload1 rbl_half1 vddp rwlb3_1 0 sg13_lv_nmos w=2.4u l=0.13u
 xoffload1 rblb_half1 0 rwlb3_1 0 sg13_lv_nmos w=2.4u l=0.13u
-crbl_half1 rbl_half1 0 64f
-crblb_half1 rblb_half1 0 64f
-xpc_half1 rbl_half1 rblb_half1 pchb1 vddp precharge
+crbl_half1 rbl_half1 0 84.8f
+crblb_half1 rblb_half1 0 82.4f
+crbl_rblb_half1 rbl_half1 rblb_half1 20.6f
+xidlerd1 rbl_half1 0 vddp 0 sg13_lv_nmos w=7.2u l=0.13u
+xidlerdb1 rblb_half1 0 vddp 0 sg13_lv_nmos w=7.2u l=0.13u
+xsainp1 vddp rbl_half1 vddp 0 sg13_lv_nmos w=8u l=0.2u
+xsainn1 vddp rblb_half1 vddp 0 sg13_lv_nmos w=8u l=0.2u
+xpcp1 rbl_half1 pchb1 vddp vddp sg13_lv_pmos w=4.8u l=0.13u
+xpcn1 rblb_half1 pchb1 vddp vddp sg13_lv_pmos w=4.8u l=0.13u
+xpceq1 rbl_half1 pchb1 rblb_half1 vddp sg13_lv_pmos w=2.4u l=0.13u
 
-* Sense enables and precharges of the other fifteen columns, gates lumped
+* Sense enables: 8 x 4.63 fF of drawn wire and the 11.4 fF link; tails (1 um) and reset devices
+* (1.4 um) of the half's other sense amplifiers, seven in half 0 beside the bench's own
+csae0 sae0 0 48.4f
+csae1 sae1 0 48.4f
 xsaeload0n 0 sae0 0 0 sg13_lv_nmos w=7u l=0.13u
 xsaeload0p vddp sae0 vddp vddp sg13_lv_pmos w=9.8u l=0.13u
 xsaeload1n 0 sae1 0 0 sg13_lv_nmos w=8u l=0.13u
 xsaeload1p vddp sae1 vddp vddp sg13_lv_pmos w=11.2u l=0.13u
-xpchload0 vddp pchb0 vddp vddp sg13_lv_pmos w=10.5u l=0.13u
-xpchload1 vddp pchb1 vddp vddp sg13_lv_pmos w=12u l=0.13u
+
+* Precharge enables: 8 x 1.23 fF of drawn wire and the 11.4 fF link; the gates are the
+* precharges above
+cpchb0 pchb0 0 21.2f
+cpchb1 pchb1 0 21.2f
+
+* Write driver enables: 8 x 0.97 fF of drawn wire and the 11.4 fF link; inverter gates
+* (0.6/0.3 um) of the half's other write drivers
+cwen0 wen0 0 19.2f
+cwen1 wen1 0 19.2f
+xwenload0p vddp wen0 vddp vddp sg13_lv_pmos w=4.2u l=0.13u
+xwenload0n 0 wen0 0 0 sg13_lv_nmos w=2.1u l=0.13u
+xwenload1p vddp wen1 vddp vddp sg13_lv_pmos w=4.8u l=0.13u
+xwenload1n 0 wen1 0 0 sg13_lv_nmos w=2.4u l=0.13u
+
+* Write wordlines, low through a read: 8 x 27.99 fF of drawn wire and the 11.4 fF link; write
+* access gates (8 x 0.6 um a column) of the half's other columns
+cwwl0 wwl0 0 235.3f
+cwwl1 wwl1 0 235.3f
+xwwlload0 0 wwl0 0 0 sg13_lv_nmos w=33.6u l=0.13u
+xwwlload1 0 wwl1 0 0 sg13_lv_nmos w=38.4u l=0.13u
 
 * Start idle, with the read cell holding data and the other cells of its block the inverse
 .ic v(xtim.BUSY)=0 v(xtim.busyb)={vdd}
