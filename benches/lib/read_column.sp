@@ -23,28 +23,26 @@ vhigh high 0 {vdd}
 vclk clk_in 0 pwl(0 0 {t_clk} 0 {t_clk+edge} {vdd})
 xclk clk clk_in vdrive 0 sg13g2_buf_2
 
-* Hold the captured inputs of a fast-mode read (EN high, WE low, A[0] low) and the block select
+* Hold the captured inputs of a fast-mode read of address 30 (EN high, WE low)
 xstatic_high static_high high vdrive 0 sg13g2_buf_2
 xstatic_low static_low 0 vdrive 0 sg13g2_buf_2
 
-* Access timer and the drivers of row 12, block row 3, the replica wordline and both WWL.
-* The timer's replica of the decoder path drives the row's wordline driver too, so that WL12
-* and the replica wordline rise together, as the replica is built to.
+* Access timer, row decoder, and the drivers of row 15, block row 3, the replica wordline and
+* both WWL
 xtim clk static_high static_low static_low static_high static_low static_low blk0 blk1 blk2 blk3 rwl rrbl
 + g gb ga gab gd gdb busy wlen rwldb rgo0 rgo1 rgor sae0 sae1 pchb0 pchb1 rpchb wwlb0 wwlb1 wen0 wen1 isob vddp 0 access_timer
-xwl12 rwldb static_low wl12 vddp 0 wl_driver
+xdec static_high static_low static_high static_low static_high static_low static_high static_low wlen
++ wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 dec0 dec1 dec2 dec3 vddp 0 row_decoder
+xwl15 wlb15 static_low wl15 vddp 0 wl_driver
 xrwl rwldb static_low rwl vddp 0 wl_driver
 xww0 wwlb0 static_low wwl0 vddp 0 wl_driver
 xww1 wwlb1 static_low wwl1 vddp 0 wl_driver
-xbd0 busy static_low rgo0 rgo1 rgor blk0 rwlb0_0 rwlb0_1 rwlbr0 vddp 0 block_driver
-xbd1 busy static_low rgo0 rgo1 rgor blk1 rwlb1_0 rwlb1_1 rwlbr1 vddp 0 block_driver
-xbd2 busy static_low rgo0 rgo1 rgor blk2 rwlb2_0 rwlb2_1 rwlbr2 vddp 0 block_driver
-xbd3 busy static_high rgo0 rgo1 rgor blk3 rwlb3_0 rwlb3_1 rwlbr3 vddp 0 block_driver
+xbd0 busy dec0 rgo0 rgo1 rgor blk0 rwlb0_0 rwlb0_1 rwlbr0 vddp 0 block_driver
+xbd1 busy dec1 rgo0 rgo1 rgor blk1 rwlb1_0 rwlb1_1 rwlbr1 vddp 0 block_driver
+xbd2 busy dec2 rgo0 rgo1 rgor blk2 rwlb2_0 rwlb2_1 rwlbr2 vddp 0 block_driver
+xbd3 busy dec3 rgo0 rgo1 rgor blk3 rwlb3_0 rwlb3_1 rwlbr3 vddp 0 block_driver
 
-* Timer outputs that leave the read path: predecoder gates on WLEN (4 x 0.4/0.6 um) and the
-* isolation gates of the seven other output latches (0.4/0.6 um each)
-xwlenload_p vddp wlen vddp vddp sg13_lv_pmos w=1.6u l=0.13u
-xwlenload_n 0 wlen 0 0 sg13_lv_nmos w=2.4u l=0.13u
+* Isolation gates of the seven other output latches (0.4/0.6 um each)
 xisobload_p vddp isob vddp vddp sg13_lv_pmos w=2.8u l=0.13u
 xisobload_n 0 isob 0 0 sg13_lv_nmos w=4.2u l=0.13u
 
@@ -59,7 +57,7 @@ clblb1 lblb1 0 {lbl_wire_cap}
 xb2 lbl2 lblb2 wbl wblb rbl rblb blk2 wwl0 rwlb2_0 vddp 0 block_periph
 clbl2 lbl2 0 {lbl_wire_cap}
 clblb2 lblb2 0 {lbl_wire_cap}
-xb3 wl12 0 0 0 wbl wblb rbl rblb blk3 wwl0 rwlb3_0 vdd vddp 0 lblock
+xb3 0 0 0 wl15 wbl wblb rbl rblb blk3 wwl0 rwlb3_0 vdd vddp 0 lblock
 xpc rbl rblb pchb0 vddp precharge
 xwd static_low wen0 wbl wblb vddp 0 write_driver
 
@@ -72,12 +70,11 @@ crblb rblb 0 10.3f
 crbl_rblb rbl rblb 2.58f
 
 * Replica column
-xrep 0 0 0 0 0 0 0 0 0 0 0 0 wl12 0 0 0 blk0 blk1 blk2 blk3 rwlbr0 rwlbr1 rwlbr2 rwlbr3 rrbl rpchb vdd vddp 0 replica_column
+xrep 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 blk0 blk1 blk2 blk3 rwlbr0 rwlbr1 rwlbr2 rwlbr3 rrbl rpchb vdd vddp 0 replica_column
 
-* WL12: 16 x 1.42 fF of drawn wire and the replica column's 1.4 fF; 15 other columns' access
-* gates (30 x 0.15 um, lumped at 4.6 um)
-cwl12 wl12 0 24.1f
-xwl12load 0 wl12 0 0 sg13_lv_nmos w=4.6u l=0.13u
+* WL15: 16 x 1.24 fF of drawn wire and the replica column's 1.4 fF; the other columns' access
+* gates are in their lumped blocks below
+cwl15 wl15 0 21.2f
 
 * Replica wordline: 24 fF of wire as a real row, and the 34 access gates of one row
 crwl rwl 0 24f
@@ -117,7 +114,7 @@ xrwlload33 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
 xrwlload34 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
 
 * Block lines: 16 x 1.05 fF of drawn wire and the replica column's 1 fF; 15 other columns' mask
-* gates (30 x 0.15 um, lumped at 4.6 um)
+* gates (30 x 0.15 um, lumped at 4.6 um), which on BLK3 are in the lumped blocks below
 cblk0 blk0 0 17.8f
 cblk1 blk1 0 17.8f
 cblk2 blk2 0 17.8f
@@ -125,7 +122,6 @@ cblk3 blk3 0 17.8f
 xblkload0 0 blk0 0 0 sg13_lv_nmos w=4.6u l=0.13u
 xblkload1 0 blk1 0 0 sg13_lv_nmos w=4.6u l=0.13u
 xblkload2 0 blk2 0 0 sg13_lv_nmos w=4.6u l=0.13u
-xblkload3 0 blk3 0 0 sg13_lv_nmos w=4.6u l=0.13u
 
 * Read wordlines of the idle blocks stay high through the read: 8 x 2.01 fF of drawn wire and
 * the 11.4 fF link each, gates left out
@@ -136,13 +132,31 @@ crwlb0_1 rwlb0_1 0 27.5f
 crwlb1_1 rwlb1_1 0 27.5f
 crwlb2_1 rwlb2_1 0 27.5f
 
-* Read wordline of block row 3, half 0: 8 x 2.01 fF of drawn wire and the 11.4 fF link; the
-* seven other columns of the half lumped as head gates (7 x 0.6 um) and read buffers (7 x 0.3 um
-* each side). Their buffers get a gate at VDDP from the start, so they load RWLB a little early.
+* Read wordline of block row 3, half 0: 8 x 2.01 fF of drawn wire and the 11.4 fF link
 crwlb3_0 rwlb3_0 0 27.5f
-xheadload0 vddp rwlb3_0 vddp vddp sg13_lv_pmos w=4.2u l=0.13u
-xreadload0 rbl_half0 vddp rwlb3_0 0 sg13_lv_nmos w=2.1u l=0.13u
-xoffload0 rblb_half0 0 rwlb3_0 0 sg13_lv_nmos w=2.1u l=0.13u
+
+* Block 3 of the half's seven other columns, one device for seven: the read row's cell, the
+* other three cells' access devices, the block periphery and 7 x 3.9 fF of local bitline wire.
+* Their read buffers turn on as their own local bitline rises, as in the macro.
+xpu1_p0 q_p0 qb_p0 vdd vdd sg13_lv_pmos w=1.05u l=0.3u
+xpu2_p0 qb_p0 q_p0 vdd vdd sg13_lv_pmos w=1.05u l=0.3u
+xpd1_p0 q_p0 qb_p0 0 0 sg13_lv_nmos w=2.1u l=0.13u
+xpd2_p0 qb_p0 q_p0 0 0 sg13_lv_nmos w=2.1u l=0.13u
+xpg1_p0 q_p0 wl15 lbl_p0 0 sg13_lv_nmos w=1.05u l=0.13u
+xpg2_p0 qb_p0 wl15 lblb_p0 0 sg13_lv_nmos w=1.05u l=0.13u
+xidle1_p0 lbl_p0 0 0 0 sg13_lv_nmos w=3.15u l=0.13u
+xidle2_p0 lblb_p0 0 0 0 sg13_lv_nmos w=3.15u l=0.13u
+xmask1_p0 lbl_p0 blk3 0 0 sg13_lv_nmos w=1.05u l=0.13u
+xmask2_p0 lblb_p0 blk3 0 0 sg13_lv_nmos w=1.05u l=0.13u
+xwr1_p0 lbl_p0 wwl0 0 0 sg13_lv_nmos w=4.2u l=0.13u
+xwr2_p0 lblb_p0 wwl0 0 0 sg13_lv_nmos w=4.2u l=0.13u
+xhead_p0 cs_p0 rwlb3_0 vddp vddp sg13_lv_pmos w=4.2u l=0.13u
+xpair1_p0 lbl_p0 lblb_p0 cs_p0 vddp sg13_lv_pmos w=2.1u l=0.13u
+xpair2_p0 lblb_p0 lbl_p0 cs_p0 vddp sg13_lv_pmos w=2.1u l=0.13u
+xrd1_p0 rblb_half0 lbl_p0 rwlb3_0 0 sg13_lv_nmos w=2.1u l=0.13u
+xrd2_p0 rbl_half0 lblb_p0 rwlb3_0 0 sg13_lv_nmos w=2.1u l=0.13u
+clbl_p0 lbl_p0 0 27.3f
+clblb_p0 lblb_p0 0 27.3f
 
 * Read bitlines of those seven columns: seven times the drawn wire, the read buffers of their
 * idle blocks (21 x 0.3 um), their sense amplifiers' inputs (7 x 1 um by 0.2 um) and their
@@ -160,9 +174,25 @@ xpceq0 rbl_half0 pchb0 rblb_half0 vddp sg13_lv_pmos w=2.1u l=0.13u
 
 * Half 1 reads too in fast mode: its eight columns lumped alike
 crwlb3_1 rwlb3_1 0 27.5f
-xheadload1 vddp rwlb3_1 vddp vddp sg13_lv_pmos w=4.8u l=0.13u
-xreadload1 rbl_half1 vddp rwlb3_1 0 sg13_lv_nmos w=2.4u l=0.13u
-xoffload1 rblb_half1 0 rwlb3_1 0 sg13_lv_nmos w=2.4u l=0.13u
+xpu1_p1 q_p1 qb_p1 vdd vdd sg13_lv_pmos w=1.2u l=0.3u
+xpu2_p1 qb_p1 q_p1 vdd vdd sg13_lv_pmos w=1.2u l=0.3u
+xpd1_p1 q_p1 qb_p1 0 0 sg13_lv_nmos w=2.4u l=0.13u
+xpd2_p1 qb_p1 q_p1 0 0 sg13_lv_nmos w=2.4u l=0.13u
+xpg1_p1 q_p1 wl15 lbl_p1 0 sg13_lv_nmos w=1.2u l=0.13u
+xpg2_p1 qb_p1 wl15 lblb_p1 0 sg13_lv_nmos w=1.2u l=0.13u
+xidle1_p1 lbl_p1 0 0 0 sg13_lv_nmos w=3.6u l=0.13u
+xidle2_p1 lblb_p1 0 0 0 sg13_lv_nmos w=3.6u l=0.13u
+xmask1_p1 lbl_p1 blk3 0 0 sg13_lv_nmos w=1.2u l=0.13u
+xmask2_p1 lblb_p1 blk3 0 0 sg13_lv_nmos w=1.2u l=0.13u
+xwr1_p1 lbl_p1 wwl1 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xwr2_p1 lblb_p1 wwl1 0 0 sg13_lv_nmos w=4.8u l=0.13u
+xhead_p1 cs_p1 rwlb3_1 vddp vddp sg13_lv_pmos w=4.8u l=0.13u
+xpair1_p1 lbl_p1 lblb_p1 cs_p1 vddp sg13_lv_pmos w=2.4u l=0.13u
+xpair2_p1 lblb_p1 lbl_p1 cs_p1 vddp sg13_lv_pmos w=2.4u l=0.13u
+xrd1_p1 rblb_half1 lbl_p1 rwlb3_1 0 sg13_lv_nmos w=2.4u l=0.13u
+xrd2_p1 rbl_half1 lblb_p1 rwlb3_1 0 sg13_lv_nmos w=2.4u l=0.13u
+clbl_p1 lbl_p1 0 31.2f
+clblb_p1 lblb_p1 0 31.2f
 crbl_half1 rbl_half1 0 84.8f
 crblb_half1 rblb_half1 0 82.4f
 crbl_rblb_half1 rbl_half1 rblb_half1 20.6f
@@ -198,15 +228,16 @@ xwenload1p vddp wen1 vddp vddp sg13_lv_pmos w=4.8u l=0.13u
 xwenload1n 0 wen1 0 0 sg13_lv_nmos w=2.4u l=0.13u
 
 * Write wordlines, low through a read: 8 x 27.99 fF of drawn wire and the 11.4 fF link; write
-* access gates (8 x 0.6 um a column) of the half's other columns
+* access gates (8 x 0.6 um a column) of the half's other columns, block 3's in the lumped blocks
 cwwl0 wwl0 0 235.3f
 cwwl1 wwl1 0 235.3f
-xwwlload0 0 wwl0 0 0 sg13_lv_nmos w=33.6u l=0.13u
-xwwlload1 0 wwl1 0 0 sg13_lv_nmos w=38.4u l=0.13u
+xwwlload0 0 wwl0 0 0 sg13_lv_nmos w=25.2u l=0.13u
+xwwlload1 0 wwl1 0 0 sg13_lv_nmos w=28.8u l=0.13u
 
 * Start idle, with the read cell holding data and the other cells of its block the inverse
 .ic v(xtim.BUSY)=0 v(xtim.busyb)={vdd}
-.ic v(xb3.x0.q)={data*vdd} v(xb3.x0.qb)={(1-data)*vdd}
+.ic v(xb3.x0.q)={(1-data)*vdd} v(xb3.x0.qb)={data*vdd}
 .ic v(xb3.x1.q)={(1-data)*vdd} v(xb3.x1.qb)={data*vdd}
 .ic v(xb3.x2.q)={(1-data)*vdd} v(xb3.x2.qb)={data*vdd}
-.ic v(xb3.x3.q)={(1-data)*vdd} v(xb3.x3.qb)={data*vdd}
+.ic v(xb3.x3.q)={data*vdd} v(xb3.x3.qb)={(1-data)*vdd}
+.ic v(q_p0)={data*vdd} v(qb_p0)={(1-data)*vdd} v(q_p1)={data*vdd} v(qb_p1)={(1-data)*vdd}
