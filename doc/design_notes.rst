@@ -905,14 +905,13 @@ Sense path with mismatch
 
 Three project rows check the read path of the far block with mismatch. The sense and
 local-bitline margins run a column-level deck (``benches/lib/read_column.sp``): the access
-timer started by one clock edge, the four block drivers, the wordline drivers of row 12 and
-of the replica wordline, the replica column, and a column whose block 3 holds the read cell
-and the inverse data in its other three cells. The idle blocks keep their periphery and
-wire, which load the read bitlines. The other seven columns of the half are lumped onto
-RWLB as head gates and read buffers, and the other sense amplifiers and precharges onto SAE
-and PCHB as gates. SAE is therefore timed by the real replica path at each corner. The
-timer's replica of the decoder drives both wordline drivers, so WL12 and the replica
-wordline rise together as the replica is built to. The read cell's data is a parameter and
+timer started by one clock edge, the row decoder, the four block drivers, the wordline
+drivers of row 15 and of the replica wordline, the replica column, and a column whose block 3
+holds the read cell and the inverse data in its other three cells. The idle blocks keep their
+periphery and wire, which load the read bitlines. The other columns are lumped onto the lines
+that they share, with the core's and the extracted column's loads (section "Column deck
+against the macro"). SAE is therefore timed by the real replica path at each corner. The
+read cell's data is a parameter and
 both values are read in each sample. Each bench adds the column's sense amplifier and
 output latch itself.
 
@@ -980,20 +979,22 @@ deck holds two circuits and switches between them with a parameter in an ``.if``
 (``alterparam`` and ``reset``). The first is the column read, run once for each data value.
 The second holds the sense amplifier and output latch alone. Each input comes from a kit
 buffer supplied at the level of the read bitline that stays high (the lower of the two
-reads), and SAE comes from a kit buffer loaded with the half's other SAE gates. Its 10 to
-90 % edge is 143 ps, against 153 to 157 ps for the timer's SAE in the column read at ss
-and fs. One read with equal inputs shows which value the sense amplifier favours, and the
-supply of the favoured input's buffer is then lowered by ten bisection steps until the
-output flips (1.2 mV resolution). The steps change that source with ``alter`` and skip the
-netlist parse, so they cost about 0.1 s each. INP less INN at the flip is printed as the
-offset. The sense amplifier and output latch are placed outside the ``.if`` block, so both
-circuits use the same instances with the same mismatch draw. This was checked once by
-printing DELVTO and FACTUO of all eleven sense amplifier devices in both circuits of an fs
-sample.
+reads), and SAE comes from a kit buffer (sg13g2_buf_4) loaded with the half's other SAE
+gates and the SAE wire. Its 10 to 90 % edge is 188 ps at ss and 183 ps at fs, against 167
+and 162 ps for the timer's SAE in the column read (copies of the nominal runs with a measure
+on the edge, 2026-12-23, ``build/runs/sm_ss_edge4`` and ``build/runs/sm_fs_edge4``). A sg13g2_buf_2 gave 345 ps at ss once the wire was added. One
+read with equal inputs shows which value the sense amplifier favours, and the supply of the
+favoured input's buffer is then lowered by ten bisection steps until the output flips
+(1.2 mV resolution). The steps change that source with ``alter`` and skip the netlist parse,
+so they cost about 0.1 s each. INP less INN at the flip is printed as the offset. The sense
+amplifier and output latch are placed outside the ``.if`` block, so both circuits use the
+same instances with the same mismatch draw. This was checked once by printing DELVTO and
+FACTUO of all eleven sense amplifier devices in both circuits of an fs sample.
 
-Note that the read bitline that stays high is about 60 mV above VDDP when SAE fires (1.14 V
-at ss with a 1.08 V supply), and the sense amplifier's inputs are held there. The cause of
-this rise was not traced.
+Note that the read bitline that stays high was about 60 mV above VDDP when SAE fired
+(1.14 V at ss with a 1.08 V supply) before the deck kept the coupling between RBL and RBLB
+(section "Column deck against the macro"), and the sense amplifier's inputs were held there.
+The cause of this rise was not traced.
 
 The local-bitline margin is the read buffer's threshold (100 nA W/L, taken on a device of
 the read buffer's size with its own mismatch draw, gate ramped through the run) less the
@@ -1125,6 +1126,256 @@ above the supply, is driven into triode as soon as SAE rises, so the mismatch of
 devices above it reaches the input with little gain. No run has checked this yet. The
 3 sigma offset at this common mode is about 190 mV, so if SAE is ever moved earlier to gain
 access time, the split at SAE must stay above that.
+
+Column deck against the macro
+-----------------------------
+
+The sense and local-bitline margin rows stand for the far column of the macro, so the column
+deck (``benches/lib/read_column.sp``) carries the loads that the core and the drawn column put
+on each line it drives. Its nominal split at SAE at ss was 802 mV against 531 mV in the whole
+macro, because the wordline, the replica wordline and the block lines had 8 fF of wire each,
+SAE had none, and the other columns' read bitlines were lumped at 56 and 64 fF. The deck now
+reads row 15 of block row 3, as the access bench does, through the real row decoder, and takes
+each wire from the extraction of one drawn column (``signoff run signoff/column.toml``,
+``build/signoff/column/netlists/column.spice``) and each gate from the core's cells. It
+carries the core as it will be once the per-half lines get a link of 11.4 fF for the eight
+pitches of the other half that they cross (8 x 1.42 fF, a straight full-pitch Metal3 track)
+and the replica wordline 34 separate access gates of 0.15 um. The access timer is the cell
+itself, so the deck follows any change to it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Wire (fF)
+     - Gates of the other columns
+   * - WL15
+     - 21.2 (16 x 1.24 and the replica column's 1.4)
+     - in the lumped read blocks
+   * - Replica wordline
+     - 24
+     - 34 access gates of 0.15 um, separate
+   * - BLK0 to BLK2
+     - 17.8 each (16 x 1.05 and 1)
+     - 30 mask gates of 0.15 um, lumped
+   * - BLK3
+     - 17.8
+     - in the lumped read blocks
+   * - RWLB3 of each half
+     - 27.5 (8 x 2.01 and the link)
+     - in the lumped read blocks
+   * - RWLB of the idle blocks
+     - 27.5 each
+     - none, as they stay high
+   * - SAE, each half
+     - 48.4 (8 x 4.63 and the link)
+     - tails and reset devices of seven or eight sense amplifiers, lumped
+   * - PCHB, each half
+     - 21.2 (8 x 1.23 and the link)
+     - precharges of the lumped read bitlines
+   * - WEN, each half
+     - 19.2 (8 x 0.97 and the link)
+     - write driver inverters, lumped
+   * - WWL, each half
+     - 235.3 (8 x 27.99 and the link)
+     - write access gates, 8 x 0.6 um a column, lumped
+   * - RBL and RBLB of the read column
+     - 10.6 and 10.3 to ground, 2.58 between them
+     - its own four blocks, precharge and sense amplifier
+   * - RBL and RBLB of the other columns, each half
+     - seven or eight times the read column's
+     - idle read buffers, sense amplifier inputs and precharges, lumped
+   * - SOP and SON
+     - 2.4 and 2.5
+     - the output latch
+
+Block 3 of the seven other columns of the read half is one lumped block whose devices are
+seven times as wide (the read row's cell, the access devices of the other three cells, the
+mask, write access, head switch, pair and read buffers) with seven times the local bitline
+wire. The other half has one for its eight columns. Their read buffers thus turn on as their
+own local bitlines rise, as in the macro, and load RWLB only then. The timer's ISOB carries the
+isolation gates of the seven other output latches. The other lumped loads are one device a
+line. A lump of 0.15 um gates is drawn 2.4 % wider, because one 5.1 um device draws 8.76 fC
+at ss against 8.97 fC for 34 devices of 0.15 um (a transient of the gate ramped to 1.08 V,
+2026-12-23).
+
+Every coupling capacitance of the extraction goes to ground except the 2.58 fF between RBL
+and RBLB, which pulls the high side down as the low side falls. The high read bitline is at
+1.016 V as SAE rises in the deck, against 0.985 V (read of a 1) and 0.992 V (read of a 0) in
+the macro, where VDDP behind the header is at 1.051 V at that time.
+
+The figure compared is the smaller read bitline split of the two data values as SAE
+crosses half supply. In the whole macro it is ``split_at_sae_mv`` of the access bench
+(column 15, address 31, the reads of 0xFF and 0x00), printed on signoff's line and in
+``spec/access/ss/run.log`` of the run folder. In the deck it is the smaller of
+``split_one_mv`` and ``split_zero_mv`` in ``spec/sense_margin/ss/run.log`` of a nominal
+sense margin run. To repeat the comparison, run:
+
+::
+
+   signoff sim signoff/sram32x8.toml access --corner ss -j 1 --out build/runs/acc_ss
+   signoff sim signoff/sram32x8.toml sense_margin --corner ss --samples 0 -j 1 --out build/runs/sm_ss_nom
+
+The runs below are of 2026-12-23 at ss. The macro ran the landed core, whose per-half lines
+have no link yet (RWLB 4 fF, WWL 8 fF) and whose replica wordline has 4 x 1.7 um of gate. The
+deck was also run with those loads, on a copy of its nominal netlist (``build/runs/sm_ss_today4``,
+ngspice on the copy). The same copy of the macro's netlist with the link capacitance and the 34
+gates added (``build/runs/acc_ss_links``) previews the merged core with the landed timer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Split, read of a 1 (mV)
+     - Split, read of a 0 (mV)
+     - Compared figure (mV)
+   * - ``access --corner ss``, landed core (``build/runs/acc_ss``)
+     - 531.7
+     - 551.6
+     - 531.7
+   * - Column deck with the landed core's loads (``build/runs/sm_ss_today4``)
+     - 536.5
+     - 526.4
+     - 526.4, 1.0 % under the macro
+   * - ``sense_margin --corner ss --samples 0``, deck as committed (``build/runs/sm_ss_nom``)
+     - 531.4
+     - 521.4
+     - 521.4
+   * - Macro netlist with the merged core's loads, ngspice on a copy (``build/runs/acc_ss_links``)
+     - 561.2
+     - 580.8
+     - 561.2, the deck as committed 7.1 % under it
+
+With the same loads the deck's split is 1.0 % under the macro's, well within the 5 % that the
+deck must keep. The preview of the merged core moves the two apart. The macro's split does
+not respond to the two changes as their sum: with the 34 gates alone it is 529.1 mV, with the
+link capacitance alone 533.2 mV, and with both 561.2 mV. The replica read bitline takes 342 ps
+from RWLBR at half supply to RRBL at half supply in the landed macro, 341 and 350 ps with each
+change alone, and 373 ps with both. The deck's takes 351 ps with the landed loads and 347 ps
+with the merged ones. The comparison must be
+repeated once the merged core and timer are in, and the replica read bitline's delay looked
+at if the two still differ.
+
+Three earlier forms of the deck were tried at ss (nominal runs, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Compared figure, merged loads (mV)
+     - Compared figure, landed loads (mV)
+   * - Every coupling to ground, row 12 driven by the timer's replica decoder, the other
+       columns' read buffers with their gates at VDDP (``build/runs/sm_ss_nom1``)
+     - 562.6
+     -
+   * - RBL to RBLB coupling kept (``build/runs/sm_ss_nom2``, ``build/runs/sm_ss_today``)
+     - 490.8
+     - 511.2
+   * - The other columns' read block lumped with its own local bitlines
+       (``build/runs/sm_ss_nom3``, ``build/runs/sm_ss_today3``)
+     - 506.4
+     - 515.1
+
+In those forms the timer's replica decoder drove both the row's and the replica's wordline
+drivers, so the replica wordline rose 88 ps later after BLK fell than in the macro. With the
+real row decoder the stage delays follow the macro's within 31 ps, from copies of the nominal
+runs with a measure on each stage (``build/runs/sm_today_tm4`` and ``build/runs/acc_ss_tm``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage, landed loads (ps)
+     - Deck
+     - Macro
+   * - BLK fall to replica wordline rise
+     - 857
+     - 858
+   * - Replica wordline rise to WL rise
+     - 36
+     - 26
+   * - RWLBR fall to RWLB fall
+     - 127
+     - 146
+   * - RWLB fall to RBLB at half supply
+     - 521
+     - 490
+   * - RWLBR fall to RRBL at half supply
+     - 351
+     - 342
+   * - RRBL at half supply to SAE rise
+     - 329
+     - 345
+
+The real row decoder and the lumped read blocks add 144 devices to the deck.
+
+The 50-sample rows on this deck (``signoff sim signoff/sram32x8.toml BENCH --corner X
+--samples 50 -j 2``, 2026-12-23, one row at a time, default seed) are all met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+     - Offset sigma (mV)
+     - Wall seconds a sample
+     - Run folder
+   * - sense_margin
+     - ss
+     - 462.7
+     - 61.2
+     - 279.1
+     - 40.5
+     - 10.4
+     - ``build/runs/sm_ss_mc50``
+   * - sense_margin
+     - fs
+     - 481.9
+     - 53.5
+     - 321.5
+     - 47.3
+     - 10.7
+     - ``build/runs/sm_fs_mc50``
+   * - lbl_margin
+     - ss
+     - 517.2
+     - 18.2
+     - 462.6
+     -
+     - 9.7
+     - ``build/runs/lbl_ss_mc50``
+   * - lbl_margin
+     - sf
+     - 480.5
+     - 18.2
+     - 425.8
+     -
+     - 9.8
+     - ``build/runs/lbl_sf_mc50``
+   * - lbl_margin
+     - fs
+     - 286.9
+     - 19.0
+     - 229.8
+     -
+     - 8.8
+     - ``build/runs/lbl_fs_mc50``
+
+The wall seconds are the median of one sample with two samples running at once and other
+work sharing the machine. The first form of this change, with the lumped read buffers and
+without the row decoder, took 8.8 s a sample of sense_margin and 7.3 s of lbl_margin at ss in
+the same conditions (runs of 2026-12-23 in the same folders, since replaced).
+
+The sense margin fell from 520 to 279 mV at ss and from 446 to 321 mV at fs (mean - 3 sigma,
+against the CI run of 2026-12-22), because the low read bitline is no longer fully
+discharged when SAE fires. The split of a read of a 1 now has a sigma of 68 mV at ss and
+54 mV at fs, as it follows the mismatch of the replica path that times SAE. The offset sigma
+fell from 56 to 41 mV at ss and from 63 to 47 mV at fs, with the sense amplifier's inputs
+held at about 1.02 V instead of 1.14 V. The local-bitline margin barely moved (its means
+within 5 mV of the CI run's), and its sigma, which is the threshold device's, differs with
+the new draw.
 
 Start at the last wake-up edge
 ------------------------------
