@@ -9,9 +9,10 @@
 * Loads follow cells/levels/core.sp and the extracted drawn column
 * (build/signoff/column/netlists/column.spice), whose coupling capacitance goes to ground except
 * between RBL and RBLB. A per-half line crosses its own eight pitches and, as an 11.4 fF link,
-* the other half's eight. The unselected columns' gates are lumped, one device a line. A lump
-* of 0.15 um gates is drawn 2.4 % wider, as one wide device draws that much less gate charge at
-* ss than the same width in separate 0.15 um devices.
+* the other half's eight. The unselected columns' gates are lumped, one device a line, and
+* their read block as one block of wider devices for each half. A lump of 0.15 um gates is
+* drawn 2.4 % wider, as one wide device draws that much less gate charge at ss than the same
+* width in separate 0.15 um devices.
 
 * Supplies
 vvdd vdd 0 {vdd}
