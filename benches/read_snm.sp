@@ -4,9 +4,10 @@ Read noise margin of a bitcell
 
 .param vdd = 1.2
 .param vn = 0
-* Read wordline pulse and the replica delay to RWLB, as the column read bench gives them at ss
-.param wl_pulse = 1.8n
-.param rwlb_delay = 0.9n
+* Read wordline pulse and its delay to RWLB, as the whole macro's access bench gives them at ss
+* (row 15, block row 3, with the one-stage replica delay)
+.param wl_pulse = 2.0n
+.param rwlb_delay = 0.68n
 .param t_blk_fall = 0.1n
 .param t_wl_rise = 0.4n
 .param t_wl_fall = {t_wl_rise+wl_pulse}
