@@ -74,8 +74,8 @@ xwl13 wlb13 iso wl13 vddp VSS wl_driver
 xwl14 wlb14 iso wl14 vddp VSS wl_driver
 xwl15 wlb15 iso wl15 vddp VSS wl_driver
 xrwl rwldb iso rwl vddp VSS wl_driver
-xww0 wwlb0 iso wwl0 vddp VSS wl_driver
-xww1 wwlb1 iso wwl1 vddp VSS wl_driver
+xww0 wwlb0 iso wwl0 vddp VSS wwl_driver
+xww1 wwlb1 iso wwl1 vddp VSS wwl_driver
 
 * replica wordline: access gates of one row (34 x 0.2 um) and its wire across 17 columns
 xrwlload1 VSS rwl VSS VSS sg13_lv_nmos w=1.7u l=0.13u

@@ -67,8 +67,8 @@ xwl13 wlb13 iso wl13 vddp 0 wl_driver
 xwl14 wlb14 iso wl14 vddp 0 wl_driver
 xwl15 wlb15 iso wl15 vddp 0 wl_driver
 xrwl rwldb iso rwl vddp 0 wl_driver
-xww0 wwlb0 iso wwl0 vddp 0 wl_driver
-xww1 wwlb1 iso wwl1 vddp 0 wl_driver
+xww0 wwlb0 iso wwl0 vddp 0 wwl_driver
+xww1 wwlb1 iso wwl1 vddp 0 wwl_driver
 xbd0 busy dec0 rgo0 rgo1 rgor blk0 rwlb0_0 rwlb0_1 rwlbr0 vddp 0 block_driver
 xbd1 busy dec1 rgo0 rgo1 rgor blk1 rwlb1_0 rwlb1_1 rwlbr1 vddp 0 block_driver
 xbd2 busy dec2 rgo0 rgo1 rgor blk2 rwlb2_0 rwlb2_1 rwlbr2 vddp 0 block_driver

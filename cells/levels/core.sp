@@ -44,8 +44,8 @@ xwl13 wlb13 ISO wl13 vddp_dec VSS wl_driver
 xwl14 wlb14 ISO wl14 vddp_dec VSS wl_driver
 xwl15 wlb15 ISO wl15 vddp_dec VSS wl_driver
 xrwl rwldb ISO rwl vddp_dec VSS wl_driver
-xww0 wwlb0 ISO wwl0 vddp_dec VSS wl_driver
-xww1 wwlb1 ISO wwl1 vddp_dec VSS wl_driver
+xww0 wwlb0 ISO wwl0 vddp_dec VSS wwl_driver
+xww1 wwlb1 ISO wwl1 vddp_dec VSS wwl_driver
 
 * replica wordline load, the access gates of one row (34 x 0.2 um)
 xrwlload1 VSS rwl VSS VSS sg13_lv_nmos w=1.7u l=0.13u
