@@ -42,6 +42,10 @@ XL5 busyb BUSY VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
 XL6 busyb finn VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
 XL7 busyb BUSY l2 VSS sg13_lv_nmos w=0.5u l=0.13u
 XL8 l2 finn VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* Clear the latch while iso is high and the replica wordline is low, so that it powers up
+* idle. An access that iso cuts ends no earlier than through finn, which waits for the same.
+XL9 l3 RWLF VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u $ small, BUSY or finn is low by then, so it meets no pull-down
+XL10 busyb ISOB l3 VDDP sg13_lv_pmos w=0.3u l=0.13u $ matches XL9
 
 * busy buffer, block drivers and capture gate
 XBB1 bsyn BUSY VDDP VDDP sg13_lv_pmos w=1u l=0.13u $ the latch node drives only this and its own NAND

@@ -505,9 +505,9 @@ the rounding of the solver tips all of them together. On silicon, mismatch and n
 few mV of kT/C on a cell node) decide each cell early in the ramp. The bench therefore
 starts one node of every cell at 5 mV, the side drawn at random with a fixed seed by
 ``tools/stimulus.py`` (``benches/stim/power_up_preset.sp``), and keeps the 1 ns step
-limit and reltol = 1e-4 of its own. The capture latches and the busy latch are left to
-power up as they do. iso holds every WL and WWL low while they resolve, and the first
-access captures its inputs again.
+limit and reltol = 1e-4 of its own. The capture latches and the busy latch are cleared
+while iso is high ("Power-up state of the VDDP latches"), and iso holds every WL and WWL
+low.
 
 With the drawn column extracted in the macro and the faster SAE path, the bench still
 reads back every byte, but the wordline peak during the ramp rose from 114 to 291 mV at ss
@@ -1283,3 +1283,135 @@ model bench and the wake-up bench's cell probe, took 101 minutes and ended in
 of 03:34, since their decks did not change, and every other figure that both runs measured
 was the same. The pattern runs took the same iterations but about 35 % more CPU time each
 (pattern_fast median 916 against 677 CPU-seconds) with nothing else running on the machine.
+
+Write wordline driver
+---------------------
+
+Each write wordline (WWL0, WWL1) runs across the eight columns of its byte half and carries
+about 275 fF: 27.99 fF of extracted Metal4 a column, the 11.4 fF link estimate between the
+columns and the 64 write-access gates (XWR1, XWR2) of 0.6 um. The wordline driver cell that
+drove it until now is sized for a wordline of about 30 fF and took WWL to 50 % in about
+1.0 ns at ss, 1.08 V, -40 C, so WWL was only half up when WL opened. ``cells/wwl_driver.sp``
+is a driver of its own: the NOR with iso as before, then a predriver and an output inverter
+of 14/6 um, with an nMOS on ISO that holds WWL low while VDDP is collapsed. Its input load is
+3.8 um of gate against the 4.5 um of the old driver, so the timer's WWLB gate is not slowed.
+
+In a scratch deck at ss, 1.08 V, -40 C (the driver on 235 fF of wire and 38.4 um of gate,
+WWLB from a copy of the timer's NAND3), WWL reaches 50 % 0.33 ns and 90 % 0.48 ns after WWLB
+falls. The old driver does not reach 90 % within the 2 ns pulse of that deck. WWL falls
+0.44 ns after WWLB rises, because the timer's NAND3 raises WWLB through one 0.8 um pMOS.
+WL falls well before that, so the release of the write drivers is still timed by WL.
+
+The write release bench was run after the change with
+``signoff sim signoff/sram32x8.toml write_release --corner ss`` (2026-12-23,
+``build/runs/wr_ss``): release margin 1,137 ps (1,149 ps in the CI run) and the written node
+at 1.08 V. At fs, -40 C (``--corner fs --at temp=-40``, ``build/runs/wr_fs_cold``) the margin
+is 922 ps and both written nodes are at 1.08 V. The row ``cold_fs_write`` holds that written
+level at 90 % of VDD at least.
+
+Write margin through the real WWL
+---------------------------------
+
+``benches/cell_wm.sp`` now runs two circuits in each sample. The first is the access timer
+started by one clock edge in a write of half 1, with the block drivers, the replica column
+and the replica wordline load of the core, driving the cell's wordline driver from its
+replica of the decoder path and the WWL driver from WWLB1. The deck takes the 50 % crossings
+of WL and WWL from that run. The second circuit is the cell test, in which kit buffers drive
+the same two drivers with PWL edges. Its first run at full drive measures the WL and WWL
+edges that these inputs give, and every input edge is then moved by what its output edge
+misses. This lines the edges up to within 1 ps in all 400 samples, because a buffer and
+driver delay does not depend on when the edge comes. The bisection of the WBL level then
+reruns the cell test with ``alter`` on the WBL source, without a reset. The cell under test,
+its drivers and its loads sit outside the ``.if``, so they keep their mismatch draw in both
+circuits.
+
+The WL load is the access gates of 16 columns and 24 fF of wire, the extracted WL of sixteen
+drawn columns and the replica column, where the deck had 10 fF before. The WWL load is the
+other 62 write-access gates of the half and 235.3 fF of wire, lumped, so the far cell sees
+no wire resistance. The check is taken 0.5 ns after WL falls, because the cell is cut off
+from its local bitlines then.
+
+The timer's WL pulse at the cell is 1.8 to 2.0 ns at 1.08 V and 1.13 to 1.22 ns at 1.32 V
+(sample means), against the fixed 1.0 ns pulse of the old deck. WWL rises 0.49 to 0.51 ns
+before WL at 1.08 V and 0.29 to 0.32 ns at 1.32 V, and falls 0.69 to 1.17 ns after it. In the
+whole macro at fs, -40 C (``build/runs/wr_fs_cold``) WWL1 falls 0.99 ns after WL15, against
+1.17 ns in the deck's timer run. The deck's WL comes from the replica decoder path rather
+than the row decoder, which accounts for part of the difference. The rise of WL and WWL is
+not saved by the write release bench, so their lead was not compared with the macro.
+
+Results of ``signoff sim signoff/sram32x8.toml cell_wm --samples 50 -j 2`` (2026-12-23,
+``build/runs/wm_row``), mean minus 3 sigma:
+
+=======  =====  =======  ============  =============  ==================
+Corner   VDD    Temp     Mean (mV)     Sigma (mV)     Mean - 3 sigma
+=======  =====  =======  ============  =============  ==================
+sf       1.08   -40      245.5         23.9           173.8
+sf       1.32   -40      384.8         24.5           311.3
+sf       1.08   105      312.4         23.9           240.7
+sf       1.32   105      454.0         24.3           381.1
+fs       1.08   -40      330.2         22.2           263.5
+fs       1.32   -40      467.1         23.3           397.4
+fs       1.08   105      401.7         22.6           334.0
+fs       1.32   105      543.3         23.6           472.4
+=======  =====  =======  ============  =============  ==================
+
+The worst case is 173.8 mV at sf, -40 C, 1.08 V, against 192 mV on the ideal WWL of the CI
+run. The 400 samples took about 21.5 minutes on two cores, about 6.5 CPU-seconds a sample
+against about 2.5 before. Of the added 4 seconds, the timer run costs about 2.5 (a third of
+its Newton iterations go to the operating point, which needs gmin stepping), the parse of
+the timer circuit about 0.8 and the two alignment runs about 0.7. The row therefore adds
+about 1,600 CPU-seconds to CI.
+
+Power-up state of the VDDP latches
+----------------------------------
+
+Every state element on VDDP now has a defined state while iso is high, and none of them is
+cleared under a running access. The elements are:
+
+==================================  ===========================================================
+Element                             State while iso is high
+==================================  ===========================================================
+EN capture latch                    Cleared by ISO, as before
+WE, address and data latches        Cleared by ``clr`` = NOR(isob, BUSY) (``cells/capture_clear.sp``),
+                                    so only once the timer is idle
+Access timer's busy latch           busyb pulled up through two pMOS in series on ISOB and the
+                                    replica wordline (XL9, XL10), so BUSY powers up low
+Output latches                      Cleared by ISOB, as before
+Sense amplifiers                    Reset while SAE is low, which holds while BUSY is low
+==================================  ===========================================================
+
+The busy latch's pull-up conducts only once the replica wordline is low, the condition that
+finn already waits for before it ends an access, so an access that iso cuts does not end any
+earlier than before. ``clr`` stays low while BUSY is high, so the WE latch is spared in a
+write that iso cuts. The clear of the capture latches that was tried and withdrawn before
+("Capture latches at power-up") held its clear at mid-level because the busy latch itself had
+no defined state. With the busy latch defined, ``clr`` rises with VDDP.
+
+In the 1 us ramp at ss (below) every one of these nodes was at its cleared level as soon as
+VDDP had risen (570 ns, VDDP 0.61 V): BUSY 1 mV, busyb and ``clr`` at VDDP, the captured A[3],
+WE and D[0] at 0 V.
+
+With these changes the power-up bench at its own settings (reltol = 1e-4, 1 ns step bound)
+passes at ss with 0 bit errors and a wordline peak of 293.7 mV, on WWL1 at 15.74 ns as VDDP
+jumps up behind the header (``signoff sim signoff/sram32x8.toml power_up --corner ss``,
+2026-12-23, ``build/runs/pu_ss_clr_tight``; 18,664 iterations, 488 CPU-seconds, against
+18,625 and 486 in the CI run). Both WWLs rose while the WLs stayed at 150 mV at most. The
+coupling of VDDP's jump through the WWL driver's NOR pair lifted its enable node against a
+0.3 um pull-down on ISO, which let the 14 um output pMOS conduct. That pull-down is now 1 um
+and the ISO clamp on WWL 1.5 um.
+
+The bench does not pass at the project's settings. With reltol = 5e-4 and the 10 ns step
+bound the run stopped with "timestep too small" at 9.48 ns at ss (VDD 0.51 V) and at 3.54 ns
+at ff (VDD 0.23 V) (``build/runs/pu_ss_clr``, ``build/runs/pu_ff_clr``). In reruns of the same
+decks with their lines saved, the step had doubled through the ramp (5.2 to 9.5 ns at ss) and
+VDDP was still at 63 mV with the header off, so no element on VDDP had anything to do with
+the stop. The bench therefore keeps its own settings. The cause is the one described in
+"Cause of the stops", a diverged iterate after one large step while the always-on logic and
+the pin drivers come out of subthreshold.
+
+A 1 us ramp has a bench of its own, ``benches/power_up_slow.sp``, with the schedule
+``power_up_slow`` (the clock and RSTN held until 1,150 ns). At ss and its own settings it
+stopped at 660.5 ns (VDD 0.71 V, 185 CPU-seconds, ``build/runs/pus_ss_clr``). At that point
+every VDDP latch was cleared, and the array cells, on VDD and preset only 5 mV off balance,
+were still resolving together (a cell of column 0 at 0.28 and 0.44 V). No row holds this bench
+yet.

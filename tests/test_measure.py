@@ -145,7 +145,7 @@ def test_generated_files_are_marked(stim):
 def test_project_stimulus_is_current(stim):
     print("comparing benches/stim with a fresh generation")
     names = sorted(path.name for path in stim.iterdir())
-    assert len(names) == 36
+    assert len(names) == 39
     for name in names:
         assert (ROOT / "benches" / "stim" / name).read_text() == (stim / name).read_text(), name
 

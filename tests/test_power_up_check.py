@@ -132,6 +132,20 @@ def test_power_up_schedule_holds_the_clock_and_rstn(tmp_path):
     assert reads == [("0", "0xe0"), ("1", "0xc1"), ("30", "0x3e"), ("31", "0x1f")]
 
 
+def test_slow_power_up_schedule_waits_for_the_ramp(tmp_path):
+    print("generating the 1 us power-up schedule")
+    stimulus.generate(tmp_path)
+    text = (tmp_path / "power_up_slow.sp").read_text()
+    assert ".param stim_hold=1150n" in text
+    assert "v_rstn rstn_src 0 pwl(0n 0 1161.95n 0 1162.05n {vdd})" in text
+    assert "v_clk clk_src 0 pwl(0n 0 1157.95n 0 1158.05n {vdd}" in text
+    fast = (tmp_path / "power_up.csv").read_text().splitlines()
+    slow = (tmp_path / "power_up_slow.csv").read_text().splitlines()
+    assert len(fast) == len(slow)
+    assert (tmp_path / "power_up_slow_preset.sp").read_text().splitlines()[1:] == \
+        (tmp_path / "power_up_preset.sp").read_text().splitlines()[1:]
+
+
 def test_power_up_imbalance_touches_every_cell_once(tmp_path):
     print("checking the power-up imbalance of the array")
     stimulus.generate(tmp_path)

@@ -14,6 +14,7 @@ LOW_ENERGY_PERIOD_NS = 50.0
 EDGE_NS = 0.1
 STANDBY_STOP_NS = 14000.0
 POWER_UP_HOLD_NS = 150.0
+POWER_UP_SLOW_RAMP_NS = 1000.0
 START_IMBALANCE_V = 0.005
 POWER_UP_SEED = 8
 WAKEUP_READS = [31, 30, 0]
@@ -215,7 +216,7 @@ def wakeup():
     return Schedule("wakeup", cycles, preset={a: standby_byte(a) for a in range(32)}, probe_cells=True)
 
 
-def power_up():
+def power_up(name="power_up", ramp_ns=0.0):
     period = FAST_PERIOD_NS
 
     # Hold RSTN low and the clock stopped while VDD ramps, then start up
@@ -225,12 +226,18 @@ def power_up():
     cycles = start_up(1)
     cycles += [write(a, standby_byte(a), period, 1) for a in addresses]
     cycles += [read(a, period, 1) for a in addresses]
-    return Schedule("power_up", cycles, hold_ns=POWER_UP_HOLD_NS, discharged=True)
+    return Schedule(name, cycles, hold_ns=ramp_ns + POWER_UP_HOLD_NS, discharged=True)
+
+
+def power_up_slow():
+    # The same start-up after a 1 us ramp, the clock and RSTN held as long after its end
+    return power_up("power_up_slow", POWER_UP_SLOW_RAMP_NS)
 
 
 def all_schedules():
     return [smoke(), pattern("pattern_fast", 1), pattern("pattern_le", 0), access(),
-            standby(), energy(), power(), reset_read(), write_release(), wakeup(), power_up()]
+            standby(), energy(), power(), reset_read(), write_release(), wakeup(), power_up(),
+            power_up_slow()]
 
 
 # Timing

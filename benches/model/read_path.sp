@@ -29,20 +29,21 @@ cseqclk clk 0 19f
 
 * input capture
 xcen high g gb iso en_l en_lb vddp 0 in_capture
-xcwe low g gb 0 we_l we_lb vddp 0 in_capture
-xca0 high ga gab 0 a0_l a0_lb vddp 0 in_capture
-xca1 high ga gab 0 a1_l a1_lb vddp 0 in_capture
-xca2 high ga gab 0 a2_l a2_lb vddp 0 in_capture
-xca3 high ga gab 0 a3_l a3_lb vddp 0 in_capture
-xca4 high ga gab 0 a4_l a4_lb vddp 0 in_capture
-xcd0 low gd gdb 0 d0_l d0_lb vddp 0 in_capture
-xcd1 low gd gdb 0 d1_l d1_lb vddp 0 in_capture
-xcd2 low gd gdb 0 d2_l d2_lb vddp 0 in_capture
-xcd3 low gd gdb 0 d3_l d3_lb vddp 0 in_capture
-xcd4 low gd gdb 0 d4_l d4_lb vddp 0 in_capture
-xcd5 low gd gdb 0 d5_l d5_lb vddp 0 in_capture
-xcd6 low gd gdb 0 d6_l d6_lb vddp 0 in_capture
-xcd7 low gd gdb 0 d7_l d7_lb vddp 0 in_capture
+xclr isob busy clr vddp 0 capture_clear
+xcwe low g gb clr we_l we_lb vddp 0 in_capture
+xca0 high ga gab clr a0_l a0_lb vddp 0 in_capture
+xca1 high ga gab clr a1_l a1_lb vddp 0 in_capture
+xca2 high ga gab clr a2_l a2_lb vddp 0 in_capture
+xca3 high ga gab clr a3_l a3_lb vddp 0 in_capture
+xca4 high ga gab clr a4_l a4_lb vddp 0 in_capture
+xcd0 low gd gdb clr d0_l d0_lb vddp 0 in_capture
+xcd1 low gd gdb clr d1_l d1_lb vddp 0 in_capture
+xcd2 low gd gdb clr d2_l d2_lb vddp 0 in_capture
+xcd3 low gd gdb clr d3_l d3_lb vddp 0 in_capture
+xcd4 low gd gdb clr d4_l d4_lb vddp 0 in_capture
+xcd5 low gd gdb clr d5_l d5_lb vddp 0 in_capture
+xcd6 low gd gdb clr d6_l d6_lb vddp 0 in_capture
+xcd7 low gd gdb clr d7_l d7_lb vddp 0 in_capture
 
 * access timer
 xtim clk en_l we_l a0_l a0_lb le iso blk0 blk1 blk2 blk3 rwl rrbl

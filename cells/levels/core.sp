@@ -3,23 +3,24 @@
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 vddp_reg vddp_dec vddp_col vddp_out VDD VSS
 
 * input capture, EN cleared by isolation
-* WE is left alone: clearing it under iso in mid-write would drop WWL and the write
-* drivers before the wordline falls, and no access can start while iso is high.
+* The other latches clear only once the timer is idle as well: clearing WE under iso in
+* mid-write would drop WWL and the write drivers before the wordline falls.
 xcen EN g gb ISO en_l en_lb vddp_reg VSS in_capture
-xcwe WE g gb VSS we_l we_lb vddp_reg VSS in_capture
-xca0 A0 ga gab VSS a0_l a0_lb vddp_reg VSS in_capture
-xca1 A1 ga gab VSS a1_l a1_lb vddp_reg VSS in_capture
-xca2 A2 ga gab VSS a2_l a2_lb vddp_reg VSS in_capture
-xca3 A3 ga gab VSS a3_l a3_lb vddp_reg VSS in_capture
-xca4 A4 ga gab VSS a4_l a4_lb vddp_reg VSS in_capture
-xcd0 D0 gd gdb VSS d0_l d0_lb vddp_reg VSS in_capture
-xcd1 D1 gd gdb VSS d1_l d1_lb vddp_reg VSS in_capture
-xcd2 D2 gd gdb VSS d2_l d2_lb vddp_reg VSS in_capture
-xcd3 D3 gd gdb VSS d3_l d3_lb vddp_reg VSS in_capture
-xcd4 D4 gd gdb VSS d4_l d4_lb vddp_reg VSS in_capture
-xcd5 D5 gd gdb VSS d5_l d5_lb vddp_reg VSS in_capture
-xcd6 D6 gd gdb VSS d6_l d6_lb vddp_reg VSS in_capture
-xcd7 D7 gd gdb VSS d7_l d7_lb vddp_reg VSS in_capture
+xclr isob busy clr vddp_reg VSS capture_clear
+xcwe WE g gb clr we_l we_lb vddp_reg VSS in_capture
+xca0 A0 ga gab clr a0_l a0_lb vddp_reg VSS in_capture
+xca1 A1 ga gab clr a1_l a1_lb vddp_reg VSS in_capture
+xca2 A2 ga gab clr a2_l a2_lb vddp_reg VSS in_capture
+xca3 A3 ga gab clr a3_l a3_lb vddp_reg VSS in_capture
+xca4 A4 ga gab clr a4_l a4_lb vddp_reg VSS in_capture
+xcd0 D0 gd gdb clr d0_l d0_lb vddp_reg VSS in_capture
+xcd1 D1 gd gdb clr d1_l d1_lb vddp_reg VSS in_capture
+xcd2 D2 gd gdb clr d2_l d2_lb vddp_reg VSS in_capture
+xcd3 D3 gd gdb clr d3_l d3_lb vddp_reg VSS in_capture
+xcd4 D4 gd gdb clr d4_l d4_lb vddp_reg VSS in_capture
+xcd5 D5 gd gdb clr d5_l d5_lb vddp_reg VSS in_capture
+xcd6 D6 gd gdb clr d6_l d6_lb vddp_reg VSS in_capture
+xcd7 D7 gd gdb clr d7_l d7_lb vddp_reg VSS in_capture
 
 * access timer
 xtim CLK en_l we_l a0_l a0_lb LE ISO blk0 blk1 blk2 blk3 rwl rrbl
