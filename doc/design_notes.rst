@@ -1302,11 +1302,12 @@ falls. The old driver does not reach 90 % within the 2 ns pulse of that deck. WW
 0.44 ns after WWLB rises, because the timer's NAND3 raises WWLB through one 0.8 um pMOS.
 WL falls well before that, so the release of the write drivers is still timed by WL.
 
-The write release bench was run after the change with
-``signoff sim signoff/sram32x8.toml write_release --corner ss`` (2026-12-23,
-``build/runs/wr_ss``): release margin 1,137 ps (1,149 ps in the CI run) and the written node
-at 1.08 V. At fs, -40 C (``--corner fs --at temp=-40``, ``build/runs/wr_fs_cold``) the margin
-is 922 ps and both written nodes are at 1.08 V. The row ``cold_fs_write`` holds that written
+The write release bench was run on the final circuit with
+``signoff sim signoff/sram32x8.toml write_release --corner ss --at temp=-40`` (2026-12-23,
+``build/runs/wr_ss_final``): release margin 1,142 ps (1,149 ps in the CI run) and the written
+node at 1.08 V. At ff (``--corner ff``, ``build/runs/wr_ff``) the margin is 511 ps (513 ps in
+the CI run), and at fs, -40 C (``--corner fs --at temp=-40``, ``build/runs/wr_fs_cold_final``)
+it is 925 ps with both written nodes at 1.08 V. The row ``cold_fs_write`` holds that written
 level at 90 % of VDD at least.
 
 Write margin through the real WWL
@@ -1334,8 +1335,8 @@ from its local bitlines then.
 The timer's WL pulse at the cell is 1.8 to 2.0 ns at 1.08 V and 1.13 to 1.22 ns at 1.32 V
 (sample means), against the fixed 1.0 ns pulse of the old deck. WWL rises 0.49 to 0.51 ns
 before WL at 1.08 V and 0.29 to 0.32 ns at 1.32 V, and falls 0.69 to 1.17 ns after it. In the
-whole macro at fs, -40 C (``build/runs/wr_fs_cold``) WWL1 falls 0.99 ns after WL15, against
-1.17 ns in the deck's timer run. The deck's WL comes from the replica decoder path rather
+whole macro at fs, -40 C (``build/runs/wr_fs_cold_final``) WWL1 falls 1.00 ns after WL15,
+against 1.17 ns in the deck's timer run. The deck's WL comes from the replica decoder path rather
 than the row decoder, which accounts for part of the difference. The rise of WL and WWL is
 not saved by the write release bench, so their lead was not compared with the macro.
 
@@ -1356,11 +1357,16 @@ fs       1.32   105      543.3         23.6           472.4
 =======  =====  =======  ============  =============  ==================
 
 The worst case is 173.8 mV at sf, -40 C, 1.08 V, against 192 mV on the ideal WWL of the CI
-run. The 400 samples took about 21.5 minutes on two cores, about 6.5 CPU-seconds a sample
-against about 2.5 before. Of the added 4 seconds, the timer run costs about 2.5 (a third of
-its Newton iterations go to the operating point, which needs gmin stepping), the parse of
-the timer circuit about 0.8 and the two alignment runs about 0.7. The row therefore adds
-about 1,600 CPU-seconds to CI.
+run. These runs had the WWL driver's first ISO devices (0.3 and 0.5 um, "Power-up state of the
+VDDP latches"). The worst point rerun on the final driver gave 173.4 mV
+(``--corner sf --at vdd=1.08 --at temp=-40 --samples 50 -j 2``, ``build/runs/wm_worst_final``).
+
+The 400 samples took about 21.5 minutes on two cores, and the 50 of the rerun 269
+CPU-seconds, so a sample costs 5.4 to 6.5 CPU-seconds against about 2.5 before. The timer
+run is about 2.5 seconds of it (a third of its Newton iterations go to the operating point,
+which needs gmin stepping), the parse of the timer circuit about 0.8 and the two alignment
+runs about 0.7. The row adds about 1,200 to 1,600 CPU-seconds to CI, more than the 1,000
+that was aimed at.
 
 Power-up state of the VDDP latches
 ----------------------------------
@@ -1392,13 +1398,22 @@ VDDP had risen (570 ns, VDDP 0.61 V): BUSY 1 mV, busyb and ``clr`` at VDDP, the 
 WE and D[0] at 0 V.
 
 With these changes the power-up bench at its own settings (reltol = 1e-4, 1 ns step bound)
-passes at ss with 0 bit errors and a wordline peak of 293.7 mV, on WWL1 at 15.74 ns as VDDP
+passed at ss with 0 bit errors and a wordline peak of 293.7 mV, on WWL1 at 15.74 ns as VDDP
 jumps up behind the header (``signoff sim signoff/sram32x8.toml power_up --corner ss``,
 2026-12-23, ``build/runs/pu_ss_clr_tight``; 18,664 iterations, 488 CPU-seconds, against
 18,625 and 486 in the CI run). Both WWLs rose while the WLs stayed at 150 mV at most. The
 coupling of VDDP's jump through the WWL driver's NOR pair lifted its enable node against a
 0.3 um pull-down on ISO, which let the 14 um output pMOS conduct. That pull-down is now 1 um
-and the ISO clamp on WWL 1.5 um.
+and the ISO clamp on WWL 1.5 um. The rerun then gave 0 bit errors and a peak of 172.9 mV,
+on WL9 at 14.62 ns, with 18,716 iterations and 509 CPU-seconds (``build/runs/pu_ss_fix``).
+At ff it gave 0 bit errors and 127.6 mV on WWL0 (203 mV in the CI run), with 16,961
+iterations and 432 CPU-seconds against 16,854 and 445 (``build/runs/pu_ff_fix``). The wake-up
+bench at ss read 0 bit errors with 5,595 iterations and 142 CPU-seconds (``build/runs/wk_ss``,
+before the change to the WWL driver's ISO devices), and the reset bench at ss 0 bit errors
+with 6,074 iterations and 175 CPU-seconds (``build/runs/rr_ss``).
+
+With the WWL driver alone, before the latches were given their state, the same run at ss
+stopped with "timestep too small" at 17.5 ns, during the ramp (``build/runs/pu_ss_wwl``).
 
 The bench does not pass at the project's settings. With reltol = 5e-4 and the 10 ns step
 bound the run stopped with "timestep too small" at 9.48 ns at ss (VDD 0.51 V) and at 3.54 ns
