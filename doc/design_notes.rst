@@ -1428,5 +1428,7 @@ A 1 us ramp has a bench of its own, ``benches/power_up_slow.sp``, with the sched
 ``power_up_slow`` (the clock and RSTN held until 1,150 ns). At ss and its own settings it
 stopped at 660.5 ns (VDD 0.71 V, 185 CPU-seconds, ``build/runs/pus_ss_clr``). At that point
 every VDDP latch was cleared, and the array cells, on VDD and preset only 5 mV off balance,
-were still resolving together (a cell of column 0 at 0.28 and 0.44 V). No row holds this bench
-yet.
+were still resolving together (a cell of column 0 at 0.28 and 0.44 V). A scratch copy of the
+run with each cell's imbalance drawn between 5 and 50 mV (fixed seed) stopped at 640.5 ns
+(``build/runs/exp_slow``), so the common resolution of the cells is not shown to be the
+cause, and the stop is not traced yet. No row holds this bench yet.
