@@ -18,10 +18,10 @@ xoutready READY ready_out VDD VSS sg13g2_buf_2
 * handed down as a parameter to cells that take none.
 .subckt bit_slice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BLK0 BLK1 BLK2 BLK3 RWLB0_0 RWLB1_0 RWLB2_0 RWLB3_0 RWLB0_1 RWLB1_1 RWLB2_1 RWLB3_1
-+ WWL0 WWL1 PCHB0 PCHB1 WEN0 WEN1 SAE0 SAE1 GD GDB SEL SELB ISOB ISO D_SRC Q
++ WWL0 WWL1 PCHB0 PCHB1 WEN0 WEN1 SAE0 SAE1 GD GDB CLR SEL SELB ISOB ISO D_SRC Q
 + VDD VDDP VDDP_COL VDRV VSS bits=8
 xbd D D_SRC VDRV VSS sg13g2_buf_2 m={bits} $ D pin driver
-xcd D GD GDB VSS d_l d_lb VDDP VSS in_capture m={bits}
+xcd D GD GDB CLR d_l d_lb VDDP VSS in_capture m={bits}
 xeven WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BLK0 BLK1 BLK2 BLK3
 + RWLB0_0 RWLB1_0 RWLB2_0 RWLB3_0 WWL0 PCHB0 WEN0 d_l SAE0 sop0 son0 VDD VDDP_COL VSS column m={bits}
 xodd WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BLK0 BLK1 BLK2 BLK3
@@ -41,14 +41,15 @@ xhdr HDR VDD vddp VSS header
 * column supply group, metered
 v_col vddp vddp_col 0
 
-* input capture, EN cleared by isolation
+* input capture, EN cleared by isolation, the others once the timer is idle as well
 xcen EN g gb iso en_l en_lb vddp VSS in_capture
-xcwe WE g gb VSS we_l we_lb vddp VSS in_capture
-xca0 A0 ga gab VSS a0_l a0_lb vddp VSS in_capture
-xca1 A1 ga gab VSS a1_l a1_lb vddp VSS in_capture
-xca2 A2 ga gab VSS a2_l a2_lb vddp VSS in_capture
-xca3 A3 ga gab VSS a3_l a3_lb vddp VSS in_capture
-xca4 A4 ga gab VSS a4_l a4_lb vddp VSS in_capture
+xclr isob busy clr vddp VSS capture_clear
+xcwe WE g gb clr we_l we_lb vddp VSS in_capture
+xca0 A0 ga gab clr a0_l a0_lb vddp VSS in_capture
+xca1 A1 ga gab clr a1_l a1_lb vddp VSS in_capture
+xca2 A2 ga gab clr a2_l a2_lb vddp VSS in_capture
+xca3 A3 ga gab clr a3_l a3_lb vddp VSS in_capture
+xca4 A4 ga gab clr a4_l a4_lb vddp VSS in_capture
 
 * access timer
 xtim CLK en_l we_l a0_l a0_lb le iso blk0 blk1 blk2 blk3 rwl rrbl
@@ -74,8 +75,8 @@ xwl13 wlb13 iso wl13 vddp VSS wl_driver
 xwl14 wlb14 iso wl14 vddp VSS wl_driver
 xwl15 wlb15 iso wl15 vddp VSS wl_driver
 xrwl rwldb iso rwl vddp VSS wl_driver
-xww0 wwlb0 iso wwl0 vddp VSS wl_driver
-xww1 wwlb1 iso wwl1 vddp VSS wl_driver
+xww0 wwlb0 iso wwl0 vddp VSS wwl_driver
+xww1 wwlb1 iso wwl1 vddp VSS wwl_driver
 
 * replica wordline: access gates of one row (16 columns x 2 and the replica's 2) and its wire across 17 columns
 xrwlload1 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -168,5 +169,5 @@ xrep wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 
 * so the shared lines carry the load of all 16 columns, and the bits of a byte read and write alike.
 xslice wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3
 + rwlb0_0 rwlb1_0 rwlb2_0 rwlb3_0 rwlb0_1 rwlb1_1 rwlb2_1 rwlb3_1 wwl0 wwl1 pchb0 pchb1 wen0 wen1
-+ sae0 sae1 gd gdb a0_l a0_lb isob iso D_SRC Q VDD vddp vddp_col VDRV VSS bit_slice
++ sae0 sae1 gd gdb clr a0_l a0_lb isob iso D_SRC Q VDD vddp vddp_col VDRV VSS bit_slice
 .ends macro_slice
