@@ -2033,4 +2033,6 @@ every VDDP latch was cleared, and the array cells, on VDD and preset only 5 mV o
 were still resolving together (a cell of column 0 at 0.28 and 0.44 V). A scratch copy of the
 run with each cell's imbalance drawn between 5 and 50 mV (fixed seed) stopped at 640.5 ns
 (``build/runs/exp_slow``), so the common resolution of the cells is not shown to be the
-cause, and the stop is not traced yet. No row holds this bench yet.
+cause, and the stop is not traced yet. No row holds this bench yet, so it sits in a
+configuration of its own outside CI (``signoff sim benches/power_up_slow.toml power_up_slow
+--corner ss``).

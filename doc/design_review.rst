@@ -78,7 +78,10 @@ Findings of the first review
      - serious
      - iso blocks the start pulse, clears the captured EN and the output latches, and
        forces every WL and WWL low; an access that was running ends through the timer's
-       own path, which waits for the replica wordline to fall.
+       own path, which waits for the replica wordline to fall. iso also clears the busy
+       latch once the replica wordline is low, and the WE, address and data latches once
+       the timer is idle (``cells/capture_clear.sp``), so no state element on VDDP powers
+       up undefined.
      - ``standby`` wakes from the collapsed VDDP and reads all 32 bytes. ``wakeup`` at ss
        and ff starts isolated with the timer forced busy in a write of 0x00 to address 31,
        probes the stored level of all 256 cells at the end of the run and reads back
@@ -202,4 +205,79 @@ Review of the first landing
      - None yet; a full-byte walking pattern on two rows and both halves is for the smoke
        bench's next change.
      - None.
+
+Review of the corners, drawn-column and model landings
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - WWL0 and WWL1 ran on the wordline driver, sized for about 30 fF, but carry about
+       275 fF, so WWL was only half up when WL opened at ss and fs, cold. ``cell_wm``
+       drove WWL from a kit buffer that was high from the start.
+     - serious
+     - A WWL driver of its own (``cells/wwl_driver.sp``, NOR with iso, predriver and a
+       14/6 um output stage). ``cell_wm`` runs the real access timer in a write first and
+       drives WL and WWL through their drivers and line loads with the timer's edges.
+     - ``cell_wm`` (row ``write_margin``, 50 samples at sf and fs, both supplies and
+       temperatures) and the row ``cold_fs_write`` (``write_release`` at fs, 1.08 V,
+       -40 C, written node at least 90 % of VDD). Runs now.
+   * - 2
+     - SAE, PCHB and WEN had no wire over the other half's eight pitches and RWLB only
+       4 fF, on the access path with 127 ps left to the 4.0 ns limit.
+     - serious
+     - 11.4 fF of link on each per-half line (eight crossed pitches at the 1.42 fF of a
+       straight full-pitch Metal3 track in the drawn column's extraction), and margin won
+       back through a one-stage replica delay, a wider RRBL detector and a stronger SAE
+       gate and driver.
+     - ``access`` at ss on the extracted column (row ``access_time`` and the stretch row
+       ``access_time_margin`` at 3.6 ns). The review's larger estimate (37 fF on SAE, PCHB
+       and WEN, 15 fF on RWLB) gave 3.573 ns on a scratch copy (doc/design_notes.rst,
+       "Links across the array and access margin"). Runs now.
+   * - 3
+     - The sense-margin deck's split at SAE was 802 mV at ss against the macro's 531 mV.
+     - serious
+     - ``benches/lib/read_column.sp`` takes every wire from the extracted column and every
+       gate from the core's cells, reads row 15 through the real row decoder and lumps the
+       other columns' read blocks with their own local bitlines.
+     - ``sense_margin`` and ``lbl_margin`` rerun with 50 samples; the deck's nominal split
+       at ss against ``split_at_sae_mv`` of ``access`` at ss (doc/design_notes.rst,
+       "Column deck against the macro"). Runs now.
+   * - 4
+     - The replica wordline carried 6.8 um of gate against a real row's 5.1 um, and the
+       replica delay's loads were 0.2 um against the cell's 0.15 um access device.
+     - minor
+     - 34 separate 0.15 um gates on the replica wordline and 0.15 um delay loads.
+     - ``access`` at ss and ``lbl_margin`` at ss, sf and fs. Runs now.
+   * - 5
+     - F and H of a read were given as the column supply's share, which contradicts the
+       low-energy read energy.
+     - minor
+     - One definition everywhere: H = 2 (E_fast - E_le) and F = E_fast - H.
+     - ``energy`` at tt prints ``f_pj`` and ``h_pj``; the model bench takes the same split
+       from its own read energies. Runs now.
+   * - 6
+     - Three pattern runs stop with "timestep too small", which is ngspice's: it retries a
+       failed step from the diverged iterate, OSDI devices have no predictor and the
+       kit's PSP has no voltage limiting.
+     - note
+     - None in the design; the one known circuit cause, the VDDP latches without a
+       power-up state, is repaired (finding 6 of the plan review).
+     - Each stopped run rerun outside CI at reltol = 2e-4 with 0 bit errors
+       (doc/design_notes.rst, "Stopped pattern runs at a tighter reltol"); 'tool:' rows in
+       ``signoff/pending``.
+   * - 7
+     - ``make sim`` stopped at once in a fresh clone, because it did not build the drawn
+       column that the smoke bench runs.
+     - serious
+     - The sim target builds the sequencer's gates and the column.
+     - ``.ci/run`` runs ``make sim`` in a fresh clone of the commit beside the tests and
+       fails unless it reads back every byte with 0 bit errors. Runs now.
 
