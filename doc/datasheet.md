@@ -14,6 +14,8 @@ A row-half-selected cell, on the active row but in the unaddressed byte, only sh
 
 An always-on sequencer on VDD owns the mode and the standby. The rest of the periphery runs on VDDP behind a pMOS header switch, and an isolation signal (iso) holds every wordline low, clears the periphery's state and holds Q at 0 while VDDP is not valid.
 
+The macro contains no feedback amplifier and no self-biased block, so it has no loop to make stable and no bias point to start. The sense amplifier is a clocked latch that is reset whenever SAE is low, the header is a switch driven from the always-on sequencer, and every other block is static CMOS logic, latches or the bitcells. VDDP's start-up through the header is shown by three benches. The standby bench wakes the macro from the collapsed VDDP at ff, 1.32 V, 105 C and reads all 32 bytes back, the wake-up bench starts with VDDP up, iso high and the timer forced busy in a write at ss and ff, and the power-up bench ramps VDD from 0 V with RSTN low at ss and ff, turns the header on in the wake-up sequence and then writes and reads four bytes.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -67,7 +69,7 @@ To wake the macro, run the clock with SLEEP low. The first rising edge turns the
 
 A low level on RSTN starts the same wake-up at once, with the header on, READY low and fast mode selected. The eighth rising edge after RSTN rises ends it. Power the macro up with RSTN low, so that it starts isolated with every wordline held low. If SLEEP is high at an edge of the wake-up, the header turns off at the next edge, so a power-up with SLEEP high settles in standby. RSTN does not clear the array. A reset during a read leaves the stored data intact, and the contents after power-up are unknown.
 
-Note that the power-up has been simulated only with a 20 ns VDD ramp, and only with solver settings tighter than those of the other benches (item power_up_latches of the pending list). A slower ramp is not covered yet.
+Every state element on VDDP has a defined state while iso is high: the busy latch of the access timer clears once the replica wordline is low, and the WE, address and data latches clear once the timer is idle, so an access that iso cuts still ends in order. Note that the power-up has been simulated only with a 20 ns VDD ramp, and only with solver settings tighter than those of the other benches. A run with a 1 us ramp stopped with "timestep too small" at 660 ns at ss, so a slower ramp is not covered yet (item power_up_latches of the pending list).
 
 ## Results
 
