@@ -53,17 +53,12 @@ def test_energy_split_of_each_mode(tmp_path):
     assert energy["le"] == pytest.approx((1.1, 0.7))
 
 
-def test_energy_that_does_not_add_up_fails(tmp_path):
-    print("refusing an energy log whose F and H do not add up to the fast read")
-    log = "e_fast_pj = 2.5\ne_le_pj = 1.8\nf_pj = 0.8\nh_pj = 1.4e-3\n"
-    write_point(tmp_path, "energy", "tt", "tt", 1.2, 27, {"run.log": log})
-    with pytest.raises(PlotError, match="not f_pj"):
-        datasheet_plots.load_energy(tmp_path)
-
-
-def test_energy_with_swapped_modes_fails(tmp_path):
-    print("refusing an energy log whose low-energy read is not F + H/2")
-    log = "e_fast_pj = 1.8\ne_le_pj = 2.5\nf_pj = 1.1\nh_pj = 0.7\n"
+@pytest.mark.parametrize("log", [
+    "e_fast_pj = 2.5\ne_le_pj = 1.8\nf_pj = 0.8\nh_pj = 1.4e-3\n",
+    "e_fast_pj = 1.8\ne_le_pj = 2.5\nf_pj = 1.1\nh_pj = 0.7\n",
+], ids=["fast_not_f_plus_h", "modes_swapped"])
+def test_energy_that_does_not_add_up_fails(tmp_path, log):
+    print("refusing an energy log whose F and H do not give both reads")
     write_point(tmp_path, "energy", "tt", "tt", 1.2, 27, {"run.log": log})
     with pytest.raises(PlotError, match="not f_pj"):
         datasheet_plots.load_energy(tmp_path)
