@@ -3,17 +3,17 @@
 
 module sram32x8_model #(
     // Typical-corner defaults, which the model bench replaces at each corner
-    parameter real TCapture   = 0.376,
-    parameter real TWordline  = 0.551,
-    parameter real TReplica   = 0.590,
-    parameter real TSense     = 0.312,
-    parameter real TLatch     = 0.316,
-    parameter real TQ         = 0.167,
+    parameter real TCapture   = 0.365,
+    parameter real TWordline  = 0.526,
+    parameter real TReplica   = 0.417,
+    parameter real TSense     = 0.285,
+    parameter real TLatch     = 0.295,
+    parameter real TQ         = 0.163,
     parameter real TRecover   = 1.0,
-    parameter real EFixedPj   = 1.0,
-    parameter real EColumnsPj = 1.1,
-    parameter real EWritePj   = 2.0,
-    parameter real IStandbyUa = 1.7
+    parameter real EFixedPj   = 1.179,
+    parameter real EColumnsPj = 1.502,
+    parameter real EWritePj   = 1.956,
+    parameter real IStandbyUa = 0.0145
 ) (
     input  logic       clk,
     input  logic       en,
