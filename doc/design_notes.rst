@@ -2036,3 +2036,72 @@ run with each cell's imbalance drawn between 5 and 50 mV (fixed seed) stopped at
 cause, and the stop is not traced yet. No row holds this bench yet, so it sits in a
 configuration of its own outside CI (``signoff sim benches/power_up_slow.toml power_up_slow
 --corner ss``).
+
+Checks of the merged circuit
+----------------------------
+
+The write wordline driver, the crossing loads with the faster replica path, the column deck
+and the power-up state of the VDDP latches were made apart and then merged. Each bench
+below ran once on the merged circuit before the CI run, with ``signoff sim
+signoff/sram32x8.toml BENCH -j 1`` on 2026-12-23 and 2026-12-24, seven runs sharing the
+machine, in ``build/v/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and point
+     - Result
+     - CPU seconds
+   * - access, ss
+     - 3.536 ns, ``t_wl_to_rwlb_ns`` 0.716, split at SAE 475.6 mV
+     - 130
+   * - pattern_fast, ss, block row 3
+     - 0 bit errors
+     - 715
+   * - pattern_le, tt, block row 0
+     - 0 bit errors
+     - 810
+   * - smoke, tt
+     - 0 bit errors
+     - 233
+   * - power_up, ss and ff
+     - 0 bit errors, wordline peak 171.9 and 124.5 mV
+     - 514 and 468
+   * - write_release, ss, ff and fs at -40 C
+     - release margin 1,196, 536 and 979 ps, written node at the rail
+     - 216, 215 and 108
+   * - energy, tt
+     - 2.665 and 1.931 pJ a read, ratio 0.724, F 1.196 and H 1.469 pJ
+     - not timed
+   * - model, tt
+     - model 2.050 ns against 2.090 ns, 1.91 %
+     - 262
+   * - cell_wm, 50 samples at each of the eight points
+     - mean - 3 sigma 172.6 mV at worst (sf, 1.08 V, -40 C), 262.4 at fs, 1.08 V, -40 C
+     - 254 to 313 a point
+   * - sense_margin, 50 samples, ss and fs
+     - 236.8 and 262.5 mV
+     - 532 and 541
+   * - lbl_margin, 50 samples, ss, sf and fs
+     - 451.1, 414.2 and 220.3 mV
+     - 489, 514 and 455
+   * - read_snm, 50 samples, sf and fs (read pulse 2.0 ns, RWLB 0.68 ns after WL)
+     - 171.3 and 132.3 mV
+     - not timed
+
+The write and release runs at ss and ff also ran a second point at -40 C, because
+``signoff sim`` runs every point that any row of a bench names, here the ``at`` of
+``cold_fs_write``. At ss that point is the corner itself.
+
+The sense margin fell from 279 mV (the column deck with the landed timer) to 237 mV at ss,
+because the one-stage replica delay and the faster SAE path leave the low read bitline less
+time: the macro's split at SAE is 476 mV against 531 mV before. The offset's 3 sigma is
+about 120 mV, so the row keeps more than half its split.
+
+The planted Q pull-up slip (1.6 um drawn as 0.16 um) read in 3.773 ns at ss on a patched
+copy, under the 4.0 ns limit, once the access had 464 ps of margin. It stays a fault entry
+and is listed as a miss in ``signoff/pending``. The odd half's SAE pull-up drawn at 0.8 um
+instead of 8 um reads in 4.162 ns and moves the model's sense stage from 0.523 to 0.951 ns
+at ss, so it is the model-moving fault that the row catches
+(``tests/faults/sae_driver_decimal_slip.patch``, doc/design_notes.rst, "Links across the
+array and access margin").

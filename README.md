@@ -15,6 +15,7 @@ The circuits are hand-written SPICE on sg13_lv devices (`cells/`), the access se
    v   v  v   v      v      |  hdr_n -> header switch: VDD -> VDDP
  +------------------------------------------------------------+  periphery (VDDP)
  | input capture -> row decoder (static NAND) -> WL drivers   |  WL[15:0] (NOR with iso)
+ |               -> write enables -> WWL drivers, one a half  |  WWL[1:0] (NOR with iso)
  |               -> block decode -> BLK[3:0], RWLB[3:0][1:0]  |
  | access timer: BLK-low detect -> WL -> WL-high detect ->    |
  |   replica delay -> RWLB -> replica RBL -> SAE -> WL off    |
@@ -47,41 +48,47 @@ Inputs are captured by latches that are open while CLK is low and no access runs
 
 ## Results
 
-Every figure below names the run that made it. "CI run" is the clean-clone run of `.ci/run` on 2026-12-23 (started 07:58, commit 7259ef4), whose table is `build/signoff/sram32x8/spec/table.md`. Every figure of the macro comes from transistors with the drawn column extracted (its wire capacitance included) and the other blocks from their schematics with estimated wire loads; signoff's own line says "met on the schematic" because those other blocks have no layout. The cell and read-noise rows run schematic cells with the extracted local bitline load.
+Every figure below names the run that made it. "CI run" is the clean-clone run of `.ci/run` on 2026-12-24 (started 00:18, commit e07bfc2), whose table is `build/signoff/sram32x8/spec/table.md`. Every figure of the macro comes from transistors with the drawn column extracted (its wire capacitance included) and the other blocks from their schematics with estimated wire loads; signoff's own line says "met on the schematic" because those other blocks have no layout. The cell, read-noise and column-deck rows run schematic cells with the extracted loads of the drawn column.
 
-| Figure | Limit | Value | Corner | Run |
+| Figure | Limit | Value | Corner | Source and run |
 |---|---|---|---|---|
-| smoke.bit_errors | 0 | 0 | tt | CI run |
-| pattern_fast.bit_errors | 0 | 0 in 19 of 20 runs; the run at sf for block row 1 stopped (see `signoff/pending`) | every corner, block rows 0 to 3 | CI run |
-| pattern_le.bit_errors | 0 | 0 in 18 of 20 runs; the runs at sf and fs for block row 0 stopped (see `signoff/pending`) | every corner, block rows 0 to 3 | CI run |
-| access.t_access_ns | at most 4.0 | 3.873 | ss, 1.08 V, -40 C | CI run |
-| cell_snm.hs_snm_mv | at least 50, mean - 3 sigma | 123 | worst of sf/fs, 1.08/1.32 V, -40/105 C (fs, 105 C, 1.08 V) | CI run, 50 samples each |
-| cell_wm.wm_mv | at least 100, mean - 3 sigma | 192 | worst of sf/fs, 1.08/1.32 V, -40/105 C (sf, -40 C, 1.08 V) | CI run, 50 samples each |
-| standby.i_standby_ua | at most 5 | 1.72, V(VDDP) 76 mV, sequencer gates included | ff, 1.32 V, 105 C | CI run |
-| standby.bit_errors | 0 | 0 (32 address-unique bytes) | ff | CI run |
-| standby.i_standby_ua, stretch | at most 2 | 0.90 | ff, 85 C | CI run |
-| energy.le_to_fast_ratio | at most 0.80 | 0.731 (1.89 against 2.58 pJ a read) | tt | CI run |
-| energy F and H, fast mode | | F 1.78 pJ, H 0.80 pJ | tt | CI run |
-| power.p_fast_mw | at most 1.2 | 0.287 | tt | CI run |
-| model.access_error_pct | at most 10 | 2.9 (tt), 3.4 (ss), 1.8 (ff), 2.8 (sf), 2.6 (fs) | every corner | CI run; model against the whole macro with the extracted column |
-| model.model_le_to_fast_ratio, model.model_standby_ua | | 0.729 and 0.014 uA (tt), 0.725 and 0.001 uA (ss), 0.737 and 1.740 uA (ff) | tt, ss, ff | CI run; F 1.185 and H 1.404 pJ at tt from the read energies of the block decks |
-| model.model_access_ns against model.transistor_access_ns | | 2.235 / 2.302 (tt), 3.743 / 3.873 (ss), 1.568 / 1.596 (ff), 2.898 / 2.983 (sf), 2.861 / 2.939 (fs) | every corner | CI run |
-| seq_reset.unknown_outputs | 0 | 0 | RTL | CI run |
-| seq_bench.failures | 0 | 0 (4,445 checks) | RTL and model | CI run |
-| seq_flow setup / hold slack (ns) | at least 0 | 4.68 / 0.097 | slow and fast, 5 % derate | CI run |
-| seq_flow.route_violations | 0 | 0 | | CI run |
-| reset_read.bit_errors (project row) | 0 | 0 | tt, ss | CI run |
-| write_release.release_margin_ps (project row) | at least 0 | 513 (ff), 1,149 (ss) | ss, ff | CI run |
-| wakeup.bit_errors (project row) | 0 | 0 (all 256 cells probed, 3 bytes read back) | ss, ff | CI run |
-| power_up.bit_errors (project row) | 0 | 0 | ss, ff | CI run |
-| power_up.wl_peak_mv (project row) | at most 300 | 291 (ss), 203 (ff) | ss, ff | CI run |
-| sense_margin.sense_margin_mv (project row) | at least 0, mean - 3 sigma | 520 (ss), 446 (fs); offset sigma 56 and 63 mV | ss, fs | CI run, 50 samples each |
-| lbl_margin.lbl_margin_mv (project row) | at least 0, mean - 3 sigma | 450 (ss), 413 (sf), 216 (fs) | ss, sf, fs | CI run, 50 samples each |
-| read_snm.read_snm_mv (project row) | at least 50, mean - 3 sigma | 171 (sf), 126 (fs) | sf, fs | CI run, 50 samples each |
-| column_read.t_read_ns, extracted column | at most 0.75 | 0.258 at ss | every corner | CI run, `signoff run signoff/column.toml` |
-| Column DRC and LVS | clean, match | clean, match (165 transistors) | | CI run, same configuration |
+| smoke.bit_errors | 0 | TBD_SMOKE | tt | extracted column, CI run |
+| pattern_fast.bit_errors | 0 | TBD_PF | every corner, block rows 0 to 3 | extracted column, CI run |
+| pattern_le.bit_errors | 0 | TBD_PL | every corner, block rows 0 to 3 | extracted column, CI run |
+| access.t_access_ns | at most 4.0 | 3.536 (464 ps of margin) | ss, 1.08 V, -40 C | extracted column, CI run |
+| access.t_access_ns, stretch | at most 3.6 (10 % margin) | 3.536 | ss, 1.08 V, -40 C | extracted column, CI run |
+| access.split_at_sae_mv | | 476 (read bitline split of the far column as SAE rises) | ss | extracted column, CI run |
+| cell_snm.hs_snm_mv | at least 50, mean - 3 sigma | TBD_SNM | worst of sf/fs, 1.08/1.32 V, -40/105 C | schematic cell, CI run, 50 samples each |
+| cell_wm.wm_mv, through the real WWL | at least 100, mean - 3 sigma | 173 | worst of sf/fs, 1.08/1.32 V, -40/105 C (sf, -40 C, 1.08 V) | schematic cell with the timer's WL and WWL edges, CI run, 50 samples each |
+| write_release.written_node_v (project row cold_fs_write) | at least 0.972 V | 1.08 V, both values written through the real WWL | fs, 1.08 V, -40 C | extracted column, CI run |
+| standby.i_standby_ua | at most 5 | TBD_STB | ff, 1.32 V, 105 C | extracted column, CI run |
+| standby.bit_errors | 0 | TBD_STBE | ff | extracted column, CI run |
+| standby.i_standby_ua, stretch | at most 2 | TBD_STB85 | ff, 85 C | extracted column, CI run |
+| energy.le_to_fast_ratio | at most 0.80 | 0.724 (1.93 against 2.67 pJ a read) | tt | extracted column, CI run |
+| energy.f_pj and energy.h_pj | | F 1.20 pJ, H 1.47 pJ | tt | extracted column, CI run |
+| power.p_fast_mw | at most 1.2 | TBD_PWR | tt | extracted column, CI run |
+| model.access_error_pct | at most 10 | TBD_MODEL | every corner | model against the whole macro with the extracted column, CI run |
+| model.model_access_ns against model.transistor_access_ns | | TBD_MODELNS | every corner | model and extracted column, CI run |
+| seq_reset.unknown_outputs | 0 | TBD_RESET | RTL | CI run |
+| seq_bench.failures | 0 | TBD_SEQB | RTL and model | CI run |
+| seq_flow setup / hold slack (ns) | at least 0 | TBD_SLACK | slow and fast, 5 % derate | CI run |
+| seq_flow.route_violations | 0 | TBD_ROUTE | | CI run |
+| reset_read.bit_errors (project row) | 0 | TBD_RR | tt, ss | extracted column, CI run |
+| write_release.release_margin_ps (project row) | at least 0 | 1,196 (ss), 536 (ff), 979 (fs, -40 C) | ss, ff, fs cold | extracted column, CI run |
+| wakeup.bit_errors (project row) | 0 | TBD_WAKE | ss, ff | extracted column, CI run |
+| power_up.bit_errors (project row) | 0 | 0 | ss, ff | extracted column, CI run |
+| power_up.wl_peak_mv (project row) | at most 300 | 172 (ss), 125 (ff) | ss, ff | extracted column, CI run |
+| sense_margin.sense_margin_mv (project row) | at least 0, mean - 3 sigma | 237 (ss), 262 (fs) | ss, fs | column deck with the macro's loads, CI run, 50 samples each |
+| lbl_margin.lbl_margin_mv (project row) | at least 0, mean - 3 sigma | 451 (ss), 414 (sf), 220 (fs) | ss, sf, fs | column deck with the macro's loads, CI run, 50 samples each |
+| read_snm.read_snm_mv (project row) | at least 50, mean - 3 sigma | 171 (sf), 132 (fs) | sf, fs | schematic cell, CI run, 50 samples each |
+| column_read.t_read_ns | at most 0.75 | TBD_COLREAD at ss | every corner | extracted column, CI run, `signoff run signoff/column.toml` |
+| Column DRC and LVS | clean, match | TBD_DRC | | CI run, same configuration |
 
-The planted faults are caught: WWL decoded without A[0] fails smoke_tt (CI run), and a bitcell drawn without its way up to LBLB fails the column's LVS (CI run, `signoff/column.toml`). The planted logic fault, le loaded at every edge instead of at idle edges only, fails the sequencer bench (CI run; 81 failures in a patched copy, `signoff sim`, 2026-12-23). The planted circuit fault that moves the model, the Q pull-up drawn at 0.16 um instead of 1.6 um, fails access_time (CI run); in a patched copy the access at ss is 4.113 ns and the model's Q stage moves from 0.265 to 0.513 ns with it (`signoff sim`, 2026-12-23). With the drawn column in, a fast read costs 2.58 pJ, of which F (the part that every mode pays) is 1.78 pJ.
+The macro has no feedback amplifier and no self-biased block, so no stability or start-up row applies: the sense amplifier is a clocked latch reset while SAE is low, the header is a switch, and everything else is static CMOS logic, latches and cells. VDDP's start-up through the header is shown by the standby bench (wake-up from the collapsed VDDP at ff, then all 32 bytes read back), the wake-up bench (ss and ff) and the power-up bench (VDD ramped from 0 V with RSTN low at ss and ff, the header turned on in the wake-up sequence, then four bytes written and read back).
+
+TBD_FAULTS
+
+A read's energy is split into F, the part that does not scale with the columns sensed, and H, the part that does, from the two read energies: a low-energy read senses half the columns, so E_fast = F + H and E_le = F + H/2, which gives H = 2 (E_fast - E_le) and F = E_fast - H. The energy bench prints both (`f_pj`, `h_pj`), the model bench takes the same split from its block decks, and the model charges F + H or F + H/2 a read. H is larger than the column periphery supply's share (0.73 pJ), because the per-half SAE, PCHB and read-gate drivers on the other supply groups also halve.
 
 The model bench (`tools/model_bench.py`) gives the model its access time at each corner. It runs the read-path deck `benches/model/read_path.sp` (the capture latches, timer, decoders, drivers, replica column, the drawn column 15 with its sense amplifier, and the output latch and Q driver of bit 7, with the other fifteen columns lumped as their gate and extracted wire loads) for a 1 and a 0, takes the six stage delays of the slower read as the model's parameters, and takes the energies and the standby current from three more block decks (`benches/model/energy_read.sp` in each mode, `energy_write.sp` and `standby.sp`, the shared periphery and sequencer whole with one bit slice standing for all eight). F and H come from the two read energies, because a low-energy read senses half the columns. It then simulates a read of the model in Icarus in each mode and a standby, and compares the model's access time with the whole macro's access bench run at the same corner (`doc/design_notes.rst`, "Behavioural model and its read path").
 
@@ -89,7 +96,7 @@ The behavioural model (`model/sram32x8_model.sv`) runs the sequencer's RTL, as t
 
 The whole sign-off run (`signoff run signoff/sram32x8.toml`, every row at every corner) writes its table to `build/signoff/sram32x8/spec/table.md`. Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
-The macro has 3,896 transistors on the schematic: 3,463 in the core (`python3 tools/count_devices.py core`), 5 in the header and 428 in the sequencer (408 in its 38 synthesised kit cells, 20 in the kit buffers on its outputs). The drawn column holds some devices as two fingers (165 devices a column against 158), so the benches, which run the extracted column, simulate 4,008.
+The macro has 3,922 transistors on the schematic: 3,489 in the core (`python3 tools/count_devices.py core`), 5 in the header and 428 in the sequencer (408 in its 38 synthesised kit cells, 20 in the kit buffers on its outputs). The drawn column holds some devices as two fingers (165 devices a column against 158), so the benches, which run the extracted column, simulate 4,034.
 
 ## Simulation cost
 
