@@ -2095,13 +2095,13 @@ The write and release runs at ss and ff also ran a second point at -40 C, becaus
 
 The sense margin fell from 279 mV (the column deck with the landed timer) to 237 mV at ss,
 because the one-stage replica delay and the faster SAE path leave the low read bitline less
-time: the macro's split at SAE is 476 mV against 531 mV before. The offset's 3 sigma is
-about 120 mV, so the row keeps more than half its split.
+time: the macro's split at SAE is 476 mV against 531 mV before, and the deck's 3-sigma
+offset is about 120 mV.
 
 The planted Q pull-up slip (1.6 um drawn as 0.16 um) read in 3.773 ns at ss on a patched
 copy, under the 4.0 ns limit, once the access had 464 ps of margin. It stays a fault entry
 and is listed as a miss in ``signoff/pending``. The odd half's SAE pull-up drawn at 0.8 um
 instead of 8 um reads in 4.162 ns and moves the model's sense stage from 0.523 to 0.951 ns
 at ss, so it is the model-moving fault that the row catches
-(``tests/faults/sae_driver_decimal_slip.patch``, doc/design_notes.rst, "Links across the
-array and access margin").
+(``tests/faults/sae_driver_decimal_slip.patch``, see "Links across the array and access
+margin").
