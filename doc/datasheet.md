@@ -73,57 +73,60 @@ Every state element on VDDP has a defined state while iso is high: the busy latc
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-23 (started 07:58, commit 7259ef4), the last one, which ended in `SIGNOFF OPEN`. Every figure of the earlier run of that day (started 03:34, commit b481364) that both runs measured came out the same. "Extracted column" means the whole macro on transistors with the drawn column extracted, its wire capacitance included, and every other block from its schematic with estimated wire loads. "Schematic" means the schematic cells, with the extracted local bitline load where the bench uses one. The mismatch rows are mean minus 3 sigma of 50 samples with fixed seeds.
+The figures below come from the clean-clone CI run of 2026-12-24 (started 00:18, commit e07bfc2), which ended in `TBD_VERDICT`. "Extracted column" means the whole macro on transistors with the drawn column extracted, its wire capacitance included, and every other block from its schematic with estimated wire loads, the links of the per-half lines across the other half's columns among them. "Schematic" means the schematic cells with the extracted loads of the drawn column, and "column deck" the read path of the far column (the access timer, block and row drivers, the replica column and one column) with every other column's load lumped. The mismatch rows are mean minus 3 sigma of 50 samples with fixed seeds.
 
 ### Function
 
 | Figure | Limit | Value | Source | Corner | Run |
 |---|---|---|---|---|---|
-| Bit errors, a few bytes written and read in each mode | 0 | 0 | extracted column | tt | CI run |
-| Bit errors, checkerboard and inverse, fast mode | 0 | 0 in 19 of 20 runs. The run at sf for block row 1 stopped with "timestep too small" and gave no figure | extracted column | tt, ss, ff, sf, fs, block rows 0 to 3 | CI run |
-| Bit errors, checkerboard and inverse, low-energy mode | 0 | 0 in 18 of 20 runs. The runs at sf and fs for block row 0 stopped with "timestep too small" and gave no figure | extracted column | tt, ss, ff, sf, fs, block rows 0 to 3 | CI run |
-| Bit errors, read interrupted by RSTN, row read back | 0 | 0 | extracted column | tt, ss | CI run |
-| Bit errors, wake-up from a forced bad timer state | 0 | 0 (every cell probed, 3 bytes read back) | extracted column | ss, ff | CI run |
+| Bit errors, a few bytes written and read in each mode | 0 | TBD_SMOKE | extracted column | tt | CI run |
+| Bit errors, checkerboard and inverse, fast mode | 0 | TBD_PF | extracted column | tt, ss, ff, sf, fs, block rows 0 to 3 | CI run |
+| Bit errors, checkerboard and inverse, low-energy mode | 0 | TBD_PL | extracted column | tt, ss, ff, sf, fs, block rows 0 to 3 | CI run |
+| Bit errors, read interrupted by RSTN, row read back | 0 | TBD_RR | extracted column | tt, ss | CI run |
+| Bit errors, wake-up from a forced bad timer state | 0 | TBD_WAKE | extracted column | ss, ff | CI run |
 | Bit errors, power-up with RSTN low, then writes and reads | 0 | 0 | extracted column | ss, ff | CI run |
-| Highest wordline while RSTN is low in power-up | 300 mV at most | 291 mV (ss), 203 mV (ff) | extracted column | ss, ff | CI run |
-| Write driver release after the wordline falls | 0 ps at least | 1,149 ps (ss), 513 ps (ff) | extracted column | ss, ff | CI run |
-| DRC and LVS of the drawn column | clean, match | clean, match (165 devices) | layout | | CI run, column configuration |
+| Highest wordline while RSTN is low in power-up | 300 mV at most | 172 mV (ss), 125 mV (ff) | extracted column | ss, ff | CI run |
+| Write driver release after the wordline falls | 0 ps at least | 1,196 ps (ss), 536 ps (ff), 979 ps (fs, -40 C) | extracted column | ss, ff, fs cold | CI run |
+| Written node after a write of 1 and of 0 through the real WWL, far cell | 0.972 V at least | 1.08 V | extracted column | fs, 1.08 V, -40 C | CI run |
+| DRC and LVS of the drawn column | clean, match | TBD_DRC | layout | | CI run, column configuration |
 
-The three stopped pattern runs are simulator failures (a diverged Newton iteration) and not read errors. They stay open on the pending list.
+TBD_STOPS
 
 ### Timing
 
 | Figure | Limit | Value | Source | Corner | Run |
 |---|---|---|---|---|---|
-| Access time, CLK to the last Q bit, fast mode | 4.0 ns at most | 3.873 ns | extracted column | ss, 1.08 V, -40 C | CI run |
-| Drawn column alone, RWLB fall to a 120 mV read bitline split, far block | 0.75 ns at most | 0.258 ns at ss | extracted column | every corner | CI run, column configuration |
-| Sequencer setup and hold slack, 5 % derate | 0 ns at least | 4.68 ns and 0.097 ns | routed gates | slow and fast | CI run |
+| Access time, CLK to the last Q bit, fast mode | 4.0 ns at most | 3.536 ns | extracted column | ss, 1.08 V, -40 C | CI run |
+| Access time, stretch row for 10 % margin | 3.6 ns at most | 3.536 ns | extracted column | ss, 1.08 V, -40 C | CI run |
+| Replica wordline high to RWLB low | | 0.716 ns | extracted column | ss, 1.08 V, -40 C | CI run |
+| Drawn column alone, RWLB fall to a 120 mV read bitline split, far block | 0.75 ns at most | TBD_COLREAD at ss | extracted column | every corner | CI run, column configuration |
+| Sequencer setup and hold slack, 5 % derate | 0 ns at least | TBD_SLACK | routed gates | slow and fast | CI run |
 
 ### Cell and read margins
 
 | Figure | Limit | Value | Source | Corner | Run |
 |---|---|---|---|---|---|
-| Half-select static noise margin | 50 mV at least | 123 mV | schematic | worst of sf and fs at 1.08 and 1.32 V, -40 and 105 C, found at fs, 1.08 V, 105 C | CI run |
-| Bitline write margin | 100 mV at least | 192 mV | schematic | same sweep, worst at sf, 1.08 V, -40 C | CI run |
-| Read static noise margin | 50 mV at least | 171 mV (sf), 126 mV (fs) | schematic | sf, fs | CI run |
-| Read bitline split at SAE less the sense amplifier's offset | 0 mV at least | 520 mV (ss), 446 mV (fs) | schematic | ss, fs | CI run |
-| Local bitline margin at the read buffer | 0 mV at least | 450 mV (ss), 413 mV (sf), 216 mV (fs) | schematic | ss, sf, fs | CI run |
+| Half-select static noise margin | 50 mV at least | TBD_SNM | schematic | worst of sf and fs at 1.08 and 1.32 V, -40 and 105 C | CI run |
+| Bitline write margin, WL and WWL through their drivers with the timer's edges | 100 mV at least | 173 mV | schematic | same sweep, worst at sf, 1.08 V, -40 C | CI run |
+| Read static noise margin | 50 mV at least | 171 mV (sf), 132 mV (fs) | schematic | sf, fs | CI run |
+| Read bitline split at SAE less the sense amplifier's offset | 0 mV at least | 237 mV (ss), 262 mV (fs) | column deck | ss, fs | CI run |
+| Local bitline margin at the read buffer | 0 mV at least | 451 mV (ss), 414 mV (sf), 220 mV (fs) | column deck | ss, sf, fs | CI run |
 
-The sense amplifier's offset sigma is 56 mV at ss and 63 mV at fs (CI run).
+The read bitline split of the far column as SAE rises is 476 mV at ss in the whole macro (access bench) and 442 mV in the column deck, which therefore errs 7 % low (pending item sense_deck_agreement). The half-select margin still opens the row for a fixed 1.0 ns (pending item cell_snm_pulse).
 
 ### Standby, energy and power
 
 | Figure | Limit | Value | Source | Corner | Run |
 |---|---|---|---|---|---|
-| Standby current from VDD, clock stopped, header off | 5 uA at most | 1.72 uA, VDDP settled at 76 mV | extracted column | ff, 1.32 V, 105 C | CI run |
-| Standby current, stretch row | 2 uA at most | 0.90 uA | extracted column | ff, 1.32 V, 85 C | CI run |
-| Bit errors, 32 bytes read back after standby | 0 | 0 | extracted column | ff | CI run |
-| Read energy, fast mode | | 2.58 pJ (F 1.78 pJ, H 0.80 pJ) | extracted column | tt | CI run |
-| Read energy, low-energy mode | | 1.89 pJ | extracted column | tt | CI run |
-| Low-energy read energy over fast | 0.80 at most | 0.731 | extracted column | tt | CI run |
-| Power, fast mode, a write and a read in alternate cycles at 125 MHz | 1.2 mW at most | 0.287 mW | extracted column | tt | CI run |
+| Standby current from VDD, clock stopped, header off | 5 uA at most | TBD_STB | extracted column | ff, 1.32 V, 105 C | CI run |
+| Standby current, stretch row | 2 uA at most | TBD_STB85 | extracted column | ff, 1.32 V, 85 C | CI run |
+| Bit errors, 32 bytes read back after standby | 0 | TBD_STBE | extracted column | ff | CI run |
+| Read energy, fast mode | | 2.67 pJ (F 1.20 pJ, H 1.47 pJ) | extracted column | tt | CI run |
+| Read energy, low-energy mode | | 1.93 pJ (F + H/2) | extracted column | tt | CI run |
+| Low-energy read energy over fast | 0.80 at most | 0.724 | extracted column | tt | CI run |
+| Power, fast mode, a write and a read in alternate cycles at 125 MHz | 1.2 mW at most | TBD_PWR | extracted column | tt | CI run |
 
-The standby current includes the sequencer's gates and the Q drivers, which stay on VDD. H is the energy that the column periphery's supply draws in a fast read, and F is the rest.
+The standby current includes the sequencer's gates and the Q drivers, which stay on VDD. H is the part of a read that scales with the columns sensed and F the rest, both from the two read energies, because a low-energy read senses half the columns: H = 2 (E_fast - E_le) and F = E_fast - H. H is larger than what the column periphery's supply draws (0.73 pJ in a fast read), because the per-half SAE, PCHB and read-gate drivers on the other supplies halve as well.
 
 ## Plots
 
