@@ -52,41 +52,41 @@ Every figure below names the run that made it. "CI run" is the clean-clone run o
 
 | Figure | Limit | Value | Corner | Source and run |
 |---|---|---|---|---|
-| smoke.bit_errors | 0 | TBD_SMOKE | tt | extracted column, CI run |
-| pattern_fast.bit_errors | 0 | TBD_PF | every corner, block rows 0 to 3 | extracted column, CI run |
-| pattern_le.bit_errors | 0 | TBD_PL | every corner, block rows 0 to 3 | extracted column, CI run |
+| smoke.bit_errors | 0 | 0 | tt | extracted column, CI run |
+| pattern_fast.bit_errors | 0 | 0 in all 20 runs | every corner, block rows 0 to 3 | extracted column, CI run |
+| pattern_le.bit_errors | 0 | 0 in 19 of 20 runs; the run at sf for block row 0 stopped with "timestep too small" (see `signoff/pending`) | every corner, block rows 0 to 3 | extracted column, CI run |
 | access.t_access_ns | at most 4.0 | 3.536 (464 ps of margin) | ss, 1.08 V, -40 C | extracted column, CI run |
 | access.t_access_ns, stretch | at most 3.6 (10 % margin) | 3.536 | ss, 1.08 V, -40 C | extracted column, CI run |
 | access.split_at_sae_mv | | 476 (read bitline split of the far column as SAE rises) | ss | extracted column, CI run |
-| cell_snm.hs_snm_mv | at least 50, mean - 3 sigma | TBD_SNM | worst of sf/fs, 1.08/1.32 V, -40/105 C | schematic cell, CI run, 50 samples each |
+| cell_snm.hs_snm_mv | at least 50, mean - 3 sigma | 123 (fs, 105 C, 1.08 V) | worst of sf/fs, 1.08/1.32 V, -40/105 C | schematic cell, CI run, 50 samples each |
 | cell_wm.wm_mv, through the real WWL | at least 100, mean - 3 sigma | 173 | worst of sf/fs, 1.08/1.32 V, -40/105 C (sf, -40 C, 1.08 V) | schematic cell with the timer's WL and WWL edges, CI run, 50 samples each |
 | write_release.written_node_v (project row cold_fs_write) | at least 0.972 V | 1.08 V, both values written through the real WWL | fs, 1.08 V, -40 C | extracted column, CI run |
-| standby.i_standby_ua | at most 5 | TBD_STB | ff, 1.32 V, 105 C | extracted column, CI run |
-| standby.bit_errors | 0 | TBD_STBE | ff | extracted column, CI run |
-| standby.i_standby_ua, stretch | at most 2 | TBD_STB85 | ff, 85 C | extracted column, CI run |
+| standby.i_standby_ua | at most 5 | 1.73, V(VDDP) 68 mV, sequencer gates included | ff, 1.32 V, 105 C | extracted column, CI run |
+| standby.bit_errors | 0 | 0 (32 address-unique bytes) | ff | extracted column, CI run |
+| standby.i_standby_ua, stretch | at most 2 | 0.90 | ff, 85 C | extracted column, CI run |
 | energy.le_to_fast_ratio | at most 0.80 | 0.724 (1.93 against 2.67 pJ a read) | tt | extracted column, CI run |
 | energy.f_pj and energy.h_pj | | F 1.20 pJ, H 1.47 pJ | tt | extracted column, CI run |
-| power.p_fast_mw | at most 1.2 | TBD_PWR | tt | extracted column, CI run |
-| model.access_error_pct | at most 10 | TBD_MODEL | every corner | model against the whole macro with the extracted column, CI run |
-| model.model_access_ns against model.transistor_access_ns | | TBD_MODELNS | every corner | model and extracted column, CI run |
-| seq_reset.unknown_outputs | 0 | TBD_RESET | RTL | CI run |
-| seq_bench.failures | 0 | TBD_SEQB | RTL and model | CI run |
-| seq_flow setup / hold slack (ns) | at least 0 | TBD_SLACK | slow and fast, 5 % derate | CI run |
-| seq_flow.route_violations | 0 | TBD_ROUTE | | CI run |
-| reset_read.bit_errors (project row) | 0 | TBD_RR | tt, ss | extracted column, CI run |
+| power.p_fast_mw | at most 1.2 | 0.300 | tt | extracted column, CI run |
+| model.access_error_pct | at most 10 | 1.9 (tt), 2.6 (ss), 2.0 (ff), 2.4 (sf), 2.9 (fs) | every corner | model against the whole macro with the extracted column, CI run |
+| model.model_access_ns against model.transistor_access_ns | | 2.050 / 2.090 (tt), 3.444 / 3.536 (ss), 1.434 / 1.463 (ff), 2.666 / 2.731 (sf), 2.631 / 2.709 (fs) | every corner | model and extracted column, CI run |
+| seq_reset.unknown_outputs | 0 | 0 | RTL | CI run |
+| seq_bench.failures | 0 | 0 (4,445 checks) | RTL and model | CI run |
+| seq_flow setup / hold slack (ns) | at least 0 | 4.68 / 0.097 | slow and fast, 5 % derate | CI run |
+| seq_flow.route_violations | 0 | 0 | | CI run |
+| reset_read.bit_errors (project row) | 0 | 0 | tt, ss | extracted column, CI run |
 | write_release.release_margin_ps (project row) | at least 0 | 1,196 (ss), 536 (ff), 979 (fs, -40 C) | ss, ff, fs cold | extracted column, CI run |
-| wakeup.bit_errors (project row) | 0 | TBD_WAKE | ss, ff | extracted column, CI run |
+| wakeup.bit_errors (project row) | 0 | 0 (all 256 cells probed, 3 bytes read back) | ss, ff | extracted column, CI run |
 | power_up.bit_errors (project row) | 0 | 0 | ss, ff | extracted column, CI run |
 | power_up.wl_peak_mv (project row) | at most 300 | 172 (ss), 125 (ff) | ss, ff | extracted column, CI run |
 | sense_margin.sense_margin_mv (project row) | at least 0, mean - 3 sigma | 237 (ss), 262 (fs) | ss, fs | column deck with the macro's loads, CI run, 50 samples each |
 | lbl_margin.lbl_margin_mv (project row) | at least 0, mean - 3 sigma | 451 (ss), 414 (sf), 220 (fs) | ss, sf, fs | column deck with the macro's loads, CI run, 50 samples each |
 | read_snm.read_snm_mv (project row) | at least 50, mean - 3 sigma | 171 (sf), 132 (fs) | sf, fs | schematic cell, CI run, 50 samples each |
-| column_read.t_read_ns | at most 0.75 | TBD_COLREAD at ss | every corner | extracted column, CI run, `signoff run signoff/column.toml` |
-| Column DRC and LVS | clean, match | TBD_DRC | | CI run, same configuration |
+| column_read.t_read_ns | at most 0.75 | 0.258 at ss | every corner | extracted column, CI run, `signoff run signoff/column.toml` |
+| Column DRC and LVS | clean, match | clean, match (165 drawn devices, 158 once split devices are merged) | | CI run, same configuration |
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row applies: the sense amplifier is a clocked latch reset while SAE is low, the header is a switch, and everything else is static CMOS logic, latches and cells. VDDP's start-up through the header is shown by the standby bench (wake-up from the collapsed VDDP at ff, then all 32 bytes read back), the wake-up bench (ss and ff) and the power-up bench (VDD ramped from 0 V with RSTN low at ss and ff, the header turned on in the wake-up sequence, then four bytes written and read back).
 
-TBD_FAULTS
+Three of the four planted circuit and logic faults are caught in the CI run. WWL decoded without A[0] fails smoke_tt (12 wrong bits), le loaded at every edge instead of at idle edges only fails the sequencer bench (81 failures), and the odd half's SAE pull-up drawn at 0.8 um instead of 8 um fails access_time (4.178 ns at ss) and moves the model's sense stage from 0.523 to 0.951 ns at ss (model bench on a patched copy, `signoff sim`, 2026-12-23). The fourth, the Q pull-up drawn at 0.16 um instead of 1.6 um, is no longer caught: with 464 ps of margin the patched access at ss reads in 3.773 ns, under the 4.0 ns limit, so it stays in as a listed miss (`signoff/pending`). The planted layout fault, a bitcell drawn without its way up to LBLB, fails the column's LVS (`signoff/column.toml`, CI run).
 
 A read's energy is split into F, the part that does not scale with the columns sensed, and H, the part that does, from the two read energies: a low-energy read senses half the columns, so E_fast = F + H and E_le = F + H/2, which gives H = 2 (E_fast - E_le) and F = E_fast - H. The energy bench prints both (`f_pj`, `h_pj`), the model bench takes the same split from its block decks, and the model charges F + H or F + H/2 a read. H is larger than the column periphery supply's share (0.73 pJ), because the per-half SAE, PCHB and read-gate drivers on the other supply groups also halve.
 
@@ -104,19 +104,20 @@ ngspice runs one thread a simulation with KLU, gear integration and reltol = 5e-
 
 | Bench | Runs | Iterations a run | CPU seconds a run |
 |---|---|---|---|
-| smoke (8 accesses, 11 cycles) | tt | 8,588 | 332 |
-| access (4 accesses, 6 cycles) | ss | 4,172 | 140 |
-| pattern_fast (32 accesses, 34 cycles) | 20 | median 25,097 | median 916 |
-| pattern_le (32 accesses, 34 cycles) | 20 | median 29,645 | median 915 |
-| standby (32 reads, 45 cycles, 14 us clock stop) | ff at 105 C and 85 C | 30,415 and 31,338 | 865 and 877 |
-| energy (16 reads, 19 cycles) | tt | 15,588 | 471 |
-| power (16 accesses, 18 cycles) | tt | 14,890 | 441 |
-| wakeup (3 reads and a probe of every cell, 13 cycles, full wake-up) | ss, ff | 5,466 and 5,482 | 169 and 161 |
-| reset_read (3 reads, 14 cycles) | tt, ss | 6,404 and 6,014 | 192 and 169 |
-| power_up (20 ns ramp, full start-up, 4 writes, 4 reads) | ss, ff | 18,625 and 16,854 | 486 and 445 |
-| model (two read-path decks, four energy and standby decks, the whole macro's access) | every corner | 3,958 to 4,576 in the access deck | 217 to 270 in all, 109 to 128 of them in the access deck |
-| sense_margin, lbl_margin (one sample, column-level deck) | 100 and 150 | 3,838 and 1,044 (median, CI run of 2026-12-22) | 8.3 and 6.9 (median wall time, CI run of 2026-12-22) |
-| cell_snm, cell_wm, read_snm (one sample) | 900 in all | | 2.2 to 2.7 (median wall time, CI run of 2026-12-22) |
+| smoke (8 accesses, 11 cycles) | tt | 8,914 | 262 |
+| access (4 accesses, 6 cycles) | ss | 4,413 | 120 |
+| pattern_fast (32 accesses, 34 cycles) | 20 | median 26,713 | median 709 |
+| pattern_le (32 accesses, 34 cycles) | 20 | median 30,739 | median 806 |
+| standby (32 reads, 45 cycles, 14 us clock stop) | ff at 105 C and 85 C | 31,280 and 31,994 | 890 and 911 |
+| energy (16 reads, 19 cycles) | tt | 16,471 | 467 |
+| power (16 accesses, 18 cycles) | tt | 15,623 | 441 |
+| wakeup (3 reads and a probe of every cell, 13 cycles, full wake-up) | ss, ff | 5,854 and 5,671 | 157 and 152 |
+| reset_read (3 reads, 14 cycles) | tt, ss | 6,599 and 6,251 | 172 and 165 |
+| power_up (20 ns ramp, full start-up, 4 writes, 4 reads) | ss, ff | 18,849 and 17,112 | 537 and 470 |
+| model (two read-path decks, four energy and standby decks, the whole macro's access) | every corner | | 262 in all at tt (`signoff sim`, 2026-12-24) |
+| sense_margin, lbl_margin (one sample, column deck) | 100 and 150 | 4,194 (sense_margin, nominal at ss) | 10.6 and 9.1 to 10.3 (`signoff sim`, 2026-12-24) |
+| cell_wm (one sample, with the access timer's write first) | 400 | | 5.1 to 6.3 (`signoff sim`, 2026-12-24) |
+| cell_snm, read_snm (one sample) | 500 in all | | 2.2 to 2.7 (median wall time, CI run of 2026-12-22) |
 
 Every bench but wakeup and power_up starts with the sequencer's flops as the reset and seven wake-up edges leave them, and runs only the eighth wake-up edge before its first access (`doc/design_notes.rst`, "Start at the last wake-up edge"). That cut the iterations of those benches by 8 % (pattern runs) to 37 % (access) against the CI run of 2026-12-22. A fast-mode access cycle costs about 110 accepted time points at about six Newton iterations each (rejected points included), and a transistor evaluation about 7 us, so one access of the whole macro costs about 700 iterations and 19 CPU-seconds. The first 8 ns of a run, where the discharged periphery settles under the harness's step bound, cost about 300 time points (`doc/design_notes.rst`, "Where the iterations of an access go"). A run that stops with "timestep too small" costs up to twice a finished one.
 
@@ -154,9 +155,7 @@ make plots PLOT_RUNS=FOLDER
 
 ## CI time
 
-The clean-clone run of `.ci/run` on this 8-core machine (2026-12-23, started 07:58, commit 7259ef4) took 101 minutes: the column's configuration took under a minute, the specification rows of the macro 97 minutes (5,801 s) and the three planted faults 3.8 minutes. The transient analyses add up to about 43,000 CPU-seconds, and the forty pattern runs are 37,000 of them. It ended in `SIGNOFF OPEN`, exit 0: the same three pattern runs as in the run of 03:34 (commit b481364) stopped with "timestep too small" at the same time points (pattern_fast at sf for block row 1 at 41.9 ns, pattern_le at sf and at fs for block row 0 at 1,242.2 and 1,442.4 ns), because their decks did not change, and they are listed in `signoff/pending`. The commits after 7259ef4 change only `signoff/pending`, the README, the datasheet and the design notes.
-
-The 75 minutes that the project aims at are not reached (listed as `ci_time` in `signoff/pending`). The wake-up bench now probes every cell instead of reading all 32 bytes, which saved about 1,450 CPU-seconds, and the model bench added about 1,240. An iteration of the pattern runs cost about 35 % more CPU time than in the run of 03:34 (median 916 against 677 CPU-seconds for the same 25,097 iterations of pattern_fast), with nothing else running on the machine, which made this run ten minutes longer than that one. The forty locked pattern runs alone fill 67 to 77 minutes of the eight cores at reltol = 5e-4, and every looser setting tried stops.
+The clean-clone run of `.ci/run` on this 8-core machine (2026-12-24, started 00:18, commit e07bfc2, `../shared` beside it, empty HOME) took 94 minutes and exited 0: the column's configuration took under a minute, the specification rows of the macro 90 minutes (5,397 s) and the four planted faults 3.7 minutes (223 s), and `make sim` ran in a fresh clone beside them. The transient analyses of the whole-macro benches add up to about 35,400 CPU-seconds, of which the forty pattern runs are 30,650. The last landed run (2026-12-23, commit 621f24a) took 81 minutes, so this run is 13 minutes longer, against the 5 minutes allowed for this change, and the 75 minutes that the project aims at are not reached either (both listed as `ci_time` in `signoff/pending`). The added cost is the write margin's timer run in every sample (about 1,400 CPU-seconds), the column deck's row decoder and lumped blocks (about 500), the second access-time fault (130), the write row at fs (110) and `make sim` (about 330 CPU-seconds on one core).
 
 ## Layout of the repository
 

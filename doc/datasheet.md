@@ -73,24 +73,24 @@ Every state element on VDDP has a defined state while iso is high: the busy latc
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-24 (started 00:18, commit e07bfc2), which ended in `TBD_VERDICT`. "Extracted column" means the whole macro on transistors with the drawn column extracted, its wire capacitance included, and every other block from its schematic with estimated wire loads, the links of the per-half lines across the other half's columns among them. "Schematic" means the schematic cells with the extracted loads of the drawn column, and "column deck" the read path of the far column (the access timer, block and row drivers, the replica column and one column) with every other column's load lumped. The mismatch rows are mean minus 3 sigma of 50 samples with fixed seeds.
+The figures below come from the clean-clone CI run of 2026-12-24 (started 00:18, commit e07bfc2), which ended in `SIGNOFF OPEN`. "Extracted column" means the whole macro on transistors with the drawn column extracted, its wire capacitance included, and every other block from its schematic with estimated wire loads, the links of the per-half lines across the other half's columns among them. "Schematic" means the schematic cells with the extracted loads of the drawn column, and "column deck" the read path of the far column (the access timer, block and row drivers, the replica column and one column) with every other column's load lumped. The mismatch rows are mean minus 3 sigma of 50 samples with fixed seeds.
 
 ### Function
 
 | Figure | Limit | Value | Source | Corner | Run |
 |---|---|---|---|---|---|
-| Bit errors, a few bytes written and read in each mode | 0 | TBD_SMOKE | extracted column | tt | CI run |
-| Bit errors, checkerboard and inverse, fast mode | 0 | TBD_PF | extracted column | tt, ss, ff, sf, fs, block rows 0 to 3 | CI run |
-| Bit errors, checkerboard and inverse, low-energy mode | 0 | TBD_PL | extracted column | tt, ss, ff, sf, fs, block rows 0 to 3 | CI run |
-| Bit errors, read interrupted by RSTN, row read back | 0 | TBD_RR | extracted column | tt, ss | CI run |
-| Bit errors, wake-up from a forced bad timer state | 0 | TBD_WAKE | extracted column | ss, ff | CI run |
+| Bit errors, a few bytes written and read in each mode | 0 | 0 | extracted column | tt | CI run |
+| Bit errors, checkerboard and inverse, fast mode | 0 | 0 in all 20 runs | extracted column | tt, ss, ff, sf, fs, block rows 0 to 3 | CI run |
+| Bit errors, checkerboard and inverse, low-energy mode | 0 | 0 in 19 of 20 runs. The run at sf for block row 0 stopped with "timestep too small" and gave no figure | extracted column | tt, ss, ff, sf, fs, block rows 0 to 3 | CI run |
+| Bit errors, read interrupted by RSTN, row read back | 0 | 0 | extracted column | tt, ss | CI run |
+| Bit errors, wake-up from a forced bad timer state | 0 | 0 (every cell probed, 3 bytes read back) | extracted column | ss, ff | CI run |
 | Bit errors, power-up with RSTN low, then writes and reads | 0 | 0 | extracted column | ss, ff | CI run |
 | Highest wordline while RSTN is low in power-up | 300 mV at most | 172 mV (ss), 125 mV (ff) | extracted column | ss, ff | CI run |
 | Write driver release after the wordline falls | 0 ps at least | 1,196 ps (ss), 536 ps (ff), 979 ps (fs, -40 C) | extracted column | ss, ff, fs cold | CI run |
 | Written node after a write of 1 and of 0 through the real WWL, far cell | 0.972 V at least | 1.08 V | extracted column | fs, 1.08 V, -40 C | CI run |
-| DRC and LVS of the drawn column | clean, match | TBD_DRC | layout | | CI run, column configuration |
+| DRC and LVS of the drawn column | clean, match | clean, match (165 drawn devices, 158 merged) | layout | | CI run, column configuration |
 
-TBD_STOPS
+The stopped pattern run is a simulator failure (a diverged Newton iteration) and not a read error. It stays open on the pending list.
 
 ### Timing
 
@@ -99,14 +99,14 @@ TBD_STOPS
 | Access time, CLK to the last Q bit, fast mode | 4.0 ns at most | 3.536 ns | extracted column | ss, 1.08 V, -40 C | CI run |
 | Access time, stretch row for 10 % margin | 3.6 ns at most | 3.536 ns | extracted column | ss, 1.08 V, -40 C | CI run |
 | Replica wordline high to RWLB low | | 0.716 ns | extracted column | ss, 1.08 V, -40 C | CI run |
-| Drawn column alone, RWLB fall to a 120 mV read bitline split, far block | 0.75 ns at most | TBD_COLREAD at ss | extracted column | every corner | CI run, column configuration |
-| Sequencer setup and hold slack, 5 % derate | 0 ns at least | TBD_SLACK | routed gates | slow and fast | CI run |
+| Drawn column alone, RWLB fall to a 120 mV read bitline split, far block | 0.75 ns at most | 0.258 ns at ss | extracted column | every corner | CI run, column configuration |
+| Sequencer setup and hold slack, 5 % derate | 0 ns at least | 4.68 ns and 0.097 ns | routed gates | slow and fast | CI run |
 
 ### Cell and read margins
 
 | Figure | Limit | Value | Source | Corner | Run |
 |---|---|---|---|---|---|
-| Half-select static noise margin | 50 mV at least | TBD_SNM | schematic | worst of sf and fs at 1.08 and 1.32 V, -40 and 105 C | CI run |
+| Half-select static noise margin | 50 mV at least | 123 mV | schematic | worst of sf and fs at 1.08 and 1.32 V, -40 and 105 C, found at fs, 1.08 V, 105 C | CI run |
 | Bitline write margin, WL and WWL through their drivers with the timer's edges | 100 mV at least | 173 mV | schematic | same sweep, worst at sf, 1.08 V, -40 C | CI run |
 | Read static noise margin | 50 mV at least | 171 mV (sf), 132 mV (fs) | schematic | sf, fs | CI run |
 | Read bitline split at SAE less the sense amplifier's offset | 0 mV at least | 237 mV (ss), 262 mV (fs) | column deck | ss, fs | CI run |
@@ -118,13 +118,13 @@ The read bitline split of the far column as SAE rises is 476 mV at ss in the who
 
 | Figure | Limit | Value | Source | Corner | Run |
 |---|---|---|---|---|---|
-| Standby current from VDD, clock stopped, header off | 5 uA at most | TBD_STB | extracted column | ff, 1.32 V, 105 C | CI run |
-| Standby current, stretch row | 2 uA at most | TBD_STB85 | extracted column | ff, 1.32 V, 85 C | CI run |
-| Bit errors, 32 bytes read back after standby | 0 | TBD_STBE | extracted column | ff | CI run |
+| Standby current from VDD, clock stopped, header off | 5 uA at most | 1.73 uA, VDDP settled at 68 mV | extracted column | ff, 1.32 V, 105 C | CI run |
+| Standby current, stretch row | 2 uA at most | 0.90 uA | extracted column | ff, 1.32 V, 85 C | CI run |
+| Bit errors, 32 bytes read back after standby | 0 | 0 | extracted column | ff | CI run |
 | Read energy, fast mode | | 2.67 pJ (F 1.20 pJ, H 1.47 pJ) | extracted column | tt | CI run |
 | Read energy, low-energy mode | | 1.93 pJ (F + H/2) | extracted column | tt | CI run |
 | Low-energy read energy over fast | 0.80 at most | 0.724 | extracted column | tt | CI run |
-| Power, fast mode, a write and a read in alternate cycles at 125 MHz | 1.2 mW at most | TBD_PWR | extracted column | tt | CI run |
+| Power, fast mode, a write and a read in alternate cycles at 125 MHz | 1.2 mW at most | 0.300 mW | extracted column | tt | CI run |
 
 The standby current includes the sequencer's gates and the Q drivers, which stay on VDD. H is the part of a read that scales with the columns sensed and F the rest, both from the two read energies, because a low-energy read senses half the columns: H = 2 (E_fast - E_le) and F = E_fast - H. H is larger than what the column periphery's supply draws (0.73 pJ in a fast read), because the per-half SAE, PCHB and read-gate drivers on the other supplies halve as well.
 
@@ -166,25 +166,25 @@ The drawn column of four blocks with its precharge, write driver and sense ampli
 
 | Parameter | Stage or figure | tt | ss |
 |---|---|---|---|
-| TCapture | CLK to BLK low: capture, timer start, block decode | 0.361 ns | 0.587 ns |
-| TWordline | BLK low to the replica wordline high at the far end | 0.527 ns | 0.836 ns |
-| TReplica | replica wordline high to RWLB low | 0.575 ns | 0.958 ns |
-| TSense | RWLB low to SAE, through the replica read bitline | 0.310 ns | 0.562 ns |
-| TLatch | SAE to the output latch, latch decision and byte select | 0.299 ns | 0.535 ns |
-| TQ | output latch to Q at half supply in its load | 0.163 ns | 0.265 ns |
-| EFixedPj | F, the part of a read that does not scale with the columns sensed | 1.185 pJ | 0.912 pJ |
-| EColumnsPj | H, sensing all 16 columns | 1.404 pJ | 1.114 pJ |
-| EWritePj | a write | 1.846 pJ | 1.457 pJ |
-| IStandbyUa | standby current, header off | 0.014 uA | 0.001 uA |
+| TCapture | CLK to BLK low: capture, timer start, block decode | 0.365 ns | 0.592 ns |
+| TWordline | BLK low to the replica wordline high at the far end | 0.526 ns | 0.834 ns |
+| TReplica | replica wordline high to RWLB low | 0.417 ns | 0.702 ns |
+| TSense | RWLB low to SAE, through the replica read bitline | 0.285 ns | 0.523 ns |
+| TLatch | SAE to the output latch, latch decision and byte select | 0.295 ns | 0.527 ns |
+| TQ | output latch to Q at half supply in its load | 0.163 ns | 0.266 ns |
+| EFixedPj | F, the part of a read that does not scale with the columns sensed | 1.179 pJ | 0.904 pJ |
+| EColumnsPj | H, sensing all 16 columns | 1.502 pJ | 1.214 pJ |
+| EWritePj | a write | 1.956 pJ | 1.517 pJ |
+| IStandbyUa | standby current, header off | 0.015 uA | 0.001 uA |
 
 The delays come from a read-path deck of the far column (the capture latches, timer, decoders and drivers, the replica column, the drawn and extracted column 15 with its sense amplifier, and the output latch and Q driver of bit 7, with the other fifteen columns lumped as their gate and extracted wire loads), reading a 1 and a 0, of which the slower read is taken. The energies and the standby current come from decks of the whole shared periphery and sequencer with one bit slice standing for all eight. F and H are taken from the read energies in the two modes, because a low-energy read senses half the columns, so the model's low-energy read is F + H/2.
 
 | Corner | Model access time | Whole macro | Error | Model's low-energy over fast read energy |
 |---|---|---|---|---|
-| tt | 2.235 ns | 2.302 ns | 2.9 % | 0.729 |
-| ss | 3.743 ns | 3.873 ns | 3.4 % | 0.725 |
-| ff | 1.568 ns | 1.596 ns | 1.8 % | |
-| sf | 2.898 ns | 2.983 ns | 2.8 % | |
-| fs | 2.861 ns | 2.939 ns | 2.6 % | |
+| tt | 2.050 ns | 2.090 ns | 1.9 % | 0.720 |
+| ss | 3.444 ns | 3.536 ns | 2.6 % | 0.713 |
+| ff | 1.434 ns | 1.463 ns | 2.0 % | 0.728 |
+| sf | 2.666 ns | 2.731 ns | 2.4 % | 0.716 |
+| fs | 2.631 ns | 2.709 ns | 2.9 % | 0.722 |
 
-The specification's agreement limit is 10 % at every corner. The figures come from the model bench in the CI run, with the drawn column extracted in the whole macro, and `signoff sim signoff/sram32x8.toml model` at each corner (2026-12-23) gave the same. At ff the model's standby current is 1.740 uA against the whole macro's 1.723 uA. The model is 30 to 130 ps faster than the macro at every corner. Its low-energy ratio at tt, 0.729, is within 0.3 % of the energy bench's 0.731.
+The specification's agreement limit is 10 % at every corner. The figures come from the model bench in the CI run, with the drawn column extracted in the whole macro, and the defaults of `model/sram32x8_model.sv` are its tt figures. At ff the model's standby current is 1.746 uA against the whole macro's 1.729 uA. The model is 29 to 92 ps faster than the macro at every corner. Its low-energy ratio at tt, 0.720, is within 0.6 % of the energy bench's 0.724.
