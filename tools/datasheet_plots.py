@@ -272,8 +272,8 @@ def plot_energy(plt, data, path):
     fixed = [data["fast"][0], data["le"][0]]
     column = [data["fast"][1], data["le"][1]]
     figure, axis = plt.subplots(figsize=SIZE_IN)
-    axis.bar(modes, fixed, width=0.5, label="F, rest of the macro")
-    axis.bar(modes, column, width=0.5, bottom=fixed, label="H, column periphery")
+    axis.bar(modes, fixed, width=0.5, label="F, every read")
+    axis.bar(modes, column, width=0.5, bottom=fixed, label="H, with the columns sensed")
     for index, (low, high) in enumerate(zip(fixed, column)):
         axis.text(index, low / 2, f"{low:.2f}", ha="center", va="center", color="white")
         axis.text(index, low + high / 2, f"{high:.2f}", ha="center", va="center", color="white")

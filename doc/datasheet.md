@@ -130,31 +130,31 @@ The standby current includes the sequencer's gates and the Q drivers, which stay
 
 ## Plots
 
-The plots are drawn by `make plots` from the runs named below, all made on 2026-12-23 (start times in UTC) from commit 5583d8e, whose circuits and benches are those of the CI run, with the plot benches of benches/plots added.
+The plots are drawn by `make plots` (`tools/datasheet_plots.py`) from the runs named below. The runs of the plot benches and of the access sweep were made on 2026-12-24 (start times in UTC) on the circuits and benches of the CI run (commit e07bfc2), and the energy, standby and write margin plots read the CI run's own folders.
 
 ![Read waveform at ss](plots/read_waveform.png)
 
-A fast-mode read of 0xFF from address 31, the farthest row and column, at ss, 1.08 V and -40 C with the drawn column extracted, from `signoff sim benches/plots/plots.toml access_waves --corner ss` (07:22), which runs the access bench with these waveforms written and measures the same 3.873 ns as the CI run.
+A fast-mode read of 0xFF from address 31, the farthest row and column, at ss, 1.08 V and -40 C with the drawn column extracted, from `signoff sim benches/plots/plots.toml access_waves --corner ss` (01:55), which runs the access bench with these waveforms written and measures the same 3.536 ns as the CI run.
 
 ![Access time against supply and temperature](plots/access_time.png)
 
-The fast-mode access time at tt from nine runs of the access bench with the drawn column's flat schematic in place of its extraction, `signoff sim signoff/sram32x8.toml access --corner tt --schematic` at 1.08, 1.2 and 1.32 V and at -40 and 27 C (07:38) and at 105 C (07:42). Below about 1.15 V the macro is faster hot than cold.
+The fast-mode access time at tt from nine runs of the access bench with the drawn column's flat schematic in place of its extraction, `signoff sim signoff/sram32x8.toml access --corner tt --schematic --at vdd=1.08,1.2,1.32 --at temp=-40,27,105` (01:55). The schematic column carries no wire capacitance, so these times are shorter than the extracted column's (2.090 ns at tt, 1.2 V, 27 C in the CI run).
 
 ![Read energy in both modes](plots/read_energy.png)
 
-The read energy of each mode split into H, drawn by the column periphery's supply, and F, the rest of the macro, from `signoff sim signoff/sram32x8.toml energy --corner tt` (07:22) with the drawn column extracted, which gives the same figures as the CI run. Note that F is 0.31 pJ lower in low-energy mode, so part of the rest of the macro also scales with the columns sensed.
+The read energy of each mode split into F and H from the two read energies, from the CI run's energy bench at tt with the drawn column extracted. The low-energy read is F + H/2 by the definition of the split.
 
 ![Standby current against temperature](plots/standby_current.png)
 
-The settled standby current at ff and 1.32 V with the drawn column extracted. The points at 85 and 105 C are those of the CI run's standby bench. At 27 and 55 C, VDDP is still falling at the end of that bench's 14 us clock stop, so those points come from `signoff sim benches/plots/plots.toml standby_settle --corner ff` at 27 C (07:25) and at 55 C (07:33), the same bench with a 200 us stop and no read-back, in which VDDP settles 83 us and 31 us into the stop.
+The settled standby current at ff and 1.32 V with the drawn column extracted. The points at 85 and 105 C are those of the CI run's standby bench. At 27 and 55 C, VDDP is still falling at the end of that bench's 14 us clock stop, so those points come from `signoff sim benches/plots/plots.toml standby_settle --corner ff` at 27 C and at 55 C (01:55), the same bench with a 200 us stop and no read-back, in which VDDP settles 84 us and 30 us into the stop.
 
 ![Half-select noise margin](plots/hs_snm_histogram.png)
 
-The half-select static noise margin of 50 mismatch samples at its worst corner (fs, 1.08 V, 105 C), from `signoff sim signoff/sram32x8.toml cell_snm --corner fs --at vdd=1.08 --at temp=105 --samples 50` (07:49), which gives exactly the CI run's 50 samples at that corner. The deck's bisection resolves 7.8 mV, so the samples fall on a few levels.
+The half-select static noise margin of 50 mismatch samples at its worst corner (fs, 1.08 V, 105 C), from `signoff sim signoff/sram32x8.toml cell_snm --corner fs --at vdd=1.08 --at temp=105 --samples 50` (01:55), which gives exactly the CI run's 50 samples at that corner. The deck's bisection resolves 7.8 mV, so the samples fall on a few levels.
 
 ![Write margin](plots/wm_histogram.png)
 
-The bitline write margin of 50 mismatch samples at its worst corner (sf, 1.08 V, -40 C), from `signoff sim signoff/sram32x8.toml cell_wm --corner sf --at vdd=1.08 --at temp=-40 --samples 50` (07:51), which gives exactly the CI run's 50 samples at that corner. The deck's bisection resolves 5 mV.
+The bitline write margin of the CI run's 50 mismatch samples at its worst corner (sf, 1.08 V, -40 C), with WL and WWL driven through their drivers with the access timer's edges. The deck's bisection resolves 5 mV.
 
 ![Drawn column](column_layout.png)
 
