@@ -2105,3 +2105,25 @@ instead of 8 um reads in 4.162 ns and moves the model's sense stage from 0.523 t
 at ss, so it is the model-moving fault that the row catches
 (``tests/faults/sae_driver_decimal_slip.patch``, see "Links across the array and access
 margin").
+
+CI run with the write wordline driver and the faster replica path
+-----------------------------------------------------------------
+
+The clean-clone CI run of 2026-12-24 (started 00:18, commit e07bfc2) took 94 minutes and
+ended in ``SIGNOFF OPEN`` with exit 0. 24 of the 25 specification items were met, among
+them every row that was met before, and 3 of the 4 faults were caught. Every figure that
+the checks of the merged circuit above also measured came out the same.
+
+All 20 pattern_fast runs finished with 0 bit errors, the run at sf for block row 1 among
+them, which had stopped in both CI runs of 2026-12-23. Of the pattern_le runs, the one at sf
+for block row 0 stopped with "timestep too small" again, now at 1,342.2 ns (1,242.2 ns
+before), after 27,175 iterations and 1,495 CPU-seconds, and the run at fs for block row 0
+finished. The Q pull-up fault escaped the access row, as the checks above predicted: its
+patched copy read in 3.782 ns.
+
+The run was 13 minutes longer than the last landed one (81 minutes, commit 621f24a), with
+the pattern runs at a median of 709 and 806 CPU-seconds (fast and low-energy mode) against
+916 and 915 in the CI run of 2026-12-23 (07:58), so the machine was not slower. The time
+went to the new work: about 1,400 CPU-seconds in the write margin's timer runs, 500 in the
+column deck, 130 for the second access-time fault, 110 for the cold fs write and about 330
+for ``make sim`` in its fresh clone.
