@@ -2121,9 +2121,10 @@ before), after 27,175 iterations and 1,495 CPU-seconds, and the run at fs for bl
 finished. The Q pull-up fault escaped the access row, as the checks above predicted: its
 patched copy read in 3.782 ns.
 
-The run was 13 minutes longer than the last landed one (81 minutes, commit 621f24a), with
-the pattern runs at a median of 709 and 806 CPU-seconds (fast and low-energy mode) against
-916 and 915 in the CI run of 2026-12-23 (07:58), so the machine was not slower. The time
-went to the new work: about 1,400 CPU-seconds in the write margin's timer runs, 500 in the
-column deck, 130 for the second access-time fault, 110 for the cold fs write and about 330
-for ``make sim`` in its fresh clone.
+The run was 13 minutes longer than the last landed one (81 minutes, commit 621f24a). Its
+pattern runs took a median of 709 and 806 CPU-seconds (fast and low-energy mode) against
+916 and 915 in the CI run of 2026-12-23 (07:58), which took 101 minutes; the per-run costs
+of the landed run are not at hand, so how much of the difference is the machine was not
+measured. The new work adds about 1,400 CPU-seconds in the write margin's timer runs, 500
+in the column deck, 130 for the second access-time fault, 110 for the cold fs write and
+about 330 for ``make sim`` in its fresh clone.
