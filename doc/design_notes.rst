@@ -2128,3 +2128,14 @@ of the landed run are not at hand, so how much of the difference is the machine 
 measured. The new work adds about 1,400 CPU-seconds in the write margin's timer runs, 500
 in the column deck, 130 for the second access-time fault, 110 for the cold fs write and
 about 330 for ``make sim`` in its fresh clone.
+
+The stopped run was rerun outside CI with only reltol tightened to 2e-4, on a copy of
+``signoff/sram32x8.toml`` that differs in that setting alone (``signoff sim COPY pattern_le
+--corner sf --at quarter=0 -j 1``, 2026-12-24, ``build/rerun2/pl_sf_q0``). It finished with 0
+bit errors after 42,786 iterations and 1,084 CPU-seconds.
+
+``make -j3 crossings`` was run again on the circuit of the CI run (2026-12-24, from 02:00, with
+other runs sharing the machine). All 24 runs gave every figure and met their rows' limits
+(``build/crossings/table.rst``). The slowest access at a crossing is 2.780 ns at fs, 1.08 V,
+-40 C, the slowest extracted column read 0.173 ns at sf, 1.08 V, -40 C, and the nominal cell
+margins are 184.4 mV (half-select, ff, 1.08 V, -40 C) and 330 mV (write, ff, 1.08 V, -40 C).
