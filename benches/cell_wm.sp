@@ -85,27 +85,25 @@ xbd2 busy static_low rgo0 rgo1 rgor blk2 rwlb2_0 rwlb2_1 rwlbr2 vddp 0 block_dri
 xbd3 busy static_high rgo0 rgo1 rgor blk3 rwlb3_0 rwlb3_1 rwlbr3 vddp 0 block_driver
 xrep 0 0 0 0 0 0 0 0 0 0 0 0 wl 0 0 0 blk0 blk1 blk2 blk3 rwlbr0 rwlbr1 rwlbr2 rwlbr3 rrbl rpchb vdd vddp 0 replica_column
 
-* Replica wordline load as in the core
-crwl rwl 0 24f
-xrwlload1 0 rwl 0 0 sg13_lv_nmos w=1.7u l=0.13u
-xrwlload2 0 rwl 0 0 sg13_lv_nmos w=1.7u l=0.13u
-xrwlload3 0 rwl 0 0 sg13_lv_nmos w=1.7u l=0.13u
-xrwlload4 0 rwl 0 0 sg13_lv_nmos w=1.7u l=0.13u
+* Replica wordline load of one row, as in the core
+xrwlload rwl 0 replica_wordline_load
 
-* Block lines: wire and the mask gates of the other sixteen columns
-cblk0 blk0 0 8f
-cblk1 blk1 0 8f
-cblk2 blk2 0 8f
-cblk3 blk3 0 8f
-xblkload0 0 blk0 0 0 sg13_lv_nmos w=4.5u l=0.13u
-xblkload1 0 blk1 0 0 sg13_lv_nmos w=4.5u l=0.13u
-xblkload2 0 blk2 0 0 sg13_lv_nmos w=4.5u l=0.13u
-xblkload3 0 blk3 0 0 sg13_lv_nmos w=4.5u l=0.13u
+* Block lines: 16 x 1.05 fF of drawn wire and the replica column's 1 fF, and the other
+* columns' mask gates (30 x 0.15 um, lumped 2.4 % wider as in the column read harness)
+cblk0 blk0 0 17.8f
+cblk1 blk1 0 17.8f
+cblk2 blk2 0 17.8f
+cblk3 blk3 0 17.8f
+xblkload0 0 blk0 0 0 sg13_lv_nmos w=4.6u l=0.13u
+xblkload1 0 blk1 0 0 sg13_lv_nmos w=4.6u l=0.13u
+xblkload2 0 blk2 0 0 sg13_lv_nmos w=4.6u l=0.13u
+xblkload3 0 blk3 0 0 sg13_lv_nmos w=4.6u l=0.13u
 
-* Write driver enables of the half: the enable inverters of eight write drivers
+* Write driver enables of the half: the enable inverters of eight write drivers, and
+* 8 x 0.97 fF of drawn wire with the 11.4 fF link
 xwenload1n 0 wen1 0 0 sg13_lv_nmos w=2.4u l=0.13u
 xwenload1p vddp wen1 vddp vddp sg13_lv_pmos w=4.8u l=0.13u
-cwen1 wen1 0 8f
+cwen1 wen1 0 19.2f
 
 .ic v(xtim.BUSY)=0 v(xtim.busyb)={vdd}
 .save v(wl) v(wwl) v(wlb) v(wwlb) v(xblock.x0.q) v(xblock.x0.qb)

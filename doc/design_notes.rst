@@ -2139,3 +2139,23 @@ other runs sharing the machine). All 24 runs gave every figure and met their row
 (``build/crossings/table.rst``). The slowest access at a crossing is 2.780 ns at fs, 1.08 V,
 -40 C, the slowest extracted column read 0.173 ns at sf, 1.08 V, -40 C, and the nominal cell
 margins are 184.4 mV (half-select, ff, 1.08 V, -40 C) and 330 mV (write, ff, 1.08 V, -40 C).
+
+Loads shared after the CI run
+-----------------------------
+
+A reading of the change after the CI run found two copies that had drifted. The timer run of
+``cell_wm`` still carried the landed replica wordline load (4 x 1.7 um of gate) and the old
+8 fF estimates on BLK and WEN, while the core and the column deck had 34 gates of 0.15 um,
+17.8 fF on each BLK and 19.2 fF on WEN. The replica wordline's 34 gates and 24 fF of wire
+also stood in four places (the core, the column deck and both model decks). They are now one
+subcircuit, ``replica_wordline_load`` in ``cells/levels/replica_column.sp``, which every one
+of those decks instantiates, and ``cell_wm`` takes the column deck's BLK and WEN loads.
+
+Reruns with ``signoff sim signoff/sram32x8.toml`` on 2026-12-24 (``build/dd2``) gave the CI
+run's figures exactly for access at ss (3.536 ns) and for the model bench at ss (2.612 %),
+so the subcircuit changes nothing there, and two samples of sense_margin at ss gave the
+same values before and after (``build/dd``), so the column deck keeps its mismatch draws.
+``cell_wm`` at all eight points (50 samples each) gave the same mean minus 3 sigma as the CI
+run, 172.6 mV at sf, 1.08 V, -40 C, worst, because the bisection resolves 5 mV. The timer's
+edges did move a little: in sample 1 at that point the wordline pulse is 1.678 ns against
+1.688 ns, and WWL leads WL by 0.556 ns against 0.519 ns.

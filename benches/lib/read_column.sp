@@ -77,42 +77,8 @@ xrep 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 blk0 blk1 blk2 blk3 rwlbr0 rwlbr1 rwlbr2
 * gates are in their lumped blocks below
 cwl15 wl15 0 21.2f
 
-* Replica wordline: 24 fF of wire as a real row, and the 34 access gates of one row
-crwl rwl 0 24f
-xrwlload1 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload2 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload3 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload4 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload5 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload6 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload7 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload8 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload9 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload10 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload11 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload12 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload13 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload14 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload15 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload16 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload17 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload18 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload19 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload20 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload21 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload22 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload23 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload24 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload25 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload26 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload27 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload28 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload29 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload30 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload31 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload32 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload33 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload34 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
+* Replica wordline: the load of one row, as in the core
+xrwlload rwl 0 replica_wordline_load
 
 * Block lines: 16 x 1.05 fF of drawn wire and the replica column's 1 fF; 15 other columns' mask
 * gates (30 x 0.15 um, lumped at 4.6 um), which on BLK3 are in the lumped blocks below

@@ -78,42 +78,8 @@ xrwl rwldb iso rwl vddp VSS wl_driver
 xww0 wwlb0 iso wwl0 vddp VSS wwl_driver
 xww1 wwlb1 iso wwl1 vddp VSS wwl_driver
 
-* replica wordline: access gates of one row (16 columns x 2 and the replica's 2) and its wire across 17 columns
-xrwlload1 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload2 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload3 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload4 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload5 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload6 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload7 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload8 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload9 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload10 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload11 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload12 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload13 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload14 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload15 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload16 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload17 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload18 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload19 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload20 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload21 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload22 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload23 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload24 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload25 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload26 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload27 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload28 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload29 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload30 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload31 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload32 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload33 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload34 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-crwl rwl VSS 24f
+* replica wordline load of one row
+xrwlload rwl VSS replica_wordline_load
 
 * wordline wire over the replica column; the extracted columns carry their own
 cwl0 wl0 VSS 1.4f

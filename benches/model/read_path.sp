@@ -75,42 +75,8 @@ xbd1 busy dec1 rgo0 rgo1 rgor blk1 rwlb1_0 rwlb1_1 rwlbr1 vddp 0 block_driver
 xbd2 busy dec2 rgo0 rgo1 rgor blk2 rwlb2_0 rwlb2_1 rwlbr2 vddp 0 block_driver
 xbd3 busy dec3 rgo0 rgo1 rgor blk3 rwlb3_0 rwlb3_1 rwlbr3 vddp 0 block_driver
 
-* replica wordline: the access gates of one row and a wire across 16 columns and the replica
-xrwlload1 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload2 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload3 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload4 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload5 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload6 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload7 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload8 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload9 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload10 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload11 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload12 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload13 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload14 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload15 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload16 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload17 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload18 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload19 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload20 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload21 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload22 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload23 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload24 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload25 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload26 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload27 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload28 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload29 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload30 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload31 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload32 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload33 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-xrwlload34 0 rwl 0 0 sg13_lv_nmos w=0.15u l=0.13u
-crwl rwl 0 24f
+* replica wordline load of one row
+xrwlload rwl 0 replica_wordline_load
 cwwl0 wwl0 0 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
 cwwl1 wwl1 0 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
 

@@ -48,41 +48,8 @@ xrwl rwldb ISO rwl vddp_dec VSS wl_driver
 xww0 wwlb0 ISO wwl0 vddp_dec VSS wwl_driver
 xww1 wwlb1 ISO wwl1 vddp_dec VSS wwl_driver
 
-* replica wordline load, the access gates of one row (16 columns x 2 and the replica's 2)
-xrwlload1 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload2 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload3 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload4 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload5 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload6 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload7 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload8 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload9 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload10 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload11 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload12 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload13 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload14 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload15 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload16 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload17 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload18 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload19 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload20 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload21 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload22 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload23 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload24 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload25 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload26 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload27 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload28 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload29 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload30 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload31 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload32 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload33 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-xrwlload34 VSS rwl VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* replica wordline load of one row
+xrwlload rwl VSS replica_wordline_load
 
 * wordline wire of the replica column; the drawn columns bring their own 1.42 fF each
 cwl0 wl0 VSS 1.4f
@@ -101,8 +68,6 @@ cwl12 wl12 VSS 1.4f
 cwl13 wl13 VSS 1.4f
 cwl14 wl14 VSS 1.4f
 cwl15 wl15 VSS 1.4f
-* replica wordline wire, as a real wordline across 16 drawn columns and the replica column
-crwl rwl VSS 24f
 
 * links of the per-half lines across the other half's pitches
 cwwl0 wwl0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track

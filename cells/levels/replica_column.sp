@@ -10,3 +10,44 @@ xpc RRBL RRBL RPCHB VDDP precharge
 * wire, as the extracted read bitline of the drawn column
 crrbl RRBL VSS 13f
 .ends
+
+* Replica wordline load: the access gates of one row (16 columns x 2 and the replica's 2),
+* separate so that each carries its own gate, and the wire of a real row across 16 drawn
+* columns and the replica column
+.subckt replica_wordline_load RWL VSS
+x1 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x2 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x3 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x4 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x5 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x6 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x7 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x8 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x9 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x10 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x11 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x12 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x13 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x14 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x15 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x16 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x17 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x18 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x19 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x20 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x21 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x22 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x23 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x24 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x25 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x26 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x27 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x28 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x29 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x30 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x31 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x32 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x33 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+x34 VSS RWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+cwire RWL VSS 24f
+.ends
