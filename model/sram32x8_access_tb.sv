@@ -1,17 +1,18 @@
 // Model access, energy and standby bench
 `timescale 1ns / 1ps
+`include "sram32x8_defaults.svh"
 
 module sram32x8_access_tb #(
-    parameter real TCapture   = 0.365,
-    parameter real TWordline  = 0.526,
-    parameter real TReplica   = 0.417,
-    parameter real TSense     = 0.285,
-    parameter real TLatch     = 0.295,
-    parameter real TQ         = 0.163,
-    parameter real EFixedPj   = 1.179,
-    parameter real EColumnsPj = 1.502,
-    parameter real EWritePj   = 1.956,
-    parameter real IStandbyUa = 0.0145
+    parameter real TCapture   = `SRAM32X8_T_CAPTURE,
+    parameter real TWordline  = `SRAM32X8_T_WORDLINE,
+    parameter real TReplica   = `SRAM32X8_T_REPLICA,
+    parameter real TSense     = `SRAM32X8_T_SENSE,
+    parameter real TLatch     = `SRAM32X8_T_LATCH,
+    parameter real TQ         = `SRAM32X8_T_Q,
+    parameter real EFixedPj   = `SRAM32X8_E_FIXED_PJ,
+    parameter real EColumnsPj = `SRAM32X8_E_COLUMNS_PJ,
+    parameter real EWritePj   = `SRAM32X8_E_WRITE_PJ,
+    parameter real IStandbyUa = `SRAM32X8_I_STANDBY_UA
 );
 
     localparam real Period = 8.0;

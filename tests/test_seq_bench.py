@@ -76,7 +76,7 @@ def test_model_parameters_are_set_at_its_own_root(tmp_path):
                      "endmodule\n")
     image = tmp_path / "probe.vvp"
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-s", "sram32x8_model", "-s", "probe",
+        ["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "model"), "-s", "sram32x8_model", "-s", "probe",
          "-P", "sram32x8_model.TSense=0.5", "-o", str(image), str(RTL), str(MODEL), str(probe)],
         capture_output=True, text=True)
     assert compiled.returncode == 0 and not compiled.stderr, compiled.stderr

@@ -164,7 +164,7 @@ def model_access(folder, parameters):
     overrides = [f"-Psram32x8_access_tb.{name}={value!r}" for name, value in parameters.items()]
     print("compiling the model with its access bench", flush=True)
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-s", "sram32x8_access_tb", *overrides, "-o", str(image),
+        ["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "model"), "-s", "sram32x8_access_tb", *overrides, "-o", str(image),
          str(SEQUENCER), str(MODEL), str(MODEL_BENCH)],
         capture_output=True, text=True)
     if compiled.returncode != 0 or compiled.stderr.strip():

@@ -51,7 +51,7 @@ def run(rtl, folder, parameters=()):
         overrides.append(f"-P{TOP}.{parameter}")
     print(f"compiling {rtl} with the model and its testbench", flush=True)
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-s", TOP, *overrides, "-o", str(image),
+        ["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "model"), "-s", TOP, *overrides, "-o", str(image),
          str(rtl), str(MODEL), str(TESTBENCH)],
         capture_output=True, text=True)
     if compiled.returncode != 0:

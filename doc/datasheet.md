@@ -162,7 +162,7 @@ The drawn column of four blocks with its precharge, write driver and sense ampli
 
 ## Behavioural model
 
-`model/sram32x8_model.sv` is a real-number SystemVerilog model of the whole macro for your system simulations. It runs the sequencer's RTL, as the transistor macro runs its gates, around a core that stores the array, cuts an access when iso rises and loses the periphery's state while the header is off. Its access time is the sum of six stage delays, and it adds the energy of every access and gives the standby current. All of them are parameters, and their defaults are the typical-corner figures. The model bench sets them at each corner from block simulations of that corner and compares the model's access time with the whole macro's.
+`model/sram32x8_model.sv` is a real-number SystemVerilog model of the whole macro for your system simulations. It runs the sequencer's RTL, as the transistor macro runs its gates, around a core that stores the array, cuts an access when iso rises and loses the periphery's state while the header is off. Its access time is the sum of six stage delays, and it adds the energy of every access and gives the standby current. All of them are parameters, and their defaults are the typical-corner figures, kept in `model/sram32x8_defaults.svh` (compile with `iverilog -I model`). The model bench sets them at each corner from block simulations of that corner and compares the model's access time with the whole macro's.
 
 | Parameter | Stage or figure | tt | ss |
 |---|---|---|---|
@@ -187,4 +187,4 @@ The delays come from a read-path deck of the far column (the capture latches, ti
 | sf | 2.666 ns | 2.731 ns | 2.4 % | 0.716 |
 | fs | 2.631 ns | 2.709 ns | 2.9 % | 0.722 |
 
-The specification's agreement limit is 10 % at every corner. The figures come from the model bench in the CI run, with the drawn column extracted in the whole macro, and the defaults of `model/sram32x8_model.sv` are its tt figures. At ff the model's standby current is 1.746 uA against the whole macro's 1.729 uA. The model is 29 to 92 ps faster than the macro at every corner. Its low-energy ratio at tt, 0.720, is within 0.6 % of the energy bench's 0.724.
+The specification's agreement limit is 10 % at every corner. The figures come from the model bench in the CI run, with the drawn column extracted in the whole macro, and the defaults in `model/sram32x8_defaults.svh` are its tt figures. At ff the model's standby current is 1.746 uA against the whole macro's 1.729 uA. The model is 29 to 92 ps faster than the macro at every corner. Its low-energy ratio at tt, 0.720, is within 0.6 % of the energy bench's 0.724.
