@@ -119,29 +119,23 @@ sys.path.insert(0, str(ROOT / "tools"))
 import stimulus  # noqa: E402
 
 
-def test_power_up_schedule_holds_the_clock_and_rstn(tmp_path):
-    print("generating the power-up schedule")
+@pytest.mark.parametrize("name, hold", [("power_up", 150), ("power_up_slow", 1150)])
+def test_power_up_schedule_holds_the_clock_and_rstn(tmp_path, name, hold):
+    print(f"generating the {name} schedule")
     stimulus.generate(tmp_path)
-    text = (tmp_path / "power_up.sp").read_text()
-    assert ".param stim_hold=150n" in text
-    assert "v_rstn rstn_src 0 pwl(0n 0 161.95n 0 162.05n {vdd})" in text
-    assert "v_clk clk_src 0 pwl(0n 0 157.95n 0 158.05n {vdd}" in text
-    rows = [line.split(",") for line in (tmp_path / "power_up.csv").read_text().splitlines()
+    text = (tmp_path / f"{name}.sp").read_text()
+    assert f".param stim_hold={hold}n" in text
+    assert f"v_rstn rstn_src 0 pwl(0n 0 {hold + 11.95:g}n 0 {hold + 12.05:g}n {{vdd}})" in text
+    assert f"v_clk clk_src 0 pwl(0n 0 {hold + 7.95:g}n 0 {hold + 8.05:g}n {{vdd}}" in text
+    rows = [line.split(",") for line in (tmp_path / f"{name}.csv").read_text().splitlines()
             if line and not line.startswith(("#", "index"))]
     reads = [(row[4], row[6]) for row in rows if row[3] == "read"]
     assert reads == [("0", "0xe0"), ("1", "0xc1"), ("30", "0x3e"), ("31", "0x1f")]
 
 
-def test_slow_power_up_schedule_waits_for_the_ramp(tmp_path):
-    print("generating the 1 us power-up schedule")
+def test_slow_power_up_keeps_the_array_preset(tmp_path):
+    print("comparing the array presets of the two power-up schedules")
     stimulus.generate(tmp_path)
-    text = (tmp_path / "power_up_slow.sp").read_text()
-    assert ".param stim_hold=1150n" in text
-    assert "v_rstn rstn_src 0 pwl(0n 0 1161.95n 0 1162.05n {vdd})" in text
-    assert "v_clk clk_src 0 pwl(0n 0 1157.95n 0 1158.05n {vdd}" in text
-    fast = (tmp_path / "power_up.csv").read_text().splitlines()
-    slow = (tmp_path / "power_up_slow.csv").read_text().splitlines()
-    assert len(fast) == len(slow)
     assert (tmp_path / "power_up_slow_preset.sp").read_text().splitlines()[1:] == \
         (tmp_path / "power_up_preset.sp").read_text().splitlines()[1:]
 
