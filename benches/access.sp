@@ -41,10 +41,10 @@ Access time, fast mode, farthest row and column
 .meas tran t_rrbl when v(xdut.xcore.rrbl)={vdd/2} td={window_read1_start} fall=1
 .meas tran t_sae when v(xdut.xcore.sae1)={vdd/2} td={window_read1_start} rise=1
 .meas tran t_son when v(xdut.xcore.son15)={vdd/2} td={window_read1_start} fall=1
-.meas tran lbl_at_rwlb find v(xdut.xcore.xcol1.xb3_lbl) when v(xdut.xcore.rwlb3_1)={vdd/2} td={window_read1_start} fall=1
-.meas tran lblb_at_rwlb find v(xdut.xcore.xcol1.xb3_lblb) when v(xdut.xcore.rwlb3_1)={vdd/2} td={window_read1_start} fall=1
-.meas tran rbl_at_sae find v(xdut.xcore.xcol1.rbl) when v(xdut.xcore.sae1)={vdd/2} td={window_read1_start} rise=1
-.meas tran rblb_at_sae find v(xdut.xcore.xcol1.rblb) when v(xdut.xcore.sae1)={vdd/2} td={window_read1_start} rise=1
+.meas tran lbl_at_rwlb find v(xdut.xcore.xarr.xcol1_xb3_lbl) when v(xdut.xcore.rwlb3_1)={vdd/2} td={window_read1_start} fall=1
+.meas tran lblb_at_rwlb find v(xdut.xcore.xarr.xcol1_xb3_lblb) when v(xdut.xcore.rwlb3_1)={vdd/2} td={window_read1_start} fall=1
+.meas tran rbl_at_sae find v(xdut.xcore.xarr.xcol1_rbl) when v(xdut.xcore.sae1)={vdd/2} td={window_read1_start} rise=1
+.meas tran rblb_at_sae find v(xdut.xcore.xarr.xcol1_rblb) when v(xdut.xcore.sae1)={vdd/2} td={window_read1_start} rise=1
 .meas tran stage_blk_ns param='1e9*(t_blk-t_clk)'
 .meas tran stage_wl_ns param='1e9*(t_wl-t_clk)'
 .meas tran stage_rwl_ns param='1e9*(t_rwl-t_clk)'
@@ -56,18 +56,18 @@ Access time, fast mode, farthest row and column
 .meas tran rbl_split_mv param='1e3*abs(rbl_at_sae-rblb_at_sae)'
 
 * read bitline split of column 15 as SAE crosses half supply, the smaller of the two reads
-.meas tran rbl_read1 find v(xdut.xcore.xcol15.rbl) when v(xdut.xcore.sae1)={vdd/2} td={window_read1_start} rise=1
-.meas tran rblb_read1 find v(xdut.xcore.xcol15.rblb) when v(xdut.xcore.sae1)={vdd/2} td={window_read1_start} rise=1
-.meas tran rbl_read2 find v(xdut.xcore.xcol15.rbl) when v(xdut.xcore.sae1)={vdd/2} td={window_read2_start} rise=1
-.meas tran rblb_read2 find v(xdut.xcore.xcol15.rblb) when v(xdut.xcore.sae1)={vdd/2} td={window_read2_start} rise=1
+.meas tran rbl_read1 find v(xdut.xcore.xarr.xcol15_rbl) when v(xdut.xcore.sae1)={vdd/2} td={window_read1_start} rise=1
+.meas tran rblb_read1 find v(xdut.xcore.xarr.xcol15_rblb) when v(xdut.xcore.sae1)={vdd/2} td={window_read1_start} rise=1
+.meas tran rbl_read2 find v(xdut.xcore.xarr.xcol15_rbl) when v(xdut.xcore.sae1)={vdd/2} td={window_read2_start} rise=1
+.meas tran rblb_read2 find v(xdut.xcore.xarr.xcol15_rblb) when v(xdut.xcore.sae1)={vdd/2} td={window_read2_start} rise=1
 .meas tran split_one_mv param='1000*(rbl_read1-rblb_read1)'
 .meas tran split_zero_mv param='1000*(rblb_read2-rbl_read2)'
 .meas tran split_at_sae_mv param='min(split_one_mv,split_zero_mv)'
 
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.xcore.rwl) v(xdut.xcore.rwlb3_1)
 + v(xdut.xcore.blk3) v(xdut.xcore.wl15) v(xdut.xcore.rrbl) v(xdut.xcore.sae1) v(xdut.xcore.son15)
-+ v(xdut.xcore.xcol1.xb3_lbl) v(xdut.xcore.xcol1.xb3_lblb) v(xdut.xcore.xcol1.rbl) v(xdut.xcore.xcol1.rblb)
-+ v(xdut.xcore.xcol15.rbl) v(xdut.xcore.xcol15.rblb)
++ v(xdut.xcore.xarr.xcol1_xb3_lbl) v(xdut.xcore.xarr.xcol1_xb3_lblb) v(xdut.xcore.xarr.xcol1_rbl) v(xdut.xcore.xarr.xcol1_rblb)
++ v(xdut.xcore.xarr.xcol15_rbl) v(xdut.xcore.xarr.xcol15_rblb)
 
 .control
 set num_threads=1

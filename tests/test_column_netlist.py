@@ -63,3 +63,13 @@ def test_committed_column_is_current():
     assert count == 4 * (4 * 6 + 9) + 3 + 12 + 11
     assert column_netlist.TARGET.read_text() == text
     assert " xb3_x3_q xb3_x3_qb " in text
+
+
+def test_committed_array_is_current():
+    print("comparing cells/levels/array.sp with a fresh flattening of the core's leaves")
+    source, target, title = column_netlist.DRAWN["array"]
+    text, count = column_netlist.column_text(source, "array", title)
+    assert count == 16 * (4 * (4 * 6 + 9) + 3 + 12 + 11) + 4 * (4 * 6 + 11) + 3
+    assert target.read_text() == text
+    assert " xcol15_xb3_x3_q xcol15_xb3_x3_qb " in text
+    assert " RRBL xrep_xr3_lbl RWLBR3 " in text

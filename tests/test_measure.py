@@ -153,7 +153,7 @@ def test_project_stimulus_is_current(stim):
 def test_pattern_preset(stim):
     print("checking the pattern preset against the inverse checkerboard")
     text = (stim / "pattern_fast_preset.sp").read_text()
-    lines = [line for line in text.splitlines() if line.startswith(".ic v(xdut.xcore.xcol")]
+    lines = [line for line in text.splitlines() if line.startswith(".ic v(xdut.xcore.xarr.xcol")]
     assert len(lines) == 256
 
     # Every capture latch leans a few mV to its cleared state, QB high
@@ -168,13 +168,13 @@ def test_pattern_preset(stim):
     assert "start_le" not in (stim / "wakeup_preset.sp").read_text()
 
     # Address 1 (row 0, odd half) holds 0xFF in the pattern, so its preset is 0x00
-    assert ".ic v(xdut.xcore.xcol1.xb0_x0_q)=0 v(xdut.xcore.xcol1.xb0_x0_qb)={vdd}" in lines
+    assert ".ic v(xdut.xcore.xarr.xcol1_xb0_x0_q)=0 v(xdut.xcore.xarr.xcol1_xb0_x0_qb)={vdd}" in lines
 
     # Address 30 (row 15, even half): A1 xor A0 = 1, pattern 0xFF, preset 0x00
-    assert ".ic v(xdut.xcore.xcol14.xb3_x3_q)=0 v(xdut.xcore.xcol14.xb3_x3_qb)={vdd}" in lines
+    assert ".ic v(xdut.xcore.xarr.xcol14_xb3_x3_q)=0 v(xdut.xcore.xarr.xcol14_xb3_x3_qb)={vdd}" in lines
 
     # Address 28 (row 14, even half): A1 xor A0 = 0, pattern 0x00, preset 0xFF
-    assert ".ic v(xdut.xcore.xcol14.xb3_x2_q)={vdd} v(xdut.xcore.xcol14.xb3_x2_qb)=0" in lines
+    assert ".ic v(xdut.xcore.xarr.xcol14_xb3_x2_q)={vdd} v(xdut.xcore.xarr.xcol14_xb3_x2_qb)=0" in lines
 
 
 def test_smoke_sequence(stim):
@@ -245,9 +245,9 @@ def test_standby_bytes_unique(stim):
 
         # The values come from the preset: address 5 is row 2, odd half, 0x45 = 0b01000101
         text = (stim / f"{name}_preset.sp").read_text()
-        assert ".ic v(xdut.xcore.xcol1.xb0_x2_q)={vdd} v(xdut.xcore.xcol1.xb0_x2_qb)=0" in text
-        assert ".ic v(xdut.xcore.xcol3.xb0_x2_q)=0 v(xdut.xcore.xcol3.xb0_x2_qb)={vdd}" in text
-        assert ".ic v(xdut.xcore.xcol13.xb0_x2_q)={vdd} v(xdut.xcore.xcol13.xb0_x2_qb)=0" in text
+        assert ".ic v(xdut.xcore.xarr.xcol1_xb0_x2_q)={vdd} v(xdut.xcore.xarr.xcol1_xb0_x2_qb)=0" in text
+        assert ".ic v(xdut.xcore.xarr.xcol3_xb0_x2_q)=0 v(xdut.xcore.xarr.xcol3_xb0_x2_qb)={vdd}" in text
+        assert ".ic v(xdut.xcore.xarr.xcol13_xb0_x2_q)={vdd} v(xdut.xcore.xarr.xcol13_xb0_x2_qb)=0" in text
 
 
 def test_reset_in_mid_read(stim):

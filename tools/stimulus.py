@@ -363,7 +363,7 @@ def banner(comment, name):
 
 def cell_node(address, bit):
     row, half = address >> 1, address & 1
-    return f"xdut.xcore.xcol{2 * bit + half}.xb{row >> 2}_x{row & 3}"
+    return f"xdut.xcore.xarr.xcol{2 * bit + half}_xb{row >> 2}_x{row & 3}"
 
 
 def preset_lines(schedule):

@@ -51,86 +51,19 @@ xww1 wwlb1 ISO wwl1 vddp_dec VSS wwl_driver
 * replica wordline load of one row
 xrwlload rwl VSS replica_wordline_load
 
-* wordline wire of the replica column; the drawn columns bring their own 1.42 fF each
-cwl0 wl0 VSS 1.4f
-cwl1 wl1 VSS 1.4f
-cwl2 wl2 VSS 1.4f
-cwl3 wl3 VSS 1.4f
-cwl4 wl4 VSS 1.4f
-cwl5 wl5 VSS 1.4f
-cwl6 wl6 VSS 1.4f
-cwl7 wl7 VSS 1.4f
-cwl8 wl8 VSS 1.4f
-cwl9 wl9 VSS 1.4f
-cwl10 wl10 VSS 1.4f
-cwl11 wl11 VSS 1.4f
-cwl12 wl12 VSS 1.4f
-cwl13 wl13 VSS 1.4f
-cwl14 wl14 VSS 1.4f
-cwl15 wl15 VSS 1.4f
-
-* links of the per-half lines across the other half's pitches
-cwwl0 wwl0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-cwwl1 wwl1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-csae0 sae0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-csae1 sae1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-cpchb0 pchb0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-cpchb1 pchb1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-cwen0 wen0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-cwen1 wen1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-
-* block drivers; BLK wire of the replica column alone, as on WL, and the RWLB links
+* block drivers
 xbd0 busy dec0 rgo0 rgo1 rgor blk0 rwlb0_0 rwlb0_1 rwlbr0 vddp_dec VSS block_driver
-cblk0 blk0 VSS 1f
-crwlb0_0 rwlb0_0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-crwlb0_1 rwlb0_1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
 xbd1 busy dec1 rgo0 rgo1 rgor blk1 rwlb1_0 rwlb1_1 rwlbr1 vddp_dec VSS block_driver
-cblk1 blk1 VSS 1f
-crwlb1_0 rwlb1_0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-crwlb1_1 rwlb1_1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
 xbd2 busy dec2 rgo0 rgo1 rgor blk2 rwlb2_0 rwlb2_1 rwlbr2 vddp_dec VSS block_driver
-cblk2 blk2 VSS 1f
-crwlb2_0 rwlb2_0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-crwlb2_1 rwlb2_1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
 xbd3 busy dec3 rgo0 rgo1 rgor blk3 rwlb3_0 rwlb3_1 rwlbr3 vddp_dec VSS block_driver
-cblk3 blk3 VSS 1f
-crwlb3_0 rwlb3_0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-crwlb3_1 rwlb3_1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
 
-* array, column c = 2 bit + h
-xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlb0_0 rwlb1_0 rwlb2_0 rwlb3_0
-+ wwl0 pchb0 wen0 d0_l sae0 sop0 son0 VDD vddp_col VSS column
-xcol1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlb0_1 rwlb1_1 rwlb2_1 rwlb3_1
-+ wwl1 pchb1 wen1 d0_l sae1 sop1 son1 VDD vddp_col VSS column
-xcol2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlb0_0 rwlb1_0 rwlb2_0 rwlb3_0
-+ wwl0 pchb0 wen0 d1_l sae0 sop2 son2 VDD vddp_col VSS column
-xcol3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlb0_1 rwlb1_1 rwlb2_1 rwlb3_1
-+ wwl1 pchb1 wen1 d1_l sae1 sop3 son3 VDD vddp_col VSS column
-xcol4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlb0_0 rwlb1_0 rwlb2_0 rwlb3_0
-+ wwl0 pchb0 wen0 d2_l sae0 sop4 son4 VDD vddp_col VSS column
-xcol5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlb0_1 rwlb1_1 rwlb2_1 rwlb3_1
-+ wwl1 pchb1 wen1 d2_l sae1 sop5 son5 VDD vddp_col VSS column
-xcol6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlb0_0 rwlb1_0 rwlb2_0 rwlb3_0
-+ wwl0 pchb0 wen0 d3_l sae0 sop6 son6 VDD vddp_col VSS column
-xcol7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlb0_1 rwlb1_1 rwlb2_1 rwlb3_1
-+ wwl1 pchb1 wen1 d3_l sae1 sop7 son7 VDD vddp_col VSS column
-xcol8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlb0_0 rwlb1_0 rwlb2_0 rwlb3_0
-+ wwl0 pchb0 wen0 d4_l sae0 sop8 son8 VDD vddp_col VSS column
-xcol9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlb0_1 rwlb1_1 rwlb2_1 rwlb3_1
-+ wwl1 pchb1 wen1 d4_l sae1 sop9 son9 VDD vddp_col VSS column
-xcol10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlb0_0 rwlb1_0 rwlb2_0 rwlb3_0
-+ wwl0 pchb0 wen0 d5_l sae0 sop10 son10 VDD vddp_col VSS column
-xcol11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlb0_1 rwlb1_1 rwlb2_1 rwlb3_1
-+ wwl1 pchb1 wen1 d5_l sae1 sop11 son11 VDD vddp_col VSS column
-xcol12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlb0_0 rwlb1_0 rwlb2_0 rwlb3_0
-+ wwl0 pchb0 wen0 d6_l sae0 sop12 son12 VDD vddp_col VSS column
-xcol13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlb0_1 rwlb1_1 rwlb2_1 rwlb3_1
-+ wwl1 pchb1 wen1 d6_l sae1 sop13 son13 VDD vddp_col VSS column
-xcol14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlb0_0 rwlb1_0 rwlb2_0 rwlb3_0
-+ wwl0 pchb0 wen0 d7_l sae0 sop14 son14 VDD vddp_col VSS column
-xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlb0_1 rwlb1_1 rwlb2_1 rwlb3_1
-+ wwl1 pchb1 wen1 d7_l sae1 sop15 son15 VDD vddp_col VSS column
-xrep wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlbr0 rwlbr1 rwlbr2 rwlbr3 rrbl rpchb VDD vddp_reg VSS replica_column
+* drawn core: the replica column and the sixteen columns with the lines that cross them
+xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3
++ rwlb0_0 rwlb1_0 rwlb2_0 rwlb3_0 rwlb0_1 rwlb1_1 rwlb2_1 rwlb3_1 rwlbr0 rwlbr1 rwlbr2 rwlbr3 wwl0 wwl1 pchb0 pchb1 wen0 wen1 sae0 sae1 rpchb rrbl
++ d0_l d1_l d2_l d3_l d4_l d5_l d6_l d7_l
++ sop0 son0 sop1 son1 sop2 son2 sop3 son3 sop4 son4 sop5 son5 sop6 son6 sop7 son7
++ sop8 son8 sop9 son9 sop10 son10 sop11 son11 sop12 son12 sop13 son13 sop14 son14 sop15 son15
++ VDD vddp_col vddp_reg VSS array
 
 * byte select, output latches and drivers
 xol0 sop0 son0 sop1 son1 a0_l a0_lb isob ql0 qlb0 vddp_out VSS out_latch
