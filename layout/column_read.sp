@@ -1,6 +1,5 @@
 Read delay of the drawn column
 
-.param vdd = 1.2
 * The header drops VDDP by up to 40 mV on average in fast mode.
 .param vddp_drop = 0.04
 .param edge = 50p
