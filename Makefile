@@ -31,12 +31,15 @@ seqnet: $(SEQ_GATES)
 $(SEQ_GATES): rtl/sram_seq.sv tools/seq_netlist.py tools/seq_standby_current.py
 	$(PYTHON) tools/seq_netlist.py --out $@
 
-# Drawn column, from its klayout.db script. KLAYOUT_PYTHON must import klayout.
+# Drawn column and core, from their klayout.db scripts. KLAYOUT_PYTHON must import klayout.
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
-layout: build/gds/column.gds
+layout: build/gds/column.gds build/gds/array.gds
 
 build/gds/column.gds: layout/column.py
 	$(KLAYOUT_PYTHON) layout/column.py build/gds
+
+build/gds/array.gds: layout/core.py layout/column.py
+	$(KLAYOUT_PYTHON) layout/core.py build/gds
 
 # Stimulus and array presets of the benches (generated, committed)
 stim:
