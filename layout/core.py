@@ -23,9 +23,10 @@ X_VDDP = XC + M4["VDDP"]
 X_SON = XC + M4["WBL"]
 X_SOP = XC + M4["WBLB"]
 
-# Run the stubs of RWLB, PCHB and WEN on the Metal4 gaps under the read bitlines
+# Run the RWLB stubs in the Metal4 gap under RBL, and the PCHB and WEN stubs on the
+# VDD track's place, which is free between the sense amplifier and the first block
 X_STUB_RWLB = XC + M4["RBL"]
-X_STUB_FOOT = XC + M4["RBLB"]
+X_STUB_FOOT = XC + M4["VDD"]
 
 # Local segments that the stubs start from (column y)
 Y_PCHB_SEGMENT = drawn.HSA + 0.28
@@ -33,20 +34,21 @@ Y_WEN_SEGMENT = drawn.HSA + drawn.HPC + 5.95
 Y_RWLB_SEGMENT = 3.80
 
 # Put per-half tracks in Metal3 bands that are free across the pitch, one entry a half
-Y_SAE = (5.32, 5.79)
-Y_PCHB = (6.26, 6.73)
+Y_SAE = (5.32, 6.73)
+Y_PCHB = (11.245, 12.755)
 Y_WEN = (15.07, 15.61)
-Y_RWLB = (6.65, 7.65)
-Y_WWL = (Y_BLOCK + 8.99, Y_BLOCK + 9.99)
+Y_RWLB = (7.05, 7.65)
+Y_WWL = (Y_BLOCK + 8.99, Y_BLOCK + 9.49)
 Y_D = 2.05
 
-# Supply straps: in each block (VDD, VSS, VDDP) and one pair over the periphery
-Y_STRAP = {"VDD": 11.29, "VSS": 11.79, "VDDP": 12.29}
-Y_FOOT_STRAP = {"VSS": 12.53, "VDDP": 12.98}
+# Supply straps in each block and over the periphery
+# Every track in a block keeps at least 0.6 um from the wordlines, which are 0.21 um from
+# the band edges on one side, so that a row's wordline carries little track coupling.
+Y_STRAP = [("VDDP", 11.79), ("VSS", 12.29), ("VDD", 13.63), ("VSS", 14.13)]
+Y_FOOT_STRAP = [("VSS", 16.555)]
 
-# Replica foot: precharge at the bottom, write tracks tied to VSS above the periphery
-Y_TIE = 16.55
-Y_TIE_TRACKS = 16.30
+# Replica foot: precharge at the bottom, write tracks tied to the VSS strap above the periphery
+Y_TIE = Y_FOOT_STRAP[0][1]
 
 PINS = {"m3": (30, 2, 25), "m4": (50, 2, 25), "m5": (67, 2, 25)}
 LABEL_LAYERS = [(30, 2), (30, 25), (50, 2), (50, 25)]
@@ -160,13 +162,11 @@ def replica_column(block, precharge):
         x = c + M4[net]
         box(cell, "m4", x - 0.1, 0, x + 0.1, Y_BLOCK)
 
-    # Tie write bitlines and write gates to VSS
+    # Tie write bitlines and write gates to the VSS strap
     for net in ("WBL", "WWL", "WBLB"):
         x = c + M4[net]
-        box(cell, "m4", x - 0.1, Y_TIE_TRACKS, x + 0.1, Y_BLOCK)
-    box(cell, "m3", c + M4["WBL"] - 0.145, Y_TIE - 0.1, c + M4["WBLB"] + 0.145, Y_TIE + 0.1)
-    for net in ("WBL", "WWL", "VSS", "WBLB"):
-        via(cell, 3, c + M4[net], Y_TIE)
+        box(cell, "m4", x - 0.1, Y_TIE - 0.25, x + 0.1, Y_BLOCK)
+        via(cell, 3, x, Y_TIE)
 
     # Join RBL and RBLB into RRBL at the foot
     for net in ("RBL", "RBLB"):
@@ -222,8 +222,8 @@ def array(replica, column):
 
     # Strap supplies; VDDP skips the replica column, which runs from VDDPR
     x_net = {"VDD": X_VDD, "VSS": X_VSS, "VDDP": X_VDDP}
-    straps = [(net, block_y(b) + y) for b in range(4) for net, y in Y_STRAP.items()]
-    straps += list(Y_FOOT_STRAP.items())
+    straps = [(net, block_y(b) + y) for b in range(4) for net, y in Y_STRAP]
+    straps += Y_FOOT_STRAP
     for net, y in straps:
         track(cell, y)
         for slot in range(SLOTS):
