@@ -168,11 +168,11 @@ def replica_column(block, precharge):
         box(cell, "m4", x - 0.1, Y_TIE - 0.25, x + 0.1, Y_BLOCK)
         via(cell, 3, x, Y_TIE)
 
-    # Join RBL and RBLB into RRBL at the foot
-    for net in ("RBL", "RBLB"):
-        x = c + M4[net]
-        box(cell, "m5", x - 0.1, 0, x + 0.1, TOP)
-    box(cell, "m5", c + M4["RBL"] - 0.1, 0, c + M4["RBLB"] + 0.1, 0.3)
+    # Join each RBLB tap to the RBL line, so RRBL carries one line of wire like a real RBL
+    x = c + M4["RBL"]
+    box(cell, "m5", x - 0.1, 0, x + 0.1, TOP)
+    for y in [1.55] + [block_y(b) + 1.10 for b in range(4)]:
+        box(cell, "m5", c + M4["RBL"] - 0.1, y - 0.1, c + M4["RBLB"] + 0.145, y + 0.1)
 
     box(cell, "boundary", 0, 0, P, TOP)
     return cell
@@ -264,7 +264,7 @@ def array(replica, column):
     pin(cell, "m4", gx(1, X_VDDP), y, "VDDP")
     pin(cell, "m4", gx(0, X_VDD), y, "VDD")
     pin(cell, "m4", gx(0, X_VDDP), y, "VDDPR")
-    pin(cell, "m5", XC, y, "RRBL")
+    pin(cell, "m5", gx(0, XC + M4["RBL"]), y, "RRBL")
 
     box(cell, "boundary", 0, 0, WIDTH, TOP)
     return cell
