@@ -2159,3 +2159,149 @@ same values before and after (``build/dd``), so the column deck keeps its mismat
 run, 172.6 mV at sf, 1.08 V, -40 C, worst, because the bisection resolves 5 mV. The timer's
 edges did move a little: in sample 1 at that point the wordline pulse is 1.678 ns against
 1.688 ns, and WWL leads WL by 0.556 ns against 0.519 ns.
+
+Drawn core
+----------
+
+``layout/core.py`` draws the core from the functions of ``layout/column.py``: the replica
+column at the left, next to the row drivers, then columns 0 to 15 at the column pitch. Every
+other slot is mirrored, so neighbours share their wells, well ties and wordline straps, and
+the replica column shares them with column 0. ``make layout`` writes ``build/gds/array.gds``
+(top cell ``array``) beside the column, and ``signoff/core.toml`` checks it against the
+schematic ``array`` in ``layout/core_leaves.sp``. The columns are placed without their own
+labels, because a column's SAE, WWL or RWLB label would name a different net in each half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+   * - Boundary (17 pitches x column height)
+     - 61.2 x 79.92 um, 4,891 um2
+   * - Drawn extent (wordline straps 0.15 um past the left edge, the last column's well
+       and tie 0.39 um past the right)
+     - 61.74 x 79.92 um, 4,934 um2 (signoff's ``array.area_um2``)
+   * - Density, 256 bits
+     - 0.052 bits/um2
+
+WL0 to WL15 and BLK0 to BLK3 are the columns' own Metal3 lines, which join at the abutted
+edges. Every per-half line runs as two straight Metal3 tracks across the array, one for each
+half, in bands that are free of Metal3 across the whole pitch, and each column taps its own
+half's track only. SAE and WWL already have a vertical Metal4 track in the column, so a via
+joins it to the track. RWLB, PCHB and WEN have only a local Metal3 segment, so a Metal4 stub
+with a via at each end takes the segment to its track and passes under the other half's
+track where it has to cross it. The RWLB stubs use the Metal4 gap below RBL, which is free
+between the read taps, and the PCHB and WEN stubs use the place of the VDD track, which is
+free between the sense amplifier's SAE strap and the first block. The tracks inside the
+blocks keep at least 0.6 um from the wordlines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Tracks (y in um, half 0 / half 1)
+     - Column's tap
+   * - SAE0, SAE1
+     - 5.32 / 6.73
+     - via on the column's SAE Metal4 track
+   * - PCHB0, PCHB1
+     - 11.245 / 12.755
+     - Metal4 stub from the precharge's segment (9.48)
+   * - WEN0, WEN1
+     - 15.07 / 15.61
+     - Metal4 stub from the write driver's segment (17.75)
+   * - WWL0, WWL1
+     - 27.79 / 28.29 (in block 0)
+     - via on the column's WWL Metal4 track
+   * - RWLB{b}_0, RWLB{b}_1
+     - block base + 7.05 / + 7.65
+     - Metal4 stub from the block's segment (block base + 3.80)
+   * - D0 to D7
+     - 2.05, one short bar for each pair of columns
+     - via on each column's D Metal4 track
+
+VDD, VSS and VDDP are strapped on Metal3 in every block (VDDP at block base + 11.79, VSS at
++ 12.29 and + 14.13, VDD at + 13.63) and VSS once more at 16.555 over the periphery, with a via
+on every column's Metal4 supply track. The VDDP straps pass over the replica column without
+a via, because it runs from VDDPR. Pins are labelled in the top cell: the row-side lines on
+Metal3 at the left edge (x = 0.15 um), and SOP, SON, D, VSS, VDDP, VDD and VDDPR on Metal4
+and RRBL on Metal5 at the bottom edge (y = 0.15 um).
+
+The replica column is built from the same bit cell and block periphery. Its cells tie q to
+VDD and qb to VSS with two Metal1 bridges, so each holds a 1 and PU1 and PD2 are shorted, as
+``replica_cell`` says. Its block periphery widens the read strip to four fingers of 0.3 um
+(RWLB RRBL RWLB RRBL RWLB), all on LBL: the LBLB gate line is cut above the strip, and a poly
+bar joins the four gates to the LBL contact, so the replica's read buffer is the full
+4 x 0.3 um. WBL, WBLB and the write gates reach VSS through their Metal4 tracks and the VSS
+strap. The precharge sits alone at the foot, at y = 0, because a precharge beside column 0's
+would merge its n-well (VDDPR) with column 0's (VDDP). RBL and RBLB join on one Metal5
+line: a short Metal5 bar takes every RBLB tap to the RBL line, so RRBL carries one line of
+wire like a real read bitline (17.2 fF, against 22.1 fF with both lines). The subcircuits of
+``layout/core_leaves.sp`` match this drawing unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check (``signoff run signoff/core.toml --only drawn,faults``, 2026-12-24, ``build/runs/core_drawn``)
+     - Result
+   * - DRC, kit deck
+     - clean
+   * - LVS
+     - match, 2,671 devices and 86 ports
+   * - Extracted wiring (``array.wiring_fF``)
+     - 3,551 fF
+   * - Planted fault ``tests/faults/core_track_via_missing.patch`` (column 15's via to the SAE1
+       track left out)
+     - caught by LVS: port SAE1 lacks the sense amplifier's SAE gates of column 15
+
+Extraction gives the total capacitance below on each line (couplings counted in full, from
+``python3 tools/net_capacitance.py build/runs/core_drawn/netlists/array.spice NET``). The macro
+still simulates ``cells/levels/core.sp``, which puts the extracted column on each of a
+line's eight columns and an estimate of 11.4 fF for its links. The last column gives that
+sum, with the column's own figures from ``signoff extract signoff/column.toml column``
+(2026-12-24, ``build/extracted/column.spice``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Drawn core
+     - Macro today (8 extracted columns + 11.4 fF)
+   * - SAE0, SAE1
+     - 52.5, 51.2 fF
+     - 48.4 fF
+   * - PCHB0, PCHB1
+     - 26.5, 26.7 fF
+     - 21.2 fF
+   * - WEN0, WEN1
+     - 29.6, 30.6 fF
+     - 19.2 fF
+   * - RWLB0_0, RWLB3_1
+     - 42.7, 44.4 fF
+     - 27.5 fF
+   * - WWL0, WWL1
+     - 241.7, 241.1 fF
+     - 235.3 fF
+   * - WL0, WL1, WL3 (17 columns)
+     - 24.1, 30.7, 21.8 fF
+     - 16 x 1.3 to 1.9 fF + 1.4 fF
+   * - RRBL
+     - 17.2 fF
+     - 13 fF
+
+RWLB carries the largest excess, about 16 fF a line: each RWLB stub runs 3.3 to 3.9 um
+between the WBL and VDDP tracks (about 0.8 and 1.2 fF a column), and the two halves' tracks
+couple by 7.7 fF, which matters only in low-energy mode, where one of them falls alone. Each
+RWLB stub also adds 0.08 fF to its column's RBL and none to RBLB (0.30 against 0.24 fF in
+all).
+
+The mirrored columns bring one coupling that no single column shows. The read bitlines of
+two neighbours face each other across the shared edge, 1.35 um apart on Metal5 (RBL of
+columns 2b and 2b + 1, RBLB of columns 2b + 1 and 2b + 2), and couple by 3.78 fF over the
+column height, a quarter of each line's 15.9 fF. In fast mode, when a neighbour's line falls
+and the facing line must stay high, the facing line is pulled down by roughly 3.78 / 20 of
+the neighbour's swing, about 90 mV of the 476 mV split at SAE at ss (estimated, not
+simulated). In low-energy mode the neighbours belong to the other half and stay precharged.
+A Metal5 shield on VSS at every column edge, extracted once on 2026-12-24 and not kept,
+cut the coupling to 0.2 fF but raised each read bitline to 20.4 fF, which costs a split of the same order on
+every read, so the core is drawn without it.

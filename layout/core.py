@@ -28,12 +28,13 @@ X_SOP = XC + M4["WBLB"]
 X_STUB_RWLB = XC + M4["RBL"]
 X_STUB_FOOT = XC + M4["VDD"]
 
-# Local segments that the stubs start from (column y)
+# Start the stubs from the columns' local segments (column y)
 Y_PCHB_SEGMENT = drawn.HSA + 0.28
 Y_WEN_SEGMENT = drawn.HSA + drawn.HPC + 5.95
 Y_RWLB_SEGMENT = 3.80
 
 # Put per-half tracks in Metal3 bands that are free across the pitch, one entry a half
+# (RWLB from the base of its block)
 Y_SAE = (5.32, 6.73)
 Y_PCHB = (11.245, 12.755)
 Y_WEN = (15.07, 15.61)
@@ -41,13 +42,13 @@ Y_RWLB = (7.05, 7.65)
 Y_WWL = (Y_BLOCK + 8.99, Y_BLOCK + 9.49)
 Y_D = 2.05
 
-# Supply straps in each block and over the periphery
-# Every track in a block keeps at least 0.6 um from the wordlines, which are 0.21 um from
-# the band edges on one side, so that a row's wordline carries little track coupling.
+# Strap supplies in each block (from its base) and over the periphery
+# Every track in a block keeps at least 0.6 um from the wordlines, so that a row's
+# wordline carries little track coupling.
 Y_STRAP = [("VDDP", 11.79), ("VSS", 12.29), ("VDD", 13.63), ("VSS", 14.13)]
 Y_FOOT_STRAP = [("VSS", 16.555)]
 
-# Replica foot: precharge at the bottom, write tracks tied to the VSS strap above the periphery
+# Tie the replica's write tracks to the VSS strap over the periphery
 Y_TIE = Y_FOOT_STRAP[0][1]
 
 PINS = {"m3": (30, 2, 25), "m4": (50, 2, 25), "m5": (67, 2, 25)}
