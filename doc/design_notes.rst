@@ -2239,6 +2239,12 @@ line: a short Metal5 bar takes every RBLB tap to the RBL line, so RRBL carries o
 wire like a real read bitline (17.2 fF, against 22.1 fF with both lines). The subcircuits of
 ``layout/core_leaves.sp`` match this drawing unchanged.
 
+.. figure:: plots/core_layout.png
+
+   The core with the replica column at the left and the foot at the bottom, written by
+   ``python layout/core.py build/gds --png doc/plots/core_layout.png`` with the kit's KLayout
+   colours.
+
 .. list-table::
    :header-rows: 1
 
