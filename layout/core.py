@@ -51,6 +51,11 @@ Y_FOOT_STRAP = [("VSS", 16.555)]
 # Tie the replica's write tracks to the VSS strap over the periphery
 Y_TIE = Y_FOOT_STRAP[0][1]
 
+# Shield the read bitlines on Metal5 at every column edge, tied to VSS by a bar above the blocks.
+# Without it, facing read bitlines of neighbouring columns couple by 3.8 fF, a quarter of a
+# line, and a neighbour reading the other value pulls down the line that must stay high.
+Y_SHIELD_BAR = TOP + 0.40
+
 PINS = {"m3": (30, 2, 25), "m4": (50, 2, 25), "m5": (67, 2, 25)}
 LABEL_LAYERS = [(30, 2), (30, 25), (50, 2), (50, 25)]
 
@@ -231,6 +236,15 @@ def array(replica, column):
             if net != "VDDP" or slot > 0:
                 tap(cell, gx(slot, x_net[net]), y)
 
+    # Shield read bitlines and tie the shields to every VSS track above the blocks
+    for slot in range(SLOTS + 1):
+        box(cell, "m5", slot * P - 0.1, 0, slot * P + 0.1, Y_SHIELD_BAR + 0.15)
+    box(cell, "m5", -0.1, Y_SHIELD_BAR - 0.15, WIDTH + 0.1, Y_SHIELD_BAR + 0.15)
+    for slot in range(SLOTS):
+        x = gx(slot, X_VSS)
+        box(cell, "m4", x - 0.1, TOP - 0.1, x + 0.1, Y_SHIELD_BAR + 0.15)
+        via(cell, 4, x, Y_SHIELD_BAR)
+
     # Take replica lines RWLBR and RPCHB to the left edge
     for b in range(4):
         box(cell, "m3", 0, block_y(b) + Y_RWLB_SEGMENT - 0.1, 0.3, block_y(b) + Y_RWLB_SEGMENT + 0.1)
@@ -267,7 +281,7 @@ def array(replica, column):
     pin(cell, "m4", gx(0, X_VDDP), y, "VDDPR")
     pin(cell, "m5", gx(0, XC + M4["RBL"]), y, "RRBL")
 
-    box(cell, "boundary", 0, 0, WIDTH, TOP)
+    box(cell, "boundary", 0, 0, WIDTH, Y_SHIELD_BAR + 0.15)
     return cell
 
 

@@ -81,24 +81,120 @@ xln15 sonb15 son15 vdrive 0 sg13g2_inv_1
 xdet rrblb rrbl vdrive 0 sg13g2_inv_2
 
 .include layout/core_read_preset.sp
-.save v(rwlb3_1) v(rrbl) v(xdut.xcol15.rbl) v(xdut.xcol15.rblb) v(xdut.xcol1.rbl) v(xdut.xcol1.rblb)
+.save v(rwlb3_1) v(rrbl)
++ v(xdut.xcol0.rbl) v(xdut.xcol0.rblb) v(xdut.xcol1.rbl) v(xdut.xcol1.rblb) v(xdut.xcol2.rbl)
++ v(xdut.xcol2.rblb) v(xdut.xcol3.rbl) v(xdut.xcol3.rblb) v(xdut.xcol4.rbl) v(xdut.xcol4.rblb)
++ v(xdut.xcol5.rbl) v(xdut.xcol5.rblb) v(xdut.xcol6.rbl) v(xdut.xcol6.rblb) v(xdut.xcol7.rbl)
++ v(xdut.xcol7.rblb) v(xdut.xcol8.rbl) v(xdut.xcol8.rblb) v(xdut.xcol9.rbl) v(xdut.xcol9.rblb)
++ v(xdut.xcol10.rbl) v(xdut.xcol10.rblb) v(xdut.xcol11.rbl) v(xdut.xcol11.rblb) v(xdut.xcol12.rbl)
++ v(xdut.xcol12.rblb) v(xdut.xcol13.rbl) v(xdut.xcol13.rblb) v(xdut.xcol14.rbl) v(xdut.xcol14.rblb)
++ v(xdut.xcol15.rbl) v(xdut.xcol15.rblb)
 .tran 5p {t_stop}
 
-* Split of the farthest and the nearest column of half 1 when RRBL crosses half supply
+* Split of every column when RRBL crosses half supply, positive for the value read;
+* even columns read 1 (RBLB falls), odd columns 0 (RBL falls)
 .control
 run
 meas tran t_fall when v(rwlb3_1)=$&supply/2 fall=1
 meas tran t_trip when v(rrbl)=$&supply/2 fall=1
-let far_split = v(xdut.xcol15.rbl) - v(xdut.xcol15.rblb)
-let near_split = v(xdut.xcol1.rbl) - v(xdut.xcol1.rblb)
-meas tran far_at_trip find far_split at=t_trip
-meas tran near_at_trip find near_split at=t_trip
-meas tran rbl_at_trip find v(xdut.xcol15.rbl) at=t_trip
-meas tran rblb_at_trip find v(xdut.xcol15.rblb) at=t_trip
-meas tran rbl_at_fall find v(xdut.xcol15.rbl) at=t_fall
-meas tran rblb_at_fall find v(xdut.xcol15.rblb) at=t_fall
-let split_at_trip_mv = 1000 * far_at_trip
-let near_split_at_trip_mv = 1000 * near_at_trip
+let difference0 = v(xdut.xcol0.rbl) - v(xdut.xcol0.rblb)
+meas tran split0 find difference0 at=t_trip
+let difference1 = v(xdut.xcol1.rblb) - v(xdut.xcol1.rbl)
+meas tran split1 find difference1 at=t_trip
+let difference2 = v(xdut.xcol2.rbl) - v(xdut.xcol2.rblb)
+meas tran split2 find difference2 at=t_trip
+let difference3 = v(xdut.xcol3.rblb) - v(xdut.xcol3.rbl)
+meas tran split3 find difference3 at=t_trip
+let difference4 = v(xdut.xcol4.rbl) - v(xdut.xcol4.rblb)
+meas tran split4 find difference4 at=t_trip
+let difference5 = v(xdut.xcol5.rblb) - v(xdut.xcol5.rbl)
+meas tran split5 find difference5 at=t_trip
+let difference6 = v(xdut.xcol6.rbl) - v(xdut.xcol6.rblb)
+meas tran split6 find difference6 at=t_trip
+let difference7 = v(xdut.xcol7.rblb) - v(xdut.xcol7.rbl)
+meas tran split7 find difference7 at=t_trip
+let difference8 = v(xdut.xcol8.rbl) - v(xdut.xcol8.rblb)
+meas tran split8 find difference8 at=t_trip
+let difference9 = v(xdut.xcol9.rblb) - v(xdut.xcol9.rbl)
+meas tran split9 find difference9 at=t_trip
+let difference10 = v(xdut.xcol10.rbl) - v(xdut.xcol10.rblb)
+meas tran split10 find difference10 at=t_trip
+let difference11 = v(xdut.xcol11.rblb) - v(xdut.xcol11.rbl)
+meas tran split11 find difference11 at=t_trip
+let difference12 = v(xdut.xcol12.rbl) - v(xdut.xcol12.rblb)
+meas tran split12 find difference12 at=t_trip
+let difference13 = v(xdut.xcol13.rblb) - v(xdut.xcol13.rbl)
+meas tran split13 find difference13 at=t_trip
+let difference14 = v(xdut.xcol14.rbl) - v(xdut.xcol14.rblb)
+meas tran split14 find difference14 at=t_trip
+let difference15 = v(xdut.xcol15.rblb) - v(xdut.xcol15.rbl)
+meas tran split15 find difference15 at=t_trip
+
+* Take the worst column
+let worst = split0
+let worst_column = 0
+if split1 < worst
+  let worst = split1
+  let worst_column = 1
+end
+if split2 < worst
+  let worst = split2
+  let worst_column = 2
+end
+if split3 < worst
+  let worst = split3
+  let worst_column = 3
+end
+if split4 < worst
+  let worst = split4
+  let worst_column = 4
+end
+if split5 < worst
+  let worst = split5
+  let worst_column = 5
+end
+if split6 < worst
+  let worst = split6
+  let worst_column = 6
+end
+if split7 < worst
+  let worst = split7
+  let worst_column = 7
+end
+if split8 < worst
+  let worst = split8
+  let worst_column = 8
+end
+if split9 < worst
+  let worst = split9
+  let worst_column = 9
+end
+if split10 < worst
+  let worst = split10
+  let worst_column = 10
+end
+if split11 < worst
+  let worst = split11
+  let worst_column = 11
+end
+if split12 < worst
+  let worst = split12
+  let worst_column = 12
+end
+if split13 < worst
+  let worst = split13
+  let worst_column = 13
+end
+if split14 < worst
+  let worst = split14
+  let worst_column = 14
+end
+if split15 < worst
+  let worst = split15
+  let worst_column = 15
+end
+let split_at_trip_mv = 1000 * worst
+let far_split_at_trip_mv = 1000 * split15
 let t_replica_ns = 1e9 * (t_trip - t_fall)
-print split_at_trip_mv near_split_at_trip_mv t_replica_ns
+print split_at_trip_mv worst_column far_split_at_trip_mv t_replica_ns
 .endc

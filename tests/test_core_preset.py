@@ -10,11 +10,13 @@ def test_committed_preset_is_current():
     assert core_preset.TARGET.read_text() == core_preset.preset_text()
 
 
-def test_read_row_alone_holds_one():
-    print("checking that only row 12 of every column holds 1")
+def test_read_row_alternates():
+    print("checking that row 12 holds 1 in the even columns alone")
     lines = [line for line in core_preset.preset_text().splitlines() if line.startswith(".ic")]
     assert len(lines) == 256
     ones = [line for line in lines if "q)={vdd}" in line]
-    assert len(ones) == 16
+    assert len(ones) == 8
     assert all(".xb3.x0.q)={vdd}" in line for line in ones)
+    assert ".ic v(xdut.xcol14.xb3.x0.q)={vdd} v(xdut.xcol14.xb3.x0.qb)=0" in lines
+    assert ".ic v(xdut.xcol15.xb3.x0.q)=0 v(xdut.xcol15.xb3.x0.qb)={vdd}" in lines
     assert ".ic v(xdut.xcol15.xb3.x1.q)=0 v(xdut.xcol15.xb3.x1.qb)={vdd}" in lines
