@@ -48,6 +48,7 @@ def test_macro_core_is_counted():
     subcircuits = count_devices.read_subcircuits(files)
     memo = {}
     total = count_devices.count("core", subcircuits, memo)
-    # 16 cells of 6 and four block peripheries of 9, precharge, write driver, sense amplifier
-    assert memo["column"] == 4 * (4 * 6 + 9) + 3 + 12 + 11
-    assert total > 16 * memo["column"]
+    # 16 columns of 16 cells of 6, four block peripheries of 9, precharge, write driver and
+    # sense amplifier, and the replica column of 16 tied cells and four peripheries of 11
+    assert memo["array"] == 16 * (4 * (4 * 6 + 9) + 3 + 12 + 11) + 4 * (4 * 6 + 11) + 3
+    assert total > memo["array"]
