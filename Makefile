@@ -44,8 +44,9 @@ build/gds/array.gds: layout/core.py layout/column.py
 # Stimulus and array presets of the benches (generated, committed)
 stim:
 	$(PYTHON) tools/stimulus.py
+	$(PYTHON) tools/core_preset.py
 
-# Flat schematic of the drawn column (generated, committed)
+# Flat schematics of the drawn column and core (generated, committed)
 colnet:
 	$(PYTHON) tools/column_netlist.py
 
@@ -103,11 +104,12 @@ demo: $(SEQ_GATES)
 CROSSING_DIR := build/crossings
 SKEW_CROSSINGS := $(foreach corner,fs sf,$(foreach vdd,1.08 1.32,$(foreach temp,-40 105,$(corner)_$(vdd)_$(temp))))
 END_CROSSINGS := ss_1.32_105 ff_1.08_-40
-CROSSING_RUNS := $(foreach point,$(END_CROSSINGS) $(SKEW_CROSSINGS),access/$(point) column_read/$(point)) \
+CROSSING_RUNS := $(foreach point,$(END_CROSSINGS) $(SKEW_CROSSINGS),access/$(point) column_read/$(point) core_read/$(point)) \
 	$(foreach point,$(END_CROSSINGS),cell_snm/$(point) cell_wm/$(point))
 CROSSING_LOGS := $(addprefix $(CROSSING_DIR)/,$(addsuffix .log,$(CROSSING_RUNS)))
 crossing_bench = $(patsubst %/,%,$(dir $*))
 crossing_point = $(subst _, ,$(notdir $*))
+crossing_config = $(if $(filter column_read,$(crossing_bench)),signoff/column.toml,$(if $(filter core_read,$(crossing_bench)),signoff/core.toml,signoff/sram32x8.toml))
 
 crossings: $(CROSSING_LOGS)
 	$(PYTHON) tools/crossings_table.py $(CROSSING_DIR) $(CROSSING_RUNS)
@@ -115,7 +117,7 @@ crossings: $(CROSSING_LOGS)
 $(CROSSING_DIR)/%.log: rtl seqnet layout FORCE
 	@mkdir -p $(@D)
 	/usr/bin/time -o $@.time -f "cpu_seconds %U %S" \
-		signoff sim $(if $(filter column_read,$(crossing_bench)),signoff/column.toml,signoff/sram32x8.toml) \
+		signoff sim $(crossing_config) \
 		$(crossing_bench) --corner $(word 1,$(crossing_point)) \
 		--at vdd=$(word 2,$(crossing_point)) --at temp=$(word 3,$(crossing_point)) \
 		--samples 0 -j 1 --out $(CROSSING_DIR)/$* > $@ 2>&1; \

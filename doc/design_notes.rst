@@ -2176,13 +2176,14 @@ labels, because a column's SAE, WWL or RWLB label would name a different net in 
 
    * - Part
      - Size
-   * - Boundary (17 pitches x column height)
-     - 61.2 x 79.92 um, 4,891 um2
+   * - Boundary (17 pitches x column height and the shields' bar)
+     - 61.2 x 80.47 um, 4,925 um2
    * - Drawn extent (wordline straps 0.15 um past the left edge, the last column's well
        and tie 0.39 um past the right)
-     - 61.74 x 79.92 um, 4,934 um2 (signoff's ``array.area_um2``)
+     - 61.74 x 80.47 um, 4,968 um2 (signoff's ``array.area_um2``, ``signoff run
+       signoff/core.toml --only drawn``, 2026-12-24)
    * - Density, 256 bits
-     - 0.052 bits/um2
+     - 0.0515 bits/um2
 
 WL0 to WL15 and BLK0 to BLK3 are the columns' own Metal3 lines, which join at the abutted
 edges. Every per-half line runs as two straight Metal3 tracks across the array, one for each
@@ -2305,9 +2306,36 @@ The mirrored columns bring one coupling that no single column shows. The read bi
 two neighbours face each other across the shared edge, 1.35 um apart on Metal5 (RBL of
 columns 2b and 2b + 1, RBLB of columns 2b + 1 and 2b + 2), and couple by 3.78 fF over the
 column height, a quarter of each line's 15.9 fF. In fast mode, when a neighbour's line falls
-and the facing line must stay high, the facing line is pulled down by roughly 3.78 / 20 of
-the neighbour's swing, about 90 mV of the 476 mV split at SAE at ss (estimated, not
-simulated). In low-energy mode the neighbours belong to the other half and stay precharged.
-A Metal5 shield on VSS at every column edge, extracted once on 2026-12-24 and not kept,
-cut the coupling to 0.2 fF but raised each read bitline to 20.4 fF, which costs a split of the same order on
-every read, so the core is drawn without it.
+and the facing line must stay high, the facing line is pulled down with it. In low-energy
+mode the neighbours belong to the other half and stay precharged.
+
+The first extracted runs showed the loss. With the core drawn unshielded, the access at ss
+was 3.765 ns against 3.536 ns on the sixteen extracted columns, the far column's split at
+SAE fell from 476 to 405 mV because the line that stays high dropped from 0.995 to 0.919 V,
+and the sense amplifiers of the columns with an opposite neighbour resolved about 110 ps
+later (``signoff sim signoff/sram32x8.toml access --corner ss``, 2026-12-24,
+``build/v/acc_ss_x``). The core deck with opposite data in neighbours gave 180 mV at the
+replica's trip in column 1 against 249 mV with equal data (``build/v/core_ss_alt`` and
+``build/v/core_ss``). The core therefore carries a Metal5 VSS shield at every column edge and
+at both outer edges, from the foot to a Metal5 bar above the blocks, where a via joins it to
+each column's VSS track. The shields cut the coupling to about 0.2 fF and raise each read
+bitline to about 20 fF. On the shielded core every column's split at the replica's trip is
+the same for either neighbour (183 mV reading 1 and 207 mV reading 0 at ss,
+``signoff sim signoff/core.toml core_read --corner ss``, ``build/v/core_ss_sh``), and the
+access at ss is 3.656 ns with 439 mV at SAE (``build/v/acc_ss_sh``). DRC and LVS stay clean
+(``signoff run signoff/core.toml --only drawn``, 2026-12-24). The shields and their bar add
+0.55 um to the core's height.
+
+Core deck
+~~~~~~~~~
+
+``layout/core_read.sp`` is the core's own row. Kit buffers (sg13g2_buf_8), stronger than the
+macro's drivers, drive a fast-mode read of row 12 in block 3, the block farthest from the sense
+amplifiers: the precharge lines rise, BLK3 falls, WL12 rises and RWLB3 of both halves and the
+replica's RWLBR3 fall 0.5 ns later, the replica delay's budget. RRBL carries a kit inverter
+for the timer's detector and every SOP and SON a kit inverter for the byte select. Row 12
+holds 1 in the even columns and 0 in the odd ones (``layout/core_read_preset.sp``, written
+by ``tools/core_preset.py``), so each read bitline that must stay high has a neighbour whose
+facing line falls. The deck prints every column's split when RRBL crosses half supply, and
+the row ``core_read_split`` holds the smallest of the sixteen at ss to at least 120 mV, the
+split for which the replica's k = 4 read buffers are chosen.

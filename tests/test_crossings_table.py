@@ -96,3 +96,16 @@ def test_main_passes_when_every_run_gave_its_figures(tmp_path):
     write_run(tmp_path, "column_read/ss_1.32_105", "t_read_ns = 1.017150e-01\n")
     assert crossings_table.main([str(tmp_path), "column_read/ss_1.32_105"]) == 0
     assert "t_read_ns 0.1017" in (tmp_path / "table.rst").read_text()
+
+
+def test_core_run_is_read():
+    print("reading a core run and one whose split did not print")
+    import tempfile
+    with tempfile.TemporaryDirectory() as name:
+        folder = Path(name)
+        write_run(folder, "core_read/fs_1.08_-40", "split_at_trip_mv = 1.830000e+02\nworst_column = 1.400000e+01\n")
+        row = crossings_table.read_run(folder, "core_read/fs_1.08_-40")
+        assert row["error"] == ""
+        assert row["figures"] == {"split_at_trip_mv": pytest.approx(183.0)}
+        write_run(folder, "core_read/sf_1.08_-40", "far_split_at_trip_mv = 2.191000e+02\n")
+        assert "split_at_trip_mv" in crossings_table.read_run(folder, "core_read/sf_1.08_-40")["error"]

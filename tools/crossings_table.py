@@ -10,6 +10,7 @@ from pathlib import Path
 FIGURES = {
     "access": ["t_access_ns", "t_wl_to_rwlb_ns"],
     "column_read": ["t_read_ns"],
+    "core_read": ["split_at_trip_mv"],
     "cell_snm": ["hs_snm_mv"],
     "cell_wm": ["wm_mv"],
 }
