@@ -36,21 +36,21 @@ xdriver wlb iso wl vddp 0 wl_driver
 xwwdriver wwlb iso wwl vddp 0 wwl_driver
 
 * Wordline load: access gates of the other 16 columns and the replica column, and the wire
-* of sixteen drawn columns (1.42 fF each) and the replica column
+* of the core's heaviest row (extracted core, WL14 30.85 fF, of which 14.25 fF couples to WL13,
+* which stays low). The cell stands for row 14 of block row 3.
 xrow wl 0 0 0 sg13_lv_nmos w=0.15u l=0.13u m=32
-cwl wl 0 24f
+cwl wl 0 30.9f
 
-* Write wordline load: the other 62 write-access gates of the half and the wire of its eight
-* drawn columns (27.99 fF each, extracted) with the 11.4 fF link between them. The line is
-* lumped, so its far end sees no wire resistance.
+* Write wordline load: the other 62 write-access gates of the half and the wire of WWL1
+* (extracted core, 2026-12-24). The line is lumped, so its far end sees no wire resistance.
 xwwlload 0 wwl 0 0 sg13_lv_nmos w=37.2u l=0.13u
-cwwl wwl 0 235.3f
+cwwl wwl 0 241.2f
 
-* Write and read bitlines: four blocks of wire
-cwbl wbl 0 10f
-cwblb wblb 0 10f
-crbl rbl 0 20f
-crblb rblb 0 20f
+* Write and read bitlines of an inner column (extracted core, xcol13)
+cwbl wbl 0 27.8f
+cwblb wblb 0 25.8f
+crbl rbl 0 20.4f
+crblb rblb 0 19.8f
 
 * Drive a write of 0 into q with WBLB high and WBL at the level under test
 xblk blk 0 vdrive 0 sg13g2_buf_2
@@ -83,13 +83,13 @@ xbd0 busy static_low rgo0 rgo1 rgor blk0 rwlb0_0 rwlb0_1 rwlbr0 vddp 0 block_dri
 xbd1 busy static_low rgo0 rgo1 rgor blk1 rwlb1_0 rwlb1_1 rwlbr1 vddp 0 block_driver
 xbd2 busy static_low rgo0 rgo1 rgor blk2 rwlb2_0 rwlb2_1 rwlbr2 vddp 0 block_driver
 xbd3 busy static_high rgo0 rgo1 rgor blk3 rwlb3_0 rwlb3_1 rwlbr3 vddp 0 block_driver
-xrep 0 0 0 0 0 0 0 0 0 0 0 0 wl 0 0 0 blk0 blk1 blk2 blk3 rwlbr0 rwlbr1 rwlbr2 rwlbr3 rrbl rpchb vdd vddp 0 replica_column
+xrep 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl 0 blk0 blk1 blk2 blk3 rwlbr0 rwlbr1 rwlbr2 rwlbr3 rrbl rpchb vdd vddp 0 replica_column
 
 * Replica wordline load of one row, as in the core
 xrwlload rwl 0 replica_wordline_load
 
-* Block lines: 16 x 1.05 fF of drawn wire and the replica column's 1 fF, and the other
-* columns' mask gates (30 x 0.15 um, lumped 2.4 % wider as in the column read harness)
+* Block lines across the core (extracted core, BLK0 to BLK3), and the other columns' mask
+* gates (30 x 0.15 um, lumped 2.4 % wider as in the column read harness)
 cblk0 blk0 0 17.8f
 cblk1 blk1 0 17.8f
 cblk2 blk2 0 17.8f
@@ -99,11 +99,11 @@ xblkload1 0 blk1 0 0 sg13_lv_nmos w=4.6u l=0.13u
 xblkload2 0 blk2 0 0 sg13_lv_nmos w=4.6u l=0.13u
 xblkload3 0 blk3 0 0 sg13_lv_nmos w=4.6u l=0.13u
 
-* Write driver enables of the half: the enable inverters of eight write drivers, and
-* 8 x 0.97 fF of drawn wire with the 11.4 fF link
+* Write driver enables of the half: the enable inverters of eight write drivers, and the wire
+* of WEN1 (extracted core), whose 8.65 fF to WEN0 goes to ground as WEN0 stays idle
 xwenload1n 0 wen1 0 0 sg13_lv_nmos w=2.4u l=0.13u
 xwenload1p vddp wen1 vddp vddp sg13_lv_pmos w=4.8u l=0.13u
-cwen1 wen1 0 19.2f
+cwen1 wen1 0 30.6f
 
 .ic v(xtim.BUSY)=0 v(xtim.busyb)={vdd}
 .save v(wl) v(wwl) v(wlb) v(wwlb) v(xblock.x0.q) v(xblock.x0.qb)

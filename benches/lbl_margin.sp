@@ -8,8 +8,9 @@ Local bitline margin of the far block's read, with mismatch
 .csparam current_level = {read_buffer_current}
 
 xsa rbl rblb sae0 sop son vddp 0 sense_amp
-csop sop 0 2.4f
-cson son 0 2.5f
+* sense amplifier output wire of column 14 (extracted core, SOP14 and SON14)
+csop sop 0 4.08f
+cson son 0 4.13f
 
 * Byte select and output latch of the column's byte, starting with the inverse of the data
 xol sop son vddp vddp static_low static_high isob ql qlb vddp 0 out_latch

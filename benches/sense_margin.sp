@@ -12,8 +12,9 @@ Sense margin of the far block's read, with mismatch
 * .if so that they keep the same mismatch draw when the deck switches circuit.
 xsa rbl rblb sae0 sop son vddp 0 sense_amp
 xol sop son vddp vddp static_low static_high isob ql qlb vddp 0 out_latch
-csop sop 0 2.4f
-cson son 0 2.5f
+* sense amplifier output wire of column 14 (extracted core, SOP14 and SON14)
+csop sop 0 4.08f
+cson son 0 4.13f
 
 .if (circuit == 0)
 

@@ -41,7 +41,7 @@ XRD1 RRBL lbl RWLB VSS sg13_lv_nmos w=0.3u l=0.13u
 XRD2 RRBL lbl RWLB VSS sg13_lv_nmos w=0.3u l=0.13u
 XRD3 RRBL lbl RWLB VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* wire, as the extracted local bitline of a real block
-clbl lbl VSS 3.9f
-clblb lblb VSS 3.9f
+* wire of the drawn replica block (extracted core, xrep_xr3_lbl and _lblb, 2026-12-24)
+clbl lbl VSS 4.28f
+clblb lblb VSS 4.06f
 .ends

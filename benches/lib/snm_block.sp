@@ -21,5 +21,5 @@ x2 WL2 lbl lblb VDD VSS bitcell
 x3 WL3 lbl lblb VDD VSS bitcell
 xp lbl lblb WBL WBLB RBL RBLB BLK WWL RWLB VDDP VSS block_periph
 clbl lbl VSS {lbl_wire_cap}
-clblb lblb VSS {lbl_wire_cap}
+clblb lblb VSS {lblb_wire_cap}
 .ends

@@ -30,6 +30,41 @@ xol sop0 son0 sop1 son1 SEL SELB ISOB ql qlb VDDP VSS out_latch m={bits}
 xqd qlb ISO Q VDD VSS q_driver m={bits}
 xlq q_load Q VDRV VSS sg13g2_buf_4 m={bits} $ Q pin load outside the macro
 cq Q VSS {10e-15*bits} $ Q pin wire
+
+* Wire that the core adds to each column's own (extracted core, xcol6 and xcol7 against the
+* single column, 2026-12-24): the Metal5 shields on the read bitlines, the facing neighbour's
+* write bitlines, local bitlines and sense amplifier outputs. The write bitlines of neighbours
+* face each other, and the odd column's WBLB faces the next slice's even WBLB, which switches
+* as this slice's does.
+crbl_even xeven.rbl VSS {7.19e-15*bits}
+crblb_even xeven.rblb VSS {6.88e-15*bits}
+crbl_odd xodd.rbl VSS {7.18e-15*bits}
+crblb_odd xodd.rblb VSS {6.89e-15*bits}
+cwbl_even xeven.wbl VSS {1.01e-15*bits}
+cwbl_odd xodd.wbl VSS {1.29e-15*bits}
+cwbl_pair xeven.wbl xodd.wbl {15.04e-15*bits}
+cwblb_pair xeven.wblb xodd.wblb {14.47e-15*bits}
+csop_even sop0 VSS {1.65e-15*bits}
+cson_even son0 VSS {1.66e-15*bits}
+csop_odd sop1 VSS {1.65e-15*bits}
+cson_odd son1 VSS {1.66e-15*bits}
+cd_wire D VSS {0.74e-15*bits}
+clbl_even0 xeven.xb0_lbl VSS {0.28e-15*bits}
+clblb_even0 xeven.xb0_lblb VSS {0.28e-15*bits}
+clbl_even1 xeven.xb1_lbl VSS {0.28e-15*bits}
+clblb_even1 xeven.xb1_lblb VSS {0.28e-15*bits}
+clbl_even2 xeven.xb2_lbl VSS {0.28e-15*bits}
+clblb_even2 xeven.xb2_lblb VSS {0.28e-15*bits}
+clbl_even3 xeven.xb3_lbl VSS {0.28e-15*bits}
+clblb_even3 xeven.xb3_lblb VSS {0.28e-15*bits}
+clbl_odd0 xodd.xb0_lbl VSS {0.28e-15*bits}
+clblb_odd0 xodd.xb0_lblb VSS {0.28e-15*bits}
+clbl_odd1 xodd.xb1_lbl VSS {0.28e-15*bits}
+clblb_odd1 xodd.xb1_lblb VSS {0.28e-15*bits}
+clbl_odd2 xodd.xb2_lbl VSS {0.28e-15*bits}
+clblb_odd2 xodd.xb2_lblb VSS {0.28e-15*bits}
+clbl_odd3 xodd.xb3_lbl VSS {0.28e-15*bits}
+clblb_odd3 xodd.xb3_lblb VSS {0.28e-15*bits}
 .ends bit_slice
 
 * Macro: sequencer, header, shared periphery and the slice. HDR is the header's gate and
@@ -81,51 +116,64 @@ xww1 wwlb1 iso wwl1 vddp VSS wwl_driver
 * replica wordline load of one row
 xrwlload rwl VSS replica_wordline_load
 
-* wordline wire over the replica column; the extracted columns carry their own
-cwl0 wl0 VSS 1.4f
-cwl1 wl1 VSS 1.4f
-cwl2 wl2 VSS 1.4f
-cwl3 wl3 VSS 1.4f
-cwl4 wl4 VSS 1.4f
-cwl5 wl5 VSS 1.4f
-cwl6 wl6 VSS 1.4f
-cwl7 wl7 VSS 1.4f
-cwl8 wl8 VSS 1.4f
-cwl9 wl9 VSS 1.4f
-cwl10 wl10 VSS 1.4f
-cwl11 wl11 VSS 1.4f
-cwl12 wl12 VSS 1.4f
-cwl13 wl13 VSS 1.4f
-cwl14 wl14 VSS 1.4f
-cwl15 wl15 VSS 1.4f
+* Wire loads are the drawn core's (signoff extract signoff/core.toml array, 2026-12-24, each a
+* net's total with its couplings counted in full) less what the slice's 16 extracted columns
+* carry. The two halves' tracks of a per-half line keep their coupling, because in fast mode
+* both switch together and in low-energy mode one switches alone.
 
-* links of the per-half lines across the other half's pitches
-cwwl0 wwl0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-cwwl1 wwl1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-csae0 sae0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-csae1 sae1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-cpchb0 pchb0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-cpchb1 pchb1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-cwen0 wen0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-cwen1 wen1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+* wordline wire over the replica column and the core's own couplings. WL5, WL9 and WL13 carry
+* about 1.1 fF less in the core than in 16 single columns, so they get none.
+cwl0 wl0 VSS 1.41f
+cwl1 wl1 VSS 0.41f
+cwl2 wl2 VSS 0.43f
+cwl3 wl3 VSS 0.77f
+cwl4 wl4 VSS 1.43f
+cwl6 wl6 VSS 0.43f
+cwl7 wl7 VSS 0.77f
+cwl8 wl8 VSS 1.43f
+cwl10 wl10 VSS 0.43f
+cwl11 wl11 VSS 0.77f
+cwl12 wl12 VSS 1.43f
+cwl14 wl14 VSS 0.44f
+cwl15 wl15 VSS 0.81f
 
-* block drivers; BLK wire over the replica column and the RWLB links of each half
+* per-half tracks across the core (WWL 241.76 and 241.23 fF, SAE 52.68 and 51.47 fF, PCHB 26.65
+* and 26.82 fF, WEN 29.64 and 30.64 fF) less eight columns each and the pair coupling
+cwwl0 wwl0 VSS 8.4f
+cwwl1 wwl1 VSS 7.9f
+cwwl_pair wwl0 wwl1 9.43f
+csae0 sae0 VSS 11.2f
+csae1 sae1 VSS 9.9f
+csae_pair sae0 sae1 4.48f
+cpchb0 pchb0 VSS 13.8f
+cpchb1 pchb1 VSS 14f
+cpchb_pair pchb0 pchb1 3.05f
+cwen0 wen0 VSS 13.2f
+cwen1 wen1 VSS 14.2f
+cwen_pair wen0 wen1 8.65f
+
+* block drivers; BLK wire over the replica column (17.78 fF less 16 columns), and RWLB of each
+* half (42.81 and 44.48 fF) less eight columns and the 7.69 fF pair coupling, which is kept
 xbd0 busy dec0 rgo0 rgo1 rgor blk0 rwlb0_0 rwlb0_1 rwlbr0 vddp VSS block_driver
 cblk0 blk0 VSS 1f
-crwlb0_0 rwlb0_0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-crwlb0_1 rwlb0_1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+crwlb0_0 rwlb0_0 VSS 19.1f
+crwlb0_1 rwlb0_1 VSS 21.1f
+crwlb0_pair rwlb0_0 rwlb0_1 7.69f
 xbd1 busy dec1 rgo0 rgo1 rgor blk1 rwlb1_0 rwlb1_1 rwlbr1 vddp VSS block_driver
 cblk1 blk1 VSS 1f
-crwlb1_0 rwlb1_0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-crwlb1_1 rwlb1_1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+crwlb1_0 rwlb1_0 VSS 19.1f
+crwlb1_1 rwlb1_1 VSS 20.7f
+crwlb1_pair rwlb1_0 rwlb1_1 7.69f
 xbd2 busy dec2 rgo0 rgo1 rgor blk2 rwlb2_0 rwlb2_1 rwlbr2 vddp VSS block_driver
 cblk2 blk2 VSS 1f
-crwlb2_0 rwlb2_0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-crwlb2_1 rwlb2_1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+crwlb2_0 rwlb2_0 VSS 19.1f
+crwlb2_1 rwlb2_1 VSS 20.7f
+crwlb2_pair rwlb2_0 rwlb2_1 7.69f
 xbd3 busy dec3 rgo0 rgo1 rgor blk3 rwlb3_0 rwlb3_1 rwlbr3 vddp VSS block_driver
 cblk3 blk3 VSS 1f
-crwlb3_0 rwlb3_0 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-crwlb3_1 rwlb3_1 VSS 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+crwlb3_0 rwlb3_0 VSS 19.1f
+crwlb3_1 rwlb3_1 VSS 20.7f
+crwlb3_pair rwlb3_0 rwlb3_1 7.69f
 
 * replica column
 xrep wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3

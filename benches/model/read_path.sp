@@ -77,50 +77,75 @@ xbd3 busy dec3 rgo0 rgo1 rgor blk3 rwlb3_0 rwlb3_1 rwlbr3 vddp 0 block_driver
 
 * replica wordline load of one row
 xrwlload rwl 0 replica_wordline_load
-cwwl0 wwl0 0 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
-cwwl1 wwl1 0 11.4f $ 8 foreign pitches x 1.42 fF, the drawn column's Metal3 track
+
+* write wordlines and write driver enables, idle through a read: the wire of the core's lines
+* less column 15's own (extracted core, WWL0, WWL1, WEN0 and WEN1, 2026-12-24)
+cwwl0 wwl0 0 241.8f
+cwwl1 wwl1 0 213.2f
+cwen0 wen0 0 29.6f
+cwen1 wen1 0 29.7f
 
 * replica column and column 15
 xrep wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlbr0 rwlbr1 rwlbr2 rwlbr3 rrbl rpchb vdd vddp 0 replica_column
 xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 blk0 blk1 blk2 blk3 rwlb0_1 rwlb1_1 rwlb2_1 rwlb3_1
 + wwl1 pchb1 wen1 d7_l sae1 sop15 son15 vdd vddp 0 column
 
-* Wire loads of the other columns are the drawn column's, extracted at ss (capacitance only).
+* Wire loads are the drawn core's (signoff extract signoff/core.toml array, 2026-12-24, each a
+* net's total with its couplings counted in full) less what column 15's own extraction carries.
+* Couplings go to ground except between the two halves' tracks of RWLB3, SAE and PCHB, which
+* switch together in fast mode.
 
-* wordline 15: access gates (2 x 0.15 um) and wire (1.24 fF) of the other 15 columns, and the replica column's wire
+* read bitlines and sense amplifier outputs of column 15: the core's Metal5 shields and the
+* facing neighbour add to the single column's wire (RBL 20.37 against 13.19 fF, RBLB 19.71
+* against 12.89 fF, SON15 4.13 against 2.47 fF, SOP15 2.76 against 2.43 fF)
+cxcol15_rbl xcol15.rbl 0 7.18f
+cxcol15_rblb xcol15.rblb 0 6.82f
+cson15 son15 0 1.66f
+csop15 sop15 0 0.33f
+
+* wordline 15: access gates (2 x 0.15 um) of the other 15 columns, and the core's WL15 (20.58 fF)
+* less column 15's 1.24 fF
 xwlload 0 wl15 0 0 sg13_lv_nmos w=4.5u l=0.13u
-cwl15 wl15 0 20f
+cwl15 wl15 0 19.3f
 
-* block line 3: mask gates (2 x 0.15 um) and wire (1.05 fF) of the other 15 columns, and the replica column's wire
+* block line 3: mask gates (2 x 0.15 um) of the other 15 columns, and the core's BLK3 (17.78 fF)
+* less column 15's 1.05 fF
 xblkload 0 blk3 0 0 sg13_lv_nmos w=4.5u l=0.13u
-cblk3 blk3 0 16.8f
+cblk3 blk3 0 16.7f
 
-* read wordline of block row 3, odd half: head switches (0.6 um), read buffer sources (2 x 0.3 um) and
-* wire (2.0 fF) of the seven other odd columns and the line's 11.4 fF link; each column reads its own 1 onto a
-* read bitline of 13 fF
-crwlb3_1 rwlb3_1 0 25.4f
+* read wordline of block row 3, odd half: head switches (0.6 um) and read buffer sources (2 x 0.3 um)
+* of the seven other odd columns, and the core's RWLB3_1 (44.48 fF) less column 15's 2.01 fF and the
+* 7.69 fF to RWLB3_0, which is kept; each column reads its own 1 onto its read bitline (extracted
+* core, columns 1 to 13)
+crwlb3_1 rwlb3_1 0 34.8f
+crwlb3_pair rwlb3_0 rwlb3_1 7.69f
 xhead1 vddp rwlb3_1 vddp vddp sg13_lv_pmos w=4.2u l=0.13u
 xread1 rbl_odd vddp rwlb3_1 0 sg13_lv_nmos w=2.1u l=0.13u
 xoff1 rblb_odd 0 rwlb3_1 0 sg13_lv_nmos w=2.1u l=0.13u
-crbl_odd rbl_odd 0 91f
-crblb_odd rblb_odd 0 91f
+crbl_odd rbl_odd 0 142.6f
+crblb_odd rblb_odd 0 138.5f
 xpc_odd rbl_odd rblb_odd pchb1 vddp precharge
 
-* the even half reads too in fast mode: its eight columns lumped alike
-crwlb3_0 rwlb3_0 0 27.4f
+* the even half reads too in fast mode: its eight columns lumped alike (RWLB3_0 42.81 fF less
+* the 7.69 fF pair)
+crwlb3_0 rwlb3_0 0 35.1f
 xhead0 vddp rwlb3_0 vddp vddp sg13_lv_pmos w=4.8u l=0.13u
 xread0 rbl_even vddp rwlb3_0 0 sg13_lv_nmos w=2.4u l=0.13u
 xoff0 rblb_even 0 rwlb3_0 0 sg13_lv_nmos w=2.4u l=0.13u
-crbl_even rbl_even 0 104f
-crblb_even rblb_even 0 104f
+crbl_even rbl_even 0 163.1f
+crblb_even rblb_even 0 158.2f
 xpc_even rbl_even rblb_even pchb0 vddp precharge
 
-* sense enables and precharges: tails (1 um), reset devices (1.4 um) and wire (4.6 fF) of the other
-* sense amplifiers, precharge gates (1.5 um) and wire (1.2 fF) of the other columns
-csae1 sae1 0 43.8f
-csae0 sae0 0 48.4f
-cpchb1 pchb1 0 20f
-cpchb0 pchb0 0 21.2f
+* sense enables and precharges: tails (1 um) and reset devices (1.4 um) of the other sense
+* amplifiers, precharge gates (1.5 um) of the other columns, and the core's SAE0 (52.68 fF), SAE1
+* (51.47 fF less column 15's 4.63), PCHB0 (26.65 fF) and PCHB1 (26.82 fF less column 15's 1.23), less
+* the kept pair couplings of 4.48 fF (SAE) and 3.05 fF (PCHB)
+csae1 sae1 0 42.4f
+csae0 sae0 0 48.2f
+csae_pair sae0 sae1 4.48f
+cpchb1 pchb1 0 22.5f
+cpchb0 pchb0 0 23.6f
+cpchb_pair pchb0 pchb1 3.05f
 xsaeload1n 0 sae1 0 0 sg13_lv_nmos w=7u l=0.13u
 xsaeload1p vddp sae1 vddp vddp sg13_lv_pmos w=9.8u l=0.13u
 xsaeload0n 0 sae0 0 0 sg13_lv_nmos w=8u l=0.13u

@@ -7,8 +7,19 @@ xr2 WL8 WL9 WL10 WL11 RRBL BLK2 RWLBR2 VDD VDDP VSS replica
 xr3 WL12 WL13 WL14 WL15 RRBL BLK3 RWLBR3 VDD VDDP VSS replica
 xpc RRBL RRBL RPCHB VDDP precharge
 
-* wire, as the extracted read bitline of the drawn column
-crrbl RRBL VSS 13f
+* Wire of the drawn replica column (extracted core, RRBL, RWLBR0 to RWLBR3 and RPCHB,
+* 2026-12-24). RRBL carries 23.96 fF, of which 1.09 fF couples to each RWLBR. Those couplings
+* stay in, because the falling RWLBR of the read block pulls RRBL down as it starts to discharge.
+crrbl RRBL VSS 19.6f
+crrbl_rwlbr0 RRBL RWLBR0 1.09f
+crrbl_rwlbr1 RRBL RWLBR1 1.09f
+crrbl_rwlbr2 RRBL RWLBR2 1.09f
+crrbl_rwlbr3 RRBL RWLBR3 1.09f
+crwlbr0 RWLBR0 VSS 1.96f
+crwlbr1 RWLBR1 VSS 1.96f
+crwlbr2 RWLBR2 VSS 1.96f
+crwlbr3 RWLBR3 VSS 1.96f
+crpchb RPCHB VSS 1.07f
 .ends
 
 * Replica wordline load: the access gates of one row (16 columns x 2 and the replica's 2),
