@@ -2311,3 +2311,250 @@ simulated). In low-energy mode the neighbours belong to the other half and stay 
 A Metal5 shield on VSS at every column edge, extracted once on 2026-12-24 and not kept,
 cut the coupling to 0.2 fF but raised each read bitline to 20.4 fF, which costs a split of the same order on
 every read, so the core is drawn without it.
+
+Decks with the drawn core's loads
+---------------------------------
+
+The column deck (``benches/lib/read_column.sp``), the model's read path and slice
+(``benches/model/read_path.sp``, ``benches/model/macro_slice.sp``), the timer run of
+``cell_wm``, the replica column (``cells/levels/replica_column.sp``), the replica block
+(``cells/replica.sp``) and the local block of the cell benches (``cells/levels/lblock.sp``) now
+take their wire loads from the extracted core, the one with the Metal5 shields at every column
+edge (``signoff extract signoff/core.toml array``, 2026-12-24,
+``build/extracted/array.spice``, read with ``tools/net_capacitance.py``). Each figure is a net's
+total with its couplings counted in full. Where a deck holds drawn columns
+(``signoff extract signoff/column.toml column``, same day), its lump is the core's total less
+what those columns carry.
+
+Couplings go to ground, with three exceptions. RBL and RBLB keep their 2.58 fF as before. The
+two halves' tracks of RWLB (7.69 fF), SAE (4.48 fF), PCHB (3.05 fF), WEN (8.65 fF) and WWL
+(9.43 fF) are kept as coupling capacitors wherever a deck has both halves, because in fast
+mode both tracks switch together and in low-energy mode one switches alone. RRBL keeps its
+1.09 fF to each RWLBR, because the falling RWLBR of the read block pulls RRBL down as it starts
+to discharge.
+
+The column deck stands for column 14, the far column of half 0, and carries the core's
+totals on every line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Before (fF)
+     - Drawn core (fF)
+   * - RBL, RBLB of the read column
+     - 10.6, 10.3, and 2.58 between them
+     - 17.8, 17.2, and 2.58 (totals 20.38, 19.77)
+   * - RBL, RBLB of the other columns, half 0 (7) and half 1 (8)
+     - 74.2, 72.1, 18.1 and 84.8, 82.4, 20.6
+     - 124.6, 120.4, 18.0 and 142.4, 137.6, 20.6
+   * - WBL, WBLB of the read column
+     - 11.5, 11.3
+     - 27.5, 25.8, each with 15.04 to the facing write bitline of a neighbour
+   * - LBL, LBLB of a block (``lblock``)
+     - 3.9, 3.9
+     - 4.22, 4.16
+   * - LBL, LBLB of the lumped blocks, 7 and 8 columns
+     - 27.3 and 31.2
+     - 29.5, 29.1 and 33.7, 33.1
+   * - WL15
+     - 21.2
+     - 20.6
+   * - BLK0 to BLK3
+     - 17.8
+     - 17.8
+   * - RWLB3 of half 0 and half 1
+     - 27.5 each
+     - 35.1 and 36.8, with 7.69 between them
+   * - RWLB of the idle blocks
+     - 27.5
+     - 42.8 (half 0), 44.5 to 44.8 (half 1)
+   * - SAE0, SAE1
+     - 48.4 each
+     - 48.2 and 47.0, with 4.48 between them
+   * - PCHB0, PCHB1
+     - 21.2 each
+     - 23.6 and 23.8, with 3.05 between them
+   * - WEN0, WEN1
+     - 19.2 each
+     - 29.6, 30.6
+   * - WWL0, WWL1
+     - 235.3 each
+     - 241.8, 241.2
+   * - SOP, SON (sense_margin and lbl_margin)
+     - 2.4, 2.5
+     - 4.08, 4.13
+   * - RRBL
+     - 13
+     - 19.6, with 1.09 to each of RWLBR0 to RWLBR3 (total 23.96)
+   * - RWLBR0 to RWLBR3, RPCHB
+     - none
+     - 1.96 with the 1.09 to RRBL, 1.07
+   * - LBL, LBLB of a replica block
+     - 3.9, 3.9
+     - 4.28, 4.06
+
+The read path of the model holds the extracted column 15, and the slice holds 16 extracted
+columns (two columns, each with m = 8), so their lumps are what the core adds to those.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - ``read_path.sp`` before / now (fF)
+     - ``macro_slice.sp`` before / now (fF)
+   * - WL15 (read path), each WL (slice)
+     - 20 / 19.3
+     - 1.4 / 0.41 to 1.43, none on WL5, WL9 and WL13, which carry about 1.1 fF less in the
+       core than in 16 single columns
+   * - BLK3, each BLK
+     - 16.8 / 16.7
+     - 1 / 1
+   * - RWLB of half 1, half 0
+     - 25.4, 27.4 / 34.8, 35.1 and 7.69 between them
+     - 11.4 each / 19.1, 20.7 to 21.1 and 7.69 between them
+   * - SAE1, SAE0
+     - 43.8, 48.4 / 42.4, 48.2 and 4.48
+     - 11.4 each / 9.9, 11.2 and 4.48
+   * - PCHB1, PCHB0
+     - 20, 21.2 / 22.5, 23.6 and 3.05
+     - 11.4 each / 14, 13.8 and 3.05
+   * - WEN1, WEN0
+     - none / 29.7, 29.6
+     - 11.4 each / 14.2, 13.2 and 8.65
+   * - WWL1, WWL0
+     - 11.4 each / 213.2, 241.8
+     - 11.4 each / 7.9, 8.4 and 9.43
+   * - RBL, RBLB of the other columns, odd and even half
+     - 91, 91 and 104, 104 / 142.6, 138.5 and 163.1, 158.2
+     -
+   * - Added to each drawn column's RBL and RBLB
+     - none / 7.18, 6.82 (column 15)
+     - none / 7.19, 6.88
+   * - Added to each drawn column's WBL and WBLB
+     -
+     - none / 1.0 to 1.3 to ground, and 15.04 (WBL) and 14.47 (WBLB) between the even and
+       the odd column
+   * - Added to SOP and SON
+     - none / 0.33, 1.66 (column 15)
+     - none / 1.65, 1.66
+   * - Added to each local bitline and D
+     -
+     - none / 0.28 and 0.74
+
+The internal nets of a drawn column take their lump by its flat name (``xcol15.rbl``), which
+ngspice joins to the column's own node.
+
+``cell_wm`` now stands for row 14, the heaviest row of the core (WL14 30.85 fF, of which
+14.25 fF couples to WL13, which stays low), where it took row 12 with 24 fF before. Its WWL1
+carries 241.2 fF instead of 235.3 fF and WEN1 30.6 fF instead of 19.2 fF. Its write and read
+bitlines carry an inner column's wire (27.8, 25.8, 20.4 and 19.8 fF instead of 10, 10, 20 and
+20 fF), although they are held by sources in this bench.
+
+Agreement with the whole macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs below are of 2026-12-24. The "before" runs were made on a copy of the branch at commit
+46f16e0 in ``build/base``, with the same command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Now
+     - Whole macro
+   * - Column deck, split at SAE at ss, smaller of the two reads
+       (``sense_margin --corner ss --samples 0``)
+     - 464.7 mV, 5.9 % over (``build/runs/sm_ss_before``)
+     - 427.7 mV, 2.5 % under (``build/runs/sm_ss_nom1``)
+     - 438.9 mV (``access --corner ss``, ``build/runs/acc_ss``)
+   * - Model's access time at ss (``model --corner ss``)
+     - 3.461 ns from the stage delays, 5.3 % under (``build/runs/model_ss_before``)
+     - 3.552 ns, 2.85 % under (``build/runs/model_ss``)
+     - 3.656 ns (in the same model run)
+   * - Model's access time at tt (``model --corner tt``)
+     -
+     - 2.117 ns, 2.05 % under (``build/runs/model_tt``)
+     - 2.161 ns (in the same model run)
+   * - ``cell_wm`` nominal at sf, 1.08 V, -40 C (``--samples 0``)
+     - 245 mV, WL pulse 1.665 ns (``build/runs/wm_sf_cold_before``)
+     - 245 mV, WL pulse 1.733 ns (``build/runs/wm_sf_cold_after``)
+     -
+
+The "before" model run stopped at its whole-macro access step with "unknown subckt array",
+because the bench's cell list did not yet name the core, so its access error is taken against
+``build/runs/acc_ss``. The bench now lists ``array``. The model's stage from RWLB to SAE is
+617.8 ps at ss against 538.7 ps before, and the macro's is 601.0 ps (the read of 0xFF in
+``build/runs/acc_ss``). Its read energies at ss rose from 2.119 to 2.324 pJ (fast) and from
+1.512 to 1.643 pJ (low energy), and a write from 1.517 to 1.718 pJ. The model's defaults in
+``model/sram32x8_defaults.svh`` are the tt run's figures (access 2.117 ns against 2.051 ns
+before, F 1.252 pJ, H 1.690 pJ, write 2.208 pJ, standby 0.0148 uA).
+
+The cell benches share ``lblock``, so their local bitlines carry 4.22 and 4.16 fF now. The
+nominal half-select margin at fs, 1.08 V, 105 C fell from 153.1 to 145.3 mV
+(``build/runs/snm_fs_hot_before``, ``build/runs/snm_fs_hot_after``) and the read margin at fs
+from 160.9 to 153.1 mV (``build/runs/rsnm_fs_before``, ``build/runs/rsnm_fs_after``).
+
+Rows on the changed decks
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 20-sample runs below (``--samples 20 -j 2``, or ``-j 1`` for cell_snm, 2026-12-24, the
+default seed) meet their rows. CI runs 50 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+     - Run folder
+   * - sense_margin
+     - ss
+     - 370.0
+     - 48.1
+     - 225.6
+     - ``build/runs/sm_ss_mc20``
+   * - lbl_margin
+     - ss
+     - 516.9
+     - 19.7
+     - 457.7
+     - ``build/runs/lbl_ss_mc20``
+   * - half_select_snm (cell_snm)
+     - fs, 1.08 V, 105 C
+     - 148.8
+     - 9.0
+     - 122.0
+     - ``build/runs/snm_fs_hot_mc20``
+
+The sense margin's offset sigma in that run is 45.6 mV. Not run: sense_margin at fs, lbl_margin
+at sf and fs, read_snm and cell_wm with mismatch, and the model at ff, sf and fs.
+
+Read of 0 against read of 1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck's split agrees with the macro's read of 0xFF (436.1 against 438.9 mV, 0.6 % under),
+but the macro's read of 0x00 splits 21 mV more (460.2 mV), and the deck's read of 0 splits
+8 mV less than its read of 1. A copy of the macro's access deck with more nodes saved
+(``build/runs/acc_trace``, ngspice on the copy) shows that the difference between the two
+reads is not the data alone. Column 14, which reads a 0 in both, splits 453 mV in the first
+read and 478 mV in the second. Its LBLB, which rises in both reads, is at 0.80 V 200 ps after
+RWLB falls in the first read and at 0.83 V in the second. In the first read column 15 reads a
+1, so its LBL rises beside column 14's low LBL, which faces it across the shared edge with
+0.50 fF. That would slow column 14's cross-coupled pair, but it was not simulated on its own.
+Column 15 is at the edge of the core, so its LBLB carries 3.96 fF against 4.22 fF on LBL, and
+a read of 0 raises the lighter line. The deck with column 15's LBLB (3.96 fF) on a copy of its
+netlist (``build/runs/sm_trace2``) splits 438.1 mV in the read of 0, 10.4 mV more, so the
+split follows the rising local bitline's load closely.
+The stage delays of the deck follow the macro's within 15 ps from BLK to SAE (BLK to the
+replica wordline 849 against 857 ps, the replica wordline to RWLB 708 against 723 ps, RWLB
+to RRBL at half supply 304 against 290 ps, RRBL to SAE 300 against 311 ps).
+
+Two differences remain that the deck does not model. VDDP is a source at VDD in the deck,
+while the macro's VDDP behind the header is at 1.064 V as RWLB falls and 1.046 V as SAE rises.
+The deck's SAE also rises faster (10 to 90 % in 119 ps, with a 5 ps step bound, against 146 to
+150 ps in the macro). The deck's split moves by about 5 mV with that step bound (431.0 and
+422.3 mV against 436.1 and 427.7 mV), so figures closer than about 1 % are not resolved.
