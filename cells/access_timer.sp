@@ -94,7 +94,7 @@ XD7 d2 BLKF2 d3 VSS sg13_lv_nmos w=0.8u l=0.13u
 XD8 d3 BLKF3 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 
 * replica read bitline detector, trips near half supply
-XT1 sgo RRBL VDDP VDDP sg13_lv_pmos w=2.4u l=0.13u $ trips at 0.56 V at ss; the wide pMOS drives both SAE gates and the WL-off gate
+XT1 sgo RRBL VDDP VDDP sg13_lv_pmos w=3.2u l=0.13u $ drives both SAE gates and the WL-off gate; 2.4 um took 134 ps from RRBL at half supply at ss
 XT2 sgo RRBL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * wordline off request, wloffb = NOR(sgo, ISO)

@@ -21,6 +21,6 @@ XB1 QLB rstb VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
 XB2 QLB QL VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
 XB3 QLB ISOB VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
 XB4 QLB rstb nb1 VSS sg13_lv_nmos w=0.6u l=0.13u
-XB5 nb1 QL nb2 VSS sg13_lv_nmos w=0.6u l=0.13u
-XB6 nb2 ISOB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XB5 nb1 QL nb2 VSS sg13_lv_nmos w=1.2u l=0.13u $ QL arrives last in a read of 1, so its device and the one below are widened
+XB6 nb2 ISOB VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 .ends
