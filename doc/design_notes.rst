@@ -2311,3 +2311,189 @@ simulated). In low-energy mode the neighbours belong to the other half and stay 
 A Metal5 shield on VSS at every column edge, extracted once on 2026-12-24 and not kept,
 cut the coupling to 0.2 fF but raised each read bitline to 20.4 fF, which costs a split of the same order on
 every read, so the core is drawn without it.
+
+Access margin on the drawn core
+-------------------------------
+
+With the drawn core extracted, the access at ss read in 3.656 ns against 3.536 ns before, and
+the project row ``access_time_margin`` (at most 3.6 ns) was missed. Every run below is
+``signoff sim signoff/sram32x8.toml access --corner ss -j 1`` of 2026-12-24. The attempts
+that changed the timer ran on copies of the worktree, with their folders under
+``build/runs/``.
+
+The last Q edge of a read of 1 comes from the output latch of bit 0 (column 1), not from the
+column whose SON the stage figures take (column 15). Q7 rose 42 ps before Q0 at ss
+(``acc_ss_base``). The cause is in the drawn core. Mirrored neighbours put their sense
+amplifier output tracks on Metal4 0.45 um apart over the 7.3 um of the sense amplifier, so
+SON of columns 2b and 2b + 1 couple by 1.56 fF, and SOP of columns 2b + 1 and 2b + 2 by as
+much (``python3 tools/net_capacitance.py build/runs/acc_ss_base/netlists/array.spice SON15``).
+That is a third of each output's 4.1 fF, against 2.5 fF on the column alone. The access bench
+reads 0xFF at address 31 while address 30 holds 0x00, so neighbours resolve opposite values,
+and the falling output of one latch pulls down the output that must stay high in the next.
+Column 15 has no SOP neighbour and resolves faster. A probe copy of the landed deck with the
+latch and output nodes saved (``build/runs/probe_base``) gave these times after the clock
+edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node (ns after CLK)
+     - Bit 0
+     - Bit 7
+   * - SON of the odd column falls
+     - 3.011
+     - 3.002
+   * - setb (after the byte select)
+     - 3.103
+     - 3.077
+   * - QL rises
+     - 3.237
+     - 3.207
+   * - QLB falls
+     - 3.381
+     - 3.339
+   * - data rises (Q driver)
+     - 3.474
+     - 3.428
+   * - datab falls
+     - 3.559
+     - 3.516
+   * - Q rises
+     - 3.656
+     - 3.614
+
+The same probe shows the replica's local bitline at half supply 115 ps after its RWLB falls,
+against 105 ps in column 15, so the replica's heavier LBL costs only about 10 ps. Its RWLB,
+with 3 fF of wire, falls 144 ps before the real block's (44 fF). RRBL carries 24.0 fF in all
+with the shields. Most of the time between RRBL at half supply and SAE is the detector
+(134 ps to sgo at half supply), then the SAE gate (78 ps) and driver (98 ps).
+
+The output path from SON to Q was 645 ps in six gates, so it was sized first. The byte select
+and the gates on setb and rstb were left alone, because they load the sense amplifier's
+outputs. The attempts were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Access (ns)
+     - RRBL to SAE (ns)
+     - Q0 fall, read of 0 (ns)
+     - Split at SAE (mV)
+     - Run folder
+   * - Landed
+     -
+     - 3.656
+     - 0.311
+     - 3.539
+     - 439
+     - ``acc_ss_base``
+   * - A
+     - Q driver NOR 1.6/0.4 um, output inverter 1.2/0.6 um, QLB stack 1.2 um below its rstb device
+     - 3.616
+     - 0.311
+     - 3.566
+     - 439
+     - ``acc_ss_A``
+   * - B
+     - A, and the SAE gate 4 um and driver 12/6 um
+     - 3.610
+     - 0.315
+     - 3.558
+     - 446
+     - ``acc_ss_B``
+   * - C
+     - A, the detector pull-up 3.2 um and the NOR's nMOS 0.6 um
+     - 3.616
+     - 0.297
+     - 3.530
+     - 427
+     - ``acc_ss_C``
+   * - D
+     - C, and the detector nMOS 0.4 um
+     - 3.615
+     - 0.295
+     - 3.526
+     - 426
+     - ``acc_ss_D``
+   * - E (committed)
+     - A, and the detector pull-up 3.2 um
+     - 3.601
+     - 0.297
+     - 3.553
+     - 427
+     - ``acc_ss_E``
+   * - F
+     - E, with the detector pull-up 4 um
+     - 3.603
+     - 0.287
+     - 3.553
+     - 421
+     - ``acc_ss_F``
+
+The wider SAE gate of attempt B loads sgo as much as it gains in the driver, so it was
+dropped. The NOR's wider nMOS of attempt C speeds the read of 0 by 36 ps but loads QLB in the
+read of 1 by as much as the detector gains. The detector's narrower nMOS of attempt D moves
+its trip up and gains 1 ps, so it was dropped too. A wider detector pull-up still (attempt F)
+brings SAE 9 ps earlier, but the smaller split slows the latch and the output path by as
+much. The planted Q pull-up fault
+(``tests/faults/q_pullup_decimal_slip.patch``) takes the new context of the output stages.
+
+The committed circuit (E) reads in 3.601 ns at ss, 55 ps faster than the landed circuit, so
+``access_time_margin`` is still missed, by 1 ps, and the 60 ps aimed at are not reached. The
+split at SAE falls from 439 to 427 mV, because SAE comes 14 ps earlier after RRBL. The core
+deck runs none of the changed cells, because it drives the core from kit buffers, so it was
+not rerun. It gave a worst split of 183 mV at the replica's trip before the change (``signoff sim signoff/core.toml core_read --corner
+ss``, 2026-12-24, ``build/runs/core_ss_base``).
+
+Two changes that the figures point to are not made. The first is the output tracks of the
+sense amplifier. Moving SON and SOP off the column's edge tracks, or shielding them from the
+neighbour, is a change to ``layout/column.py`` and to the column's own sign-off, and the
+difference between bit 0 and bit 7 (42 ps at ss) is what it can win at most. The second is the
+replica's head switch and pair. Widening them in ``replica_periph`` would win about the
+10 ps by which the replica's LBL lags a real one, and it needs the drawn read and pull-up
+strips of the block periphery redrawn.
+
+The other rows ran once on the committed circuit with ``signoff sim signoff/sram32x8.toml``
+on 2026-12-24. No run of the landed drawn core at tt or ff was made, so those two access
+figures can only be set against the CI run, which had the column drawn but not the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (command options)
+     - Result
+     - CI run
+     - Run folder (``build/runs/``)
+   * - sense_margin (``--corner ss --samples 20``)
+     - 247.7 mV, mean - 3 sigma
+     - 237 mV (50 samples)
+     - ``sense_ss_E``
+   * - lbl_margin (``--corner ss --samples 20``)
+     - 457.1 mV, mean - 3 sigma
+     - 451 mV (50 samples)
+     - ``lbl_ss_E``
+   * - cell_wm (``--corner sf --at temp=-40 --samples 0``)
+     - 245 mV nominal, wordline pulse 1.670 ns
+     - 173 mV, mean - 3 sigma
+     - ``wm_sf_cold_E``
+   * - write_release (``--corner ss``)
+     - 1,274 ps, written node 1.08 V
+     - 1,196 ps
+     - ``wr_ss_E``
+   * - write_release (``--corner ff``)
+     - 568 ps
+     - 536 ps
+     - ``wr_ff_E``
+   * - access (``--corner tt``)
+     - 2.134 ns
+     - 2.090 ns
+     - ``acc_tt_E``
+   * - access (``--corner ff``)
+     - 1.481 ns
+     - 1.463 ns
+     - ``acc_ff_E``
+
+The Q driver is on the always-on supply, and its wider output inverter and NOR add about
+0.3 um of off nMOS and 0.8 um of off pMOS a bit in standby. The standby rows were not run.
