@@ -14,7 +14,7 @@ DEMO_DIR := build/seq_demo
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl seqnet layout stim colnet sim test unit signoff test-rtl seq-bench demo crossings plots clean
+.PHONY: all rtl seqnet layout extract stim colnet sim test unit signoff test-rtl seq-bench demo crossings plots clean
 
 all: rtl seqnet layout
 
@@ -41,6 +41,16 @@ build/gds/column.gds: layout/column.py
 build/gds/array.gds: layout/core.py layout/column.py
 	$(KLAYOUT_PYTHON) layout/core.py build/gds
 
+# Extracted core for the macro's benches: Magic's netlist with the couplings under 0.1 fF
+# between two columns' own nets lumped to VSS on both nets. Those couplings hold 11 of the
+# 302 fF that joins the columns, but they join the columns' blocks of the circuit matrix,
+# and KLU's fill-in grew from 22,530 to 69,426 entries with them.
+extract: build/extracted/array_lumped.spice
+
+build/extracted/array_lumped.spice: build/gds/array.gds layout/core_leaves.sp tools/lump_couplings.py
+	signoff extract signoff/core.toml array
+	$(PYTHON) tools/lump_couplings.py build/extracted/array.spice $@
+
 # Stimulus and array presets of the benches (generated, committed)
 stim:
 	$(PYTHON) tools/stimulus.py
@@ -52,7 +62,7 @@ colnet:
 
 # Main simulation: the smoke bench at the typical corner, with what it read back.
 # It runs the sequencer's gates and the extracted drawn column, so it builds both.
-sim: seqnet layout
+sim: seqnet layout extract
 	signoff sim signoff/sram32x8.toml smoke --corner tt
 	@cat build/signoff/sram32x8.sim.smoke/spec/smoke/tt/post.log
 
@@ -62,7 +72,7 @@ test: unit signoff
 unit: rtl
 	$(PYTHON) -m pytest -v tests
 
-signoff: rtl seqnet layout
+signoff: rtl seqnet layout extract
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \

@@ -134,15 +134,16 @@ XQL3 VSS rk VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XF1 rwlow RWLF VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
 XF2 rwlow RWLF VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
-* replica delay, one stage loaded by four access devices
+* replica delay, one stage loaded by three access devices
 * One stage is enough because the local bitline has nearly settled when RWLB falls (432 mV at ss,
 * against 454 mV with the five-stage chain, which held RWLB back by a further 0.26 ns).
+* The drawn RWLB tracks reach the far block about 140 ps after the replica's own RWLB, so the
+* far pair develops for that long on top of this delay, and the fourth load was dropped.
 XY1P rdly rwlow VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
 XY1N rdly rwlow VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XYL11 VSS rdly VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ replica access device load
 XYL12 VSS rdly VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XYL13 VSS rdly VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XYL14 VSS rdly VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * read and half enables, half h is sensed in fast mode or when addressed
 XR1 rd WEL VDDP VDDP sg13_lv_pmos w=0.4u l=0.13u
