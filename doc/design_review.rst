@@ -196,9 +196,12 @@ Review of the first landing
      - serious
      - Every macro bench simulates the extracted column. The estimates it replaces are
        removed, the replica column carries the extracted read and local bitline loads and
-       a real row's wordline wire, and the RRBL detector and SAE gates are faster.
+       a real row's wordline wire, and the RRBL detector and SAE gates are faster. Since the
+       core is drawn, every macro bench simulates the extracted core, replica column
+       included.
      - ``access`` at ss on the extracted column: 3.875 ns (2026-12-22,
-       ``build/runs/acc_ss_x``). Runs now.
+       ``build/runs/acc_ss_x``); on the extracted core: 3.594 ns (``signoff sim
+       signoff/sram32x8.toml access --corner ss``, 2026-12-24, ``build/v/acc_ss_l``). Runs now.
    * - 5
      - The smoke run shows only four reads to a first user.
      - note
@@ -236,7 +239,9 @@ Review of the corners, drawn-column and model landings
      - 11.4 fF of link on each per-half line (eight crossed pitches at the 1.42 fF of a
        straight full-pitch Metal3 track in the drawn column's extraction), and margin won
        back through a one-stage replica delay, a wider RRBL detector and a stronger SAE
-       gate and driver.
+       gate and driver. The drawn core now carries each per-half line on two straight Metal3
+       tracks, one a half, and the link estimates are gone from the core's schematic
+       (SAE 51 to 53 fF, RWLB 43 to 44 fF drawn, doc/design_notes.rst, "Drawn core").
      - ``access`` at ss on the extracted column (row ``access_time`` and the stretch row
        ``access_time_margin`` at 3.6 ns). The review's larger estimate (37 fF on SAE, PCHB
        and WEN, 15 fF on RWLB) gave 3.573 ns on a scratch copy (doc/design_notes.rst,
@@ -281,3 +286,61 @@ Review of the corners, drawn-column and model landings
      - ``.ci/run`` runs ``make sim`` in a fresh clone of the commit beside the tests and
        fails unless it reads back every byte with 0 bit errors. Runs now.
 
+
+Findings while drawing the core
+-------------------------------
+
+Found by reading the extraction of the drawn core (``layout/core.py``, ``signoff extract
+signoff/core.toml array``, ``tools/net_capacitance.py``) and by the runs named in the last
+column, all of 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Mirrored neighbours put their read bitlines 1.35 um apart on Metal5, coupled by
+       3.78 fF, a quarter of each line. With opposite data the line that must stay high
+       follows the neighbour's falling line: on the unshielded core the far column's split
+       at SAE at ss fell from 476 to 405 mV and the access at ss rose to 3.765 ns.
+     - serious
+     - A Metal5 VSS shield at every column edge, tied to the VSS tracks by a bar above the
+       blocks (coupling about 0.2 fF).
+     - The core's row ``core_read_split`` (``signoff/core.toml``) reads row 12 with opposite
+       data in neighbouring columns and holds the smallest split of all sixteen columns at
+       the replica's trip at ss (183 mV against 120 mV). ``access`` at ss. Runs now.
+   * - 2
+     - The sense amplifiers' output tracks of mirrored neighbours run 0.45 um apart on
+       Metal4 and couple by 1.56 fF, a third of each output, so an opposite neighbour slows
+       the output that must stay high, and Q0 rose 42 ps after Q7.
+     - minor
+     - The output latch's QL stack and the Q driver's NOR and inverter are wider, and the
+       RRBL detector's pull-up is 3.2 um. The tracks themselves are not separated, which
+       needs the column redrawn.
+     - ``access`` at ss, 3.594 ns with the replica delay's three loads (finding 3).
+       Runs now.
+   * - 3
+     - The drawn RWLB tracks reach the far block about 140 ps after the replica's own RWLB,
+       so the replica delay, sized before the core was drawn, gave the far pair more time
+       than it needs and the access at ss missed the project's 3.6 ns stretch row.
+     - minor
+     - The replica delay stage carries three access-device loads instead of four.
+     - ``lbl_margin`` (50 samples at ss, sf and fs) and ``sense_margin`` (ss and fs) in CI;
+       20 samples at fs and ss gave 215 and 215 mV, mean - 3 sigma. Runs now.
+   * - 4
+     - The extracted core holds 1,651 couplings between nets of different columns, 1,527
+       of them under 0.1 fF (11 of their 302 fF). They join the columns' blocks of the
+       circuit matrix, so KLU's fill-in grew from 12,164 entries on the sixteen extracted
+       columns to 69,426, the factorisation took 3.8 times as long and a pattern run cost
+       19 % more CPU time for 2 to 4 % more iterations.
+     - serious
+     - ``make extract`` lumps each coupling under 0.1 fF between two columns' own nets to
+       VSS on both nets, keeping every net's capacitance and every larger coupling, and the
+       macro simulates that netlist (``extracted`` in ``signoff/sram32x8.toml``). The
+       fill-in is then 22,530 and the access at ss moves by 0.3 ps.
+     - The simulation cost table in the README. Runs now.
