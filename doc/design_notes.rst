@@ -2516,8 +2516,12 @@ because the bench's cell list did not yet name the core, so its access error is 
 617.8 ps at ss against 538.7 ps before, and the macro's is 601.0 ps (the read of 0xFF in
 ``build/runs/acc_ss``). Its read energies at ss rose from 2.119 to 2.324 pJ (fast) and from
 1.512 to 1.643 pJ (low energy), and a write from 1.517 to 1.718 pJ. The model's defaults in
-``model/sram32x8_defaults.svh`` are the tt run's figures (access 2.117 ns against 2.051 ns
-before, F 1.252 pJ, H 1.690 pJ, write 2.208 pJ, standby 0.0148 uA).
+``model/sram32x8_defaults.svh`` were then the tt run's figures (access 2.117 ns against
+2.051 ns before, F 1.252 pJ, H 1.690 pJ, write 2.208 pJ, standby 0.0148 uA). After the access
+margin work (next section) the model bench was run once more at tt (``signoff sim
+signoff/sram32x8.toml model --corner tt``, 2026-12-24, 06:00, ``build/v/model_tt``), and the
+defaults are its figures: access 2.084 ns (the transistors' 2.130 ns, 2.1 % apart), F 1.295 pJ,
+H 1.693 pJ, write 2.209 pJ, standby 0.0151 uA.
 
 The cell benches share ``lblock``, so their local bitlines carry 4.22 and 4.16 fF now. The
 nominal half-select margin at fs, 1.08 V, 105 C fell from 153.1 to 145.3 mV

@@ -32,7 +32,7 @@ def patched_rtl(folder, old, new):
 def test_clean_rtl_passes_every_check(tmp_path):
     text, figures = run_figures(RTL, tmp_path)
     assert figures == {"checks": seq_bench.LEAST_CHECKS, "failures": 0}
-    assert "access time = 2.117 ns" in text
+    assert "access time = 2.084 ns" in text
     assert "ERROR" not in text
 
 
@@ -56,8 +56,8 @@ def test_reset_into_low_energy_mode_is_counted(tmp_path):
 
 def test_overridden_access_time_moves_the_read_checks(tmp_path):
     # TQ up by 1 ns moves Q by 1 ns, and the bench samples around the new time
-    text, figures = run_figures(RTL, tmp_path, ["TQ=1.163"])
-    assert "access time = 3.117 ns" in text
+    text, figures = run_figures(RTL, tmp_path, ["TQ=1.139"])
+    assert "access time = 3.084 ns" in text
     assert figures["failures"] == 0
 
 
@@ -81,7 +81,7 @@ def test_model_parameters_are_set_at_its_own_root(tmp_path):
         capture_output=True, text=True)
     assert compiled.returncode == 0 and not compiled.stderr, compiled.stderr
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    assert "TAccess = 2.282" in run.stdout
+    assert "TAccess = 2.257" in run.stdout
 
 
 def test_main_fails_on_rtl_that_does_not_compile(tmp_path):

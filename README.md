@@ -92,7 +92,7 @@ A read's energy is split into F, the part that does not scale with the columns s
 
 The model bench (`tools/model_bench.py`) gives the model its access time at each corner. It runs the read-path deck `benches/model/read_path.sp` (the capture latches, timer, decoders, drivers, replica column, the drawn column 15 with its sense amplifier, and the output latch and Q driver of bit 7, with the other fifteen columns lumped as their gate and extracted wire loads) for a 1 and a 0, takes the six stage delays of the slower read as the model's parameters, and takes the energies and the standby current from three more block decks (`benches/model/energy_read.sp` in each mode, `energy_write.sp` and `standby.sp`, the shared periphery and sequencer whole with one bit slice standing for all eight). F and H come from the two read energies, because a low-energy read senses half the columns. It then simulates a read of the model in Icarus in each mode and a standby, and compares the model's access time with the whole macro's access bench run at the same corner (`doc/design_notes.rst`, "Behavioural model and its read path").
 
-The behavioural model (`model/sram32x8_model.sv`) runs the sequencer's RTL, as the transistor macro runs its gates, around a real-number core whose delays, read and write energies and standby current are parameters. Its defaults are typical-corner figures, and the access time is the sum of the six delays from CLK to Q (2.051 ns with the defaults, which are the figures of the model bench at tt, `signoff sim signoff/sram32x8.toml model --corner tt`, 2026-12-24, kept in `model/sram32x8_defaults.svh`). The sequencer's self-checking bench (`tests/sram32x8_model_tb.sv`) drives the model's pins in 8 ns fast-mode and 50 ns low-energy cycles and checks every read against its own copy of the array, and le, iso, hdr_n, READY, Q and the standby current at every edge. It writes and reads back all 32 bytes in each mode, runs 400 random cycles with a fixed seed and mode changes, enters standby by the handshake with the clock stopped, and cuts a read and a write with RSTN. Run it with `make seq-bench`. The bench's parameters are passed down to the model, so `iverilog -I model -P sram32x8_model_tb.TQ=0.2` sets one for a run (the defaults of the model and both benches are in `model/sram32x8_defaults.svh`), and `tools/seq_bench.py --parameter TQ=0.2` does the same.
+The behavioural model (`model/sram32x8_model.sv`) runs the sequencer's RTL, as the transistor macro runs its gates, around a real-number core whose delays, read and write energies and standby current are parameters. Its defaults are typical-corner figures, and the access time is the sum of the six delays from CLK to Q (2.084 ns with the defaults, which are the figures of the model bench at tt on the drawn core, `signoff sim signoff/sram32x8.toml model --corner tt`, 2026-12-24, 06:00, kept in `model/sram32x8_defaults.svh`). The sequencer's self-checking bench (`tests/sram32x8_model_tb.sv`) drives the model's pins in 8 ns fast-mode and 50 ns low-energy cycles and checks every read against its own copy of the array, and le, iso, hdr_n, READY, Q and the standby current at every edge. It writes and reads back all 32 bytes in each mode, runs 400 random cycles with a fixed seed and mode changes, enters standby by the handshake with the clock stopped, and cuts a read and a write with RSTN. Run it with `make seq-bench`. The bench's parameters are passed down to the model, so `iverilog -I model -P sram32x8_model_tb.TQ=0.2` sets one for a run (the defaults of the model and both benches are in `model/sram32x8_defaults.svh`), and `tools/seq_bench.py --parameter TQ=0.2` does the same.
 
 The whole sign-off run (`signoff run signoff/sram32x8.toml`, every row at every corner) writes its table to `build/signoff/sram32x8/spec/table.md`. Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
