@@ -38,13 +38,12 @@ xinn rblb high inn_level 0 sg13g2_buf_2
 crbl rbl 0 4f
 crblb rblb 0 4f
 
-* SAE from a kit buffer loaded with the half's other gates and its wire. Its edge (10 to 90 %)
-* is 188 ps at ss against 167 ps for the timer's SAE in the column read.
+* SAE from a kit buffer loaded with the half's other gates and the drawn core's SAE0 wire
 vfire fire_in 0 pwl(0 0 {t_fire} 0 {t_fire + 50p} {vdd})
 xfire sae0 fire_in vdrive 0 sg13g2_buf_4
 xsaeload0n 0 sae0 0 0 sg13_lv_nmos w=7u l=0.13u
 xsaeload0p vddp sae0 vddp vddp sg13_lv_pmos w=9.8u l=0.13u
-csae0 sae0 0 48.4f
+csae0 sae0 0 52.5f
 
 * Output latch controls
 xstatic_high static_high high vdrive 0 sg13g2_buf_2

@@ -2776,3 +2776,74 @@ figures can only be set against the CI run, which had the column drawn but not t
 
 The Q driver is on the always-on supply, and its wider output inverter and NOR add about
 0.3 um of off nMOS and 0.8 um of off pMOS a bit in standby. The standby rows were not run.
+
+After these attempts the replica delay stage lost one of its four access-device loads
+(``cells/access_timer.sp``). The drawn RWLB tracks reach the far block about 140 ps after the
+replica's RWLB, so the far pair develops that much longer than the delay alone gives. The
+access at ss is then 3.594 ns, with 425 mV at SAE (``signoff sim signoff/sram32x8.toml access
+--corner ss``, 2026-12-24, ``build/v/acc_ss_l``, on the lumped netlist of the next section), and
+with 20 samples ``lbl_margin`` at fs gave 215 mV and ``sense_margin`` at ss 215 mV, mean - 3
+sigma (``build/v/lbl_fs20``, ``build/v/sm_ss20``). ``cold_fs_write`` still writes 1.08 V
+(``build/v/wr_fs_cold``). The column deck's nominal split at SAE at ss is 420.3 mV against the
+macro's 424.7 mV, 1.0 % under it (``sense_margin --samples 0``, ``build/v/sm_ss_nom2``), so
+the deck now agrees within the 5 % aim.
+
+Cost of the extracted core
+--------------------------
+
+The first runs on the extracted core cost more CPU time than the iterations explain. Two
+pattern runs of block row 0 on the core and on the sixteen extracted columns of commit
+ad65320, run side by side on the same machine (``signoff sim signoff/sram32x8.toml
+pattern_fast --at quarter=0``, 2026-12-24), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sixteen extracted columns
+     - Drawn core, Magic's netlist
+   * - ss
+     - 26,520 iterations, 950 CPU-s
+     - 27,475 iterations, 1,131 CPU-s (+3.6 %, +19 %)
+   * - tt
+     - 29,028 iterations, 1,047 CPU-s
+     - 29,602 iterations, 1,247 CPU-s (+2.0 %, +19 %)
+
+ngspice's ``rusage all`` on the access bench at ss (the signoff run decks rerun by hand with
+that line, 2026-12-24) shows where the time goes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Matrix entries, fill-in
+     - Factor time
+     - Load time
+   * - Sixteen extracted columns
+     - 96,209, 12,164
+     - 9.6 s
+     - 157.4 s
+   * - Drawn core, Magic's netlist
+     - 101,985, 69,426
+     - 36.7 s
+     - 172.2 s
+   * - Drawn core, couplings under 0.1 fF between columns lumped
+     - 22,530 fill-in
+     - 13.5 s
+     - 147.6 s
+
+The three runs shared the machine with other runs, so their load times follow the machine's load
+more than the netlist, while the fill-in is the netlist's own.
+
+The core's extraction holds 1,651 couplings between nets of two different columns (302 fF
+in all), of which 1,527 are under 0.1 fF and hold 11 fF. They tie the columns' blocks of the
+matrix together, and KLU's fill-in grows almost sixfold with them. ``make extract`` therefore
+writes ``build/extracted/array_lumped.spice`` from Magic's netlist (``signoff extract
+signoff/core.toml array``) with ``tools/lump_couplings.py``, which replaces each such coupling
+by the same capacitance to VSS on both nets. Every net keeps its capacitance and every
+coupling of 0.1 fF or more stays, among them the write bitlines of neighbours (15 fF), the
+sense amplifiers' outputs (1.56 fF) and the shielded read bitlines. The macro's benches run
+that netlist (``extracted`` in ``signoff/sram32x8.toml``); the core's own configuration keeps
+Magic's. The access at ss moved by 0.3 ps (3.65649 against 3.65615 ns before the last timer
+change). Lumping every coupling between columns instead gave 3.626 ns, because it loses the
+sense amplifiers' output coupling, so that was not done.
