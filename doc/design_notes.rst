@@ -649,6 +649,84 @@ before that change, gave access times 0.07 to 0.16 ns shorter.
      - 340.0
      - 3
 
+The target ran once more on the drawn core, with the core's own row added (``core_read`` on
+``signoff/core.toml``, the smallest split of the sixteen columns at the replica's trip), after
+the access margin work (``make -j3 crossings``, 2026-12-24, 06:00 to 06:20, ``build/crossings``).
+All 34 runs gave every figure and every one meets the limit of its row. The access time is at
+most 2.818 ns (fs, 1.08 V, -40 C), the core's split at least 164.3 mV (fs, 1.08 V, 105 C)
+against 120 mV, and the column read delay at most 0.173 ns. The cell benches without mismatch
+give hs_snm 192.2 and 176.6 mV and wm 453.1 and 330 mV at the ss and ff crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - Temp (C)
+     - t_access_ns
+     - split_at_trip_mv (core)
+     - t_read_ns (column)
+   * - ss
+     - 1.32
+     - 105
+     - 2.191
+     - 202.7
+     - 0.1017
+   * - ff
+     - 1.08
+     - -40
+     - 2.161
+     - 169.7
+     - 0.1076
+   * - fs
+     - 1.08
+     - -40
+     - 2.818
+     - 183.5
+     - 0.1584
+   * - fs
+     - 1.08
+     - 105
+     - 2.752
+     - 164.3
+     - 0.1305
+   * - fs
+     - 1.32
+     - -40
+     - 1.696
+     - 210.3
+     - 0.06904
+   * - fs
+     - 1.32
+     - 105
+     - 1.827
+     - 188.4
+     - 0.06382
+   * - sf
+     - 1.08
+     - -40
+     - 2.774
+     - 170.4
+     - 0.1732
+   * - sf
+     - 1.08
+     - 105
+     - 2.675
+     - 165.5
+     - 0.1502
+   * - sf
+     - 1.32
+     - -40
+     - 1.659
+     - 207.2
+     - 0.07938
+   * - sf
+     - 1.32
+     - 105
+     - 1.772
+     - 195.3
+     - 0.07472
+
 The crossing of passives against transistors was not run. The corner keys ``res`` and
 ``cap`` of a configuration select only the kit's resistor and MIM models
 (``cornerRES.lib``, ``cornerCAP.lib``), and no block of the macro uses them. Its
