@@ -139,7 +139,7 @@ make test
 
 `.ci/run` installs what it needs and calls `make test`.
 
-Run each block's shortest bench at the crossings of supply and temperature that the specification's ranges allow (outside CI, about 45 CPU-minutes; the table goes to `build/crossings/table.rst`):
+Run each block's shortest bench at the crossings of supply and temperature that the specification's ranges allow (outside CI, 34 runs, about 50 CPU-minutes; the table goes to `build/crossings/table.rst`):
 
 ```
 make -j2 crossings

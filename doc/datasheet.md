@@ -160,6 +160,22 @@ The bitline write margin of the CI run's 50 mismatch samples at its worst corner
 
 The drawn column of four blocks with its precharge, write driver and sense amplifier, written by `layout/column.py` with its `--png` option, which passes DRC and LVS in the CI run.
 
+![Drawn core](plots/core_layout.png)
+
+The drawn core, written by `layout/core.py` with its `--png` option: the replica column at the left, next to the row drivers, then the sixteen columns, mirrored in pairs so that neighbours share wells and rails, with the foot (sense amplifiers, precharge, write drivers) at the bottom. Every line that crosses the array runs as a straight Metal3 track, the per-half lines as one track a half, and a Metal5 VSS shield stands between the read bitlines of every two neighbours.
+
+## Area
+
+| | Drawn core of sram32x8 | The kit's compiled RM_IHPSG13_1P_256x8_c3_bm_bist |
+|---|---|---|
+| Bits | 256 | 2,048 |
+| What the area holds | the sixteen columns and the replica column with their precharge, write drivers and sense amplifiers; not the capture latches, row decoder and drivers, access timer, output latches, header or sequencer | the whole macro, periphery included |
+| Size | 61.74 x 80.47 um (drawn extent) | 236.8 x 74.1 um (its LEF) |
+| Area | 4,968 um2 | 17,547 um2 |
+| Bits per um2 | 0.0515 | 0.117 |
+
+The core's figure is signoff's `array.area_um2` (`signoff run signoff/core.toml`, 2026-12-24). The kit's macro is 2.3 times as dense with its periphery included. The core pays for its low-energy read with nine block-periphery devices for every four cells (masks, write and read devices, head switch and cross-coupled pair), a 3.6 um column pitch that carries the write and read bitline pairs, and the replica column.
+
 ## Behavioural model
 
 `model/sram32x8_model.sv` is a real-number SystemVerilog model of the whole macro for your system simulations. It runs the sequencer's RTL, as the transistor macro runs its gates, around a core that stores the array, cuts an access when iso rises and loses the periphery's state while the header is off. Its access time is the sum of six stage delays, and it adds the energy of every access and gives the standby current. All of them are parameters, and their defaults are the typical-corner figures, kept in `model/sram32x8_defaults.svh` (compile with `iverilog -I model`). The model bench sets them at each corner from block simulations of that corner and compares the model's access time with the whole macro's.
