@@ -48,45 +48,45 @@ Inputs are captured by latches that are open while CLK is low and no access runs
 
 ## Results
 
-Every figure below names the run that made it. "CI run" is the clean-clone run of `.ci/run` on 2026-12-24 (started 00:18, commit e07bfc2), whose table is `build/signoff/sram32x8/spec/table.md`. Every figure of the macro comes from transistors with the drawn column extracted (its wire capacitance included) and the other blocks from their schematics with estimated wire loads; signoff's own line says "met on the schematic" because those other blocks have no layout. The cell, read-noise and column-deck rows run schematic cells with the extracted loads of the drawn column.
+Every figure below names the run that made it. "CI run" is the clean-clone run of `.ci/run` on 2026-12-24 (started 06:19, commit 6b075c8), whose table is `build/signoff/sram32x8/spec/table.md`. Every figure of the macro comes from transistors with the drawn core extracted (the sixteen columns and the replica column with their tracks, wire and coupling capacitance included, the couplings under 0.1 fF between columns lumped to ground) and the other blocks from their schematics with estimated wire loads; signoff's own line says "met on the schematic" because those other blocks have no layout. The cell, read-noise and column-deck rows run schematic cells with the extracted loads of the drawn core.
 
 | Figure | Limit | Value | Corner | Source and run |
 |---|---|---|---|---|
-| smoke.bit_errors | 0 | 0 | tt | extracted column, CI run |
-| pattern_fast.bit_errors | 0 | 0 in all 20 runs | every corner, block rows 0 to 3 | extracted column, CI run |
-| pattern_le.bit_errors | 0 | 0 in 19 of 20 runs; the run at sf for block row 0 stopped with "timestep too small" (see `signoff/pending`) | every corner, block rows 0 to 3 | extracted column, CI run |
-| access.t_access_ns | at most 4.0 | 3.536 (464 ps of margin) | ss, 1.08 V, -40 C | extracted column, CI run |
-| access.t_access_ns, stretch | at most 3.6 (10 % margin) | 3.536 | ss, 1.08 V, -40 C | extracted column, CI run |
-| access.split_at_sae_mv | | 476 (read bitline split of the far column as SAE rises) | ss | extracted column, CI run |
-| cell_snm.hs_snm_mv | at least 50, mean - 3 sigma | 123 (fs, 105 C, 1.08 V) | worst of sf/fs, 1.08/1.32 V, -40/105 C | schematic cell, CI run, 50 samples each |
-| cell_wm.wm_mv, through the real WWL | at least 100, mean - 3 sigma | 173 | worst of sf/fs, 1.08/1.32 V, -40/105 C (sf, -40 C, 1.08 V) | schematic cell with the timer's WL and WWL edges, CI run, 50 samples each |
-| write_release.written_node_v (project row cold_fs_write) | at least 0.972 V | 1.08 V, both values written through the real WWL | fs, 1.08 V, -40 C | extracted column, CI run |
-| standby.i_standby_ua | at most 5 | 1.73, V(VDDP) 68 mV, sequencer gates included | ff, 1.32 V, 105 C | extracted column, CI run |
-| standby.bit_errors | 0 | 0 (32 address-unique bytes) | ff | extracted column, CI run |
-| standby.i_standby_ua, stretch | at most 2 | 0.90 | ff, 85 C | extracted column, CI run |
-| energy.le_to_fast_ratio | at most 0.80 | 0.724 (1.93 against 2.67 pJ a read) | tt | extracted column, CI run |
-| energy.f_pj and energy.h_pj | | F 1.20 pJ, H 1.47 pJ | tt | extracted column, CI run |
-| power.p_fast_mw | at most 1.2 | 0.300 | tt | extracted column, CI run |
-| model.access_error_pct | at most 10 | 1.9 (tt), 2.6 (ss), 2.0 (ff), 2.4 (sf), 2.9 (fs) | every corner | model against the whole macro with the extracted column, CI run |
-| model.model_access_ns against model.transistor_access_ns | | 2.050 / 2.090 (tt), 3.444 / 3.536 (ss), 1.434 / 1.463 (ff), 2.666 / 2.731 (sf), 2.631 / 2.709 (fs) | every corner | model and extracted column, CI run |
-| seq_reset.unknown_outputs | 0 | 0 | RTL | CI run |
-| seq_bench.failures | 0 | 0 (4,445 checks) | RTL and model | CI run |
+| smoke.bit_errors | 0 | 0 | tt | extracted core, CI run |
+| pattern_fast.bit_errors | 0 | 0 in all 20 runs | every corner, block rows 0 to 3 | extracted core, CI run |
+| pattern_le.bit_errors | 0 | 0 in all 20 runs (no run stopped) | every corner, block rows 0 to 3 | extracted core, CI run |
+| access.t_access_ns | at most 4.0 | 3.594 (406 ps of margin) | ss, 1.08 V, -40 C | extracted core, CI run |
+| access.t_access_ns, stretch | at most 3.6 | 3.594 | ss, 1.08 V, -40 C | extracted core, CI run |
+| access.split_at_sae_mv | | 425 (read bitline split of the far column as SAE rises) | ss | extracted core, CI run |
+| core_read.split_at_trip_mv | at least 120 | 183 (smallest of the 16 columns, opposite data in neighbours) | ss | extracted core, CI run, `signoff/core.toml` |
+| cell_snm.hs_snm_mv | at least 50, mean - 3 sigma | 118.5 (fs, 105 C, 1.08 V) | worst of sf/fs, 1.08/1.32 V, -40/105 C | schematic cell, CI run, 50 samples each |
+| cell_wm.wm_mv, through the real WWL | at least 100, mean - 3 sigma | 172.5 (sf, -40 C, 1.08 V) | worst of sf/fs, 1.08/1.32 V, -40/105 C | schematic cell with the timer's WL and WWL edges, CI run, 50 samples each |
+| write_release.written_node_v (project row cold_fs_write) | at least 0.972 V | 1.08 V | fs, 1.08 V, -40 C | extracted core, CI run |
+| standby.i_standby_ua | at most 5 | 1.80 | ff, 1.32 V, 105 C | extracted core, CI run |
+| standby.bit_errors | 0 | 0 (32 address-unique bytes) | ff | extracted core, CI run |
+| standby.i_standby_ua, stretch | at most 2 | 0.94 | ff, 85 C | extracted core, CI run |
+| energy.le_to_fast_ratio | at most 0.80 | 0.723 (2.14 against 2.96 pJ a read) | tt | extracted core, CI run |
+| energy.f_pj and energy.h_pj | | F 1.32 pJ, H 1.64 pJ | tt | extracted core, CI run |
+| power.p_fast_mw | at most 1.2 | 0.333 | tt | extracted core, CI run |
+| model.access_error_pct | at most 10 | 1.3 to 2.8 (worst at fs) | every corner | model against the whole macro with the extracted core, CI run |
+| seq_reset, seq_bench | 0 | 0 unknown outputs, 0 failures | RTL | CI run |
 | seq_flow setup / hold slack (ns) | at least 0 | 4.68 / 0.097 | slow and fast, 5 % derate | CI run |
 | seq_flow.route_violations | 0 | 0 | | CI run |
-| reset_read.bit_errors (project row) | 0 | 0 | tt, ss | extracted column, CI run |
-| write_release.release_margin_ps (project row) | at least 0 | 1,196 (ss), 536 (ff), 979 (fs, -40 C) | ss, ff, fs cold | extracted column, CI run |
-| wakeup.bit_errors (project row) | 0 | 0 (all 256 cells probed, 3 bytes read back) | ss, ff | extracted column, CI run |
-| power_up.bit_errors (project row) | 0 | 0 | ss, ff | extracted column, CI run |
-| power_up.wl_peak_mv (project row) | at most 300 | 172 (ss), 125 (ff) | ss, ff | extracted column, CI run |
-| sense_margin.sense_margin_mv (project row) | at least 0, mean - 3 sigma | 237 (ss), 262 (fs) | ss, fs | column deck with the macro's loads, CI run, 50 samples each |
-| lbl_margin.lbl_margin_mv (project row) | at least 0, mean - 3 sigma | 451 (ss), 414 (sf), 220 (fs) | ss, sf, fs | column deck with the macro's loads, CI run, 50 samples each |
-| read_snm.read_snm_mv (project row) | at least 50, mean - 3 sigma | 171 (sf), 132 (fs) | sf, fs | schematic cell, CI run, 50 samples each |
-| column_read.t_read_ns | at most 0.75 | 0.258 at ss | every corner | extracted column, CI run, `signoff run signoff/column.toml` |
-| Column DRC and LVS | clean, match | clean, match (165 drawn devices, 158 once split devices are merged) | | CI run, same configuration |
+| reset_read.bit_errors (project row) | 0 | 0 | tt, ss | extracted core, CI run |
+| write_release.release_margin_ps (project row) | at least 0 | 566 (ff) to 1,274 (ss) | ss, ff | extracted core, CI run |
+| wakeup.bit_errors (project row) | 0 | 0 | ss, ff | extracted core, CI run |
+| power_up.bit_errors (project row) | 0 | 0 | ss, ff | extracted core, CI run |
+| power_up.wl_peak_mv (project row) | at most 300 | 189.8 (ss), 130.8 | ss, ff | extracted core, CI run |
+| sense_margin.sense_margin_mv (project row) | at least 0, mean - 3 sigma | 196.6 (ss, the worse corner) | ss, fs | column deck with the core's loads, CI run, 50 samples each |
+| lbl_margin.lbl_margin_mv (project row) | at least 0, mean - 3 sigma | 219.3 (fs, the worst corner) | ss, sf, fs | column deck with the core's loads, CI run, 50 samples each |
+| read_snm.read_snm_mv (project row) | at least 50, mean - 3 sigma | 126.3 (fs, the worse corner) | sf, fs | schematic cell, CI run, 50 samples each |
+| column_read.t_read_ns | at most 0.75 | met at every corner | every corner | extracted column, CI run, `signoff/column.toml` |
+| Core DRC and LVS | clean, match | clean, match (2,671 devices), area 4,968 um2 | | CI run, `signoff/core.toml` |
+| Column DRC and LVS | clean, match | clean, match | | CI run, `signoff/column.toml` |
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row applies: the sense amplifier is a clocked latch reset while SAE is low, the header is a switch, and everything else is static CMOS logic, latches and cells. VDDP's start-up through the header is shown by the standby bench (wake-up from the collapsed VDDP at ff, then all 32 bytes read back), the wake-up bench (ss and ff) and the power-up bench (VDD ramped from 0 V with RSTN low at ss and ff, the header turned on in the wake-up sequence, then four bytes written and read back).
 
-Three of the four planted circuit and logic faults are caught in the CI run. WWL decoded without A[0] fails smoke_tt (12 wrong bits), le loaded at every edge instead of at idle edges only fails the sequencer bench (81 failures), and the odd half's SAE pull-up drawn at 0.8 um instead of 8 um fails access_time (4.178 ns at ss) and moves the model's sense stage from 0.523 to 0.951 ns at ss (model bench on a patched copy, `signoff sim`, 2026-12-23). The fourth, the Q pull-up drawn at 0.16 um instead of 1.6 um, is no longer caught: with 464 ps of margin the patched access at ss reads in 3.773 ns, under the 4.0 ns limit, so it stays in as a listed miss (`signoff/pending`). The planted layout fault, a bitcell drawn without its way up to LBLB, fails the column's LVS (`signoff/column.toml`, CI run).
+Three of the four planted circuit and logic faults are caught in the CI run: WWL decoded without A[0] fails smoke_tt, le loaded at every edge fails the sequencer bench, and the odd half's SAE pull-up drawn at 0.8 um instead of 8 um fails access_time and moves the model's sense stage. The fourth, the Q pull-up drawn at 0.16 um instead of 1.6 um, is not caught: the patched access at ss reads in 3.864 ns on the drawn core (`signoff sim` on a patched copy, 2026-12-24), under the 4.0 ns limit, so it stays in as a listed miss (`signoff/pending`). The planted layout faults fail LVS: a bitcell without its way up to LBLB in the column (`signoff/column.toml`) and column 15's via to the SAE1 track in the core (`signoff/core.toml`), both in the CI run.
 
 A read's energy is split into F, the part that does not scale with the columns sensed, and H, the part that does, from the two read energies: a low-energy read senses half the columns, so E_fast = F + H and E_le = F + H/2, which gives H = 2 (E_fast - E_le) and F = E_fast - H. The energy bench prints both (`f_pj`, `h_pj`), the model bench takes the same split from its block decks, and the model charges F + H or F + H/2 a read. H is larger than the column periphery supply's share (0.73 pJ), because the per-half SAE, PCHB and read-gate drivers on the other supply groups also halve.
 
@@ -118,6 +118,13 @@ ngspice runs one thread a simulation with KLU, gear integration and reltol = 5e-
 | sense_margin, lbl_margin (one sample, column deck) | 100 and 150 | 4,194 (sense_margin, nominal at ss) | 10.6 and 9.1 to 10.3 (`signoff sim`, 2026-12-24) |
 | cell_wm (one sample, with the access timer's write first) | 400 | | 5.1 to 6.3 (`signoff sim`, 2026-12-24) |
 | cell_snm, read_snm (one sample) | 500 in all | | 2.2 to 2.7 (median wall time, CI run of 2026-12-22) |
+
+The drawn core changed the cost of an access as below, from two pattern runs of block row 0 side by side on the same machine (`signoff sim signoff/sram32x8.toml pattern_fast --at quarter=0`, 2026-12-24; 32 accesses a run). With Magic's netlist of the core a run took 2 to 4 % more iterations but 19 % more CPU time, because 1,527 couplings under 0.1 fF between nets of different columns raised the circuit matrix's fill-in from 12,164 to 69,426 entries and the factorisation time 3.8-fold. The macro's benches therefore run Magic's netlist with those couplings lumped to VSS on both nets (`make extract`, `tools/lump_couplings.py`), which keeps every net's capacitance and every coupling of 0.1 fF or more, and brings the fill-in to 22,530 (`doc/design_notes.rst`, "Cost of the extracted core").
+
+| Corner | Sixteen extracted columns (commit ad65320) | Drawn core, Magic's netlist |
+|---|---|---|
+| tt | 907 iterations, 32.7 CPU-s an access | 925 iterations, 39.0 CPU-s an access |
+| ss | 829 iterations, 29.7 CPU-s an access | 859 iterations, 35.3 CPU-s an access |
 
 Every bench but wakeup and power_up starts with the sequencer's flops as the reset and seven wake-up edges leave them, and runs only the eighth wake-up edge before its first access (`doc/design_notes.rst`, "Start at the last wake-up edge"). That cut the iterations of those benches by 8 % (pattern runs) to 37 % (access) against the CI run of 2026-12-22. A fast-mode access cycle costs about 110 accepted time points at about six Newton iterations each (rejected points included), and a transistor evaluation about 7 us, so one access of the whole macro costs about 700 iterations and 19 CPU-seconds. The first 8 ns of a run, where the discharged periphery settles under the harness's step bound, cost about 300 time points (`doc/design_notes.rst`, "Where the iterations of an access go"). A run that stops with "timestep too small" costs up to twice a finished one.
 
@@ -155,7 +162,14 @@ make plots PLOT_RUNS=FOLDER
 
 ## CI time
 
-The clean-clone run of `.ci/run` on this 8-core machine (2026-12-24, started 00:18, commit e07bfc2, `../shared` beside it, empty HOME) took 94 minutes and exited 0: the column's configuration took under a minute, the specification rows of the macro 90 minutes (5,397 s) and the four planted faults 3.7 minutes (223 s), and `make sim` ran in a fresh clone beside them. The transient analyses of the whole-macro benches add up to about 35,400 CPU-seconds, of which the forty pattern runs are 30,650. The last landed run (2026-12-23, commit 621f24a) took 81 minutes, so this run is 13 minutes longer, against the 5 minutes allowed for this change, and the 75 minutes that the project aims at are not reached either (both listed as `ci_time` in `signoff/pending`). The added cost is the write margin's timer run in every sample (about 1,400 CPU-seconds), the column deck's row decoder and lumped blocks (about 500), the second access-time fault (130), the write row at fs (110) and `make sim` (about 330 CPU-seconds on one core).
+The clean-clone run of `.ci/run` on this 8-core machine (2026-12-24, started 06:19, commit 6b075c8, `../shared` beside it, empty HOME) took 110 minutes and exited 0. The column's and the core's configurations ended in SIGNOFF PASS, and the macro's in SIGNOFF OPEN with all 25 specification items met and 3 of 4 planted faults caught; `make sim` read back every byte in its fresh clone. The specification rows took 104 minutes (6,236 s) and the faults 3.7 minutes. The last landed run (2026-12-24, started 00:18, commit e07bfc2) took 95 minutes (5,716 s), so this run is 16 % longer, against the 10 % that this change allows (listed as `ci_time` in `signoff/pending`). The pattern runs took 2 to 4 % more iterations than in that run but 10 to 48 % more CPU time; the fast-mode runs, which shared the machine with the tests and `make sim` at the start, took the most. The same circuit of commit ad65320 took 34 % more CPU time in a run on this machine at 05:10 than in that CI run, so the machine's own speed moved about as much as the change did (`doc/design_notes.rst`, "Cost of the extracted core").
+
+| Bench, per access (32 a run, mean of block rows 0 to 3) | Run of 00:18, sixteen extracted columns | Run of 06:19, drawn core |
+|---|---|---|
+| pattern_fast, tt | 905 iterations, 24.3 CPU-s | 926 iterations, 35.1 CPU-s |
+| pattern_fast, ss | 833 iterations, 21.9 CPU-s | 863 iterations, 32.4 CPU-s |
+| pattern_le, tt | 964 iterations, 25.5 CPU-s | 972 iterations, 28.1 CPU-s |
+| pattern_le, ss | 978 iterations, 25.5 CPU-s | 995 iterations, 29.3 CPU-s |
 
 ## Layout of the repository
 

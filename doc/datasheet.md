@@ -73,7 +73,7 @@ Every state element on VDDP has a defined state while iso is high: the busy latc
 
 ## Results
 
-The figures below come from the clean-clone CI run of 2026-12-24 (started 00:18, commit e07bfc2), which ended in `SIGNOFF OPEN`. "Extracted column" means the whole macro on transistors with the drawn column extracted, its wire capacitance included, and every other block from its schematic with estimated wire loads, the links of the per-half lines across the other half's columns among them. "Schematic" means the schematic cells with the extracted loads of the drawn column, and "column deck" the read path of the far column (the access timer, block and row drivers, the replica column and one column) with every other column's load lumped. The mismatch rows are mean minus 3 sigma of 50 samples with fixed seeds.
+The figures below come from the clean-clone CI run of 2026-12-24 (started 00:18, commit e07bfc2), which ended in `SIGNOFF OPEN`. They are from the macro with the sixteen extracted columns, before the core was drawn. The figures of the drawn core, from the clean-clone CI run of 2026-12-24 (started 06:19, commit 6b075c8), are in the README's results table; the tables and plots below are not yet redrawn from that run (item datasheet_core_run of the pending list). "Extracted column" means the whole macro on transistors with the drawn column extracted, its wire capacitance included, and every other block from its schematic with estimated wire loads, the links of the per-half lines across the other half's columns among them. "Schematic" means the schematic cells with the extracted loads of the drawn column, and "column deck" the read path of the far column (the access timer, block and row drivers, the replica column and one column) with every other column's load lumped. The mismatch rows are mean minus 3 sigma of 50 samples with fixed seeds.
 
 ### Function
 
