@@ -96,7 +96,7 @@ The behavioural model (`model/sram32x8_model.sv`) runs the sequencer's RTL, as t
 
 The whole sign-off run (`signoff run signoff/sram32x8.toml`, every row at every corner) writes its table to `build/signoff/sram32x8/spec/table.md`. Rows that are not met yet, and parts that are not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
-The macro has 3,922 transistors on the schematic: 3,489 in the core (`python3 tools/count_devices.py core`), 5 in the header and 428 in the sequencer (408 in its 38 synthesised kit cells, 20 in the kit buffers on its outputs). The drawn column holds some devices as two fingers (165 devices a column against 158), so the benches, which run the extracted column, simulate 4,034.
+The macro has 3,993 transistors on the schematic: 3,560 in the core (`python3 tools/count_devices.py core`), of which 2,671 are in the drawn array of sixteen columns and the replica column, 5 in the header and 428 in the sequencer (408 in its 38 synthesised kit cells, 20 in the kit buffers on its outputs). The drawn core holds some devices as fingers (2,787 extracted devices against 2,671), so the benches, which run the extracted core, simulate 4,109.
 
 ## Simulation cost
 
