@@ -44,7 +44,7 @@ The circuits are hand-written SPICE on sg13_lv devices (`cells/`), the access se
 | READY | out | Periphery powered and accesses accepted |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
-Inputs are captured by latches that are open while CLK is low and no access runs, so they must be stable from the falling clock edge to the rising edge. Standby is entered by holding SLEEP high at an idle edge: READY falls at that edge and the header turns off at the next one, after which the clock may stop. To wake up, run the clock with SLEEP low; READY rises at the eighth rising edge.
+Inputs are captured by latches that are open while CLK is low and no access runs, so they must be stable from one falling clock edge to the next, because an input that changes shortly after the rising edge can still be captured. Standby is entered by holding SLEEP high at an idle edge: READY falls at that edge and the header turns off at the next one, after which the clock may stop. To wake up, run the clock with SLEEP low; READY rises at the eighth rising edge.
 
 ## Results
 

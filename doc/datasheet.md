@@ -48,7 +48,7 @@ The sequencer samples FAST only at idle edges, so to change the mode you hold EN
 
 ## Timing
 
-Inputs are captured by latches that are open while CLK is low and no access runs. You must hold EN, WE, A and D stable from the falling clock edge to the rising edge that starts the access. The benches change their inputs at the falling clock edge and run each mode at exactly its clock period below, with a 50 % duty cycle. Other periods have not been simulated.
+Inputs are captured by latches that are open while CLK is low and no access runs. You must hold EN, WE, A and D stable from one falling clock edge to the next. The capture latches close a few gate delays after CLK rises, so an input that changes shortly after the rising edge can be captured, and the access then reads or writes the wrong byte or writes the wrong data. The benches change their inputs at the falling clock edge, which meets this, and run each mode at exactly its clock period below, with a 50 % duty cycle. Other periods have not been simulated.
 
 | Parameter | Value |
 |---|---|
