@@ -90,7 +90,7 @@ The figures below come from the clean-clone CI run of 2026-12-24 (started 00:18,
 | Written node after a write of 1 and of 0 through the real WWL, far cell | 0.972 V at least | 1.08 V | extracted column | fs, 1.08 V, -40 C | CI run |
 | DRC and LVS of the drawn column | clean, match | clean, match (165 drawn devices, 158 merged) | layout | | CI run, column configuration |
 
-The stopped pattern run is a simulator failure (a diverged Newton iteration) and not a read error. It stays open on the pending list.
+The stopped pattern run is a simulator failure (a diverged Newton iteration) and not a read error. In the clean-clone CI runs of the drawn core (2026-12-24, started 06:19, commit 6b075c8, and 2026-12-25, started 02:03, commit 546e87b) no pattern run stopped and all 40 read back with 0 bit errors.
 
 ### Timing
 
